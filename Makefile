@@ -1,4 +1,4 @@
-CELLS := lna_match lna_core lna_buffer
+CELLS := lna_match lna_core lna_decap lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power function pin m1

@@ -2,9 +2,37 @@
 * the coils are lumped models outside the drawn core
 .subckt safegain rfin rfout low_gain iref vdd vdd_buf vss
 xmatch rfin in vss lna_match
-xlg in gate coil l=7.2n
-xcore gate source drain iref low_gain vdd vss lna_core
-xls source vss coil l=0.4n
-xld vdd drain coil l=6n
-xbuf drain iref rfout vdd_buf vss lna_buffer
+xamp in rfout low_gain iref vdd vdd_buf vss safegain_amp
+xdecap vdd vss lna_decap
 .ends safegain
+
+* everything after the pad arm and beside the decoupling
+.subckt safegain_amp in rfout low_gain iref vdd vdd_buf vss
+xlg in lg_out coil l=7.2n
+xcore gate source drain iref low_gain vdd_core vss lna_core
+xls source_pin vss coil l=0.4n
+xld vdd_core drain coil l=6n
+xbuf drain iref rfout vdd_buf vss lna_buffer
+
+* gate resistance of M1, 134 fingers with one poly contact at each end
+rgate lg_out gate 0.8
+
+* source strap to the Ls pin
+lsource source source_pin 20p
+
+* route from the core's vdd edge to lna_decap
+lroute vdd_core vdd 0.2n
+
+* wire loads of the routes between cells
+cw_gate lg_out vss 20f
+cw_source source_pin vss 20f
+cw_drain drain vss 30f
+
+* wire loads inside the core, until it is drawn
+cwc_gate gate vss 40f
+cwc_gate_source gate source 30f
+cwc_gate_x gate xcore.x 20f
+cwc_source source vss 20f
+cwc_x xcore.x vss 40f
+cwc_drain drain vss 10f
+.ends safegain_amp

@@ -46,9 +46,9 @@ def parallel(prefix, count, w, l, a, b, note):
     return [res(f'{prefix}{k}', w, l, a, b, 'vss', note if k == 1 else '') for k in range(1, count + 1)]
 
 
-def damped_decap(name, farads, supply, node, prefix, note, units):
+def damped_decap(name, farads, supply, node, prefix, note, units, count=4, width=30):
     return [mim(name, farads, supply, node, note, units=units),
-            *parallel(prefix, 4, 30, 1, node, 'vss', 'four in parallel, 6 ohm')]
+            *parallel(prefix, count, width, 1, node, 'vss', f'{count} in parallel')]
 
 
 def mim(name, farads, top, bottom, note, units=1):
@@ -66,26 +66,26 @@ CELLS = {
     'lna_match': {
         'ports': [('rfin', 'iopin'), ('in', 'iopin'), ('vss', 'iopin')],
         'devices': [
-            mim('Cdc', 4e-12, 'rfin', 'in', 'dc block, 16 ohm at 2.44 GHz, tuned into the match'),
-            mim('C1', 0.6e-12, 'in', 'vss', 'pad arm of the pi, holds 0.3 pF of pad and esd'),
+            mim('Cdc', 4e-12, 'rfin', 'in', 'dc block, 16 ohm at 2.44 GHz, tuned into the match', units=3),
+            mim('C1', 0.45e-12, 'in', 'vss', 'pad arm of the pi, holds 0.3 pF of pad and esd'),
         ],
     },
     'lna_core': {
         'ports': [('gate', 'iopin'), ('source', 'iopin'), ('drain', 'iopin'), ('iref', 'iopin'),
                   ('low_gain', 'ipin'), ('vdd', 'iopin'), ('vss', 'iopin')],
         'devices': [
-            nfet('M1', 268, 0.25, 134, 'x', 'gate', 'source', 'vss',
-                 '2 um fingers, 16.75 x MB, L sets vip3 at the gate above 0.7 V'),
-            mim('Cex', 0.15e-12, 'gate', 'source', 'second arm of the pi with Cgs'),
+            nfet('M1', 268, 0.26, 134, 'x', 'gate', 'source', 'vss',
+                 '2 um fingers, 16.75 x MB, L = 0.26 contacts both gate ends'),
+            mim('Cex', 0.04e-12, 'gate', 'source', 'second arm of the pi with Cgs and the gate wiring'),
             nfet('M2', 60, 0.15, 30, 'drain', 'g2', 'x', 'vss', 'main cascode'),
             nfet('M3', 240, 0.15, 120, 'vdd', 'g3', 'x', 'vss', '4 x M2, keeps 1/5 of the signal in M2'),
-            nfet('MB', 16, 0.25, 8, 'iref', 'iref', 'vss', 'vss', 'replica of 8 M1 fingers'),
+            nfet('MB', 16, 0.26, 8, 'iref', 'iref', 'vss', 'vss', 'replica of 8 M1 fingers'),
             res('Rg', 0.69, 60, 'iref', 'gate', 'vss', '29 kohm, under 0.1 dB at the gate'),
             mim('Cb', 0.8e-12, 'iref', 'vss', 'keeps MB noise off the gate'),
             res('R2', 0.69, 10, 'vdd', 'g2', 'vss', 'M2 gate stays grounded at rf'),
             mim('C2', 1.8e-12, 'g2', 'vss', 'M2 gate decoupling'),
-            res('Rq', 5.73, 5, 'drain', 'vdd', 'vss', '360 ohm de-Q, sets gain and damps the follower'),
-            mim('Ct', 0.5e-12, 'drain', 'vdd', 'tunes Ld to 2.44 GHz'),
+            res('Rq', 5.73, 6, 'drain', 'vdd', 'vss', '410 ohm de-Q, sets gain and damps the follower'),
+            mim('Ct', 0.4e-12, 'drain', 'vdd', 'tunes Ld to 2.44 GHz'),
             nfet('Mi1n', 1, 0.15, 1, 'nlg', 'low_gain', 'vss', 'vss', 'mode inverter'),
             pfet('Mi1p', 2, 0.15, 1, 'nlg', 'low_gain', 'vdd', 'vdd', 'mode inverter'),
             nfet('Mi2n', 1, 0.15, 1, 'lgb', 'nlg', 'vss', 'vss', 'regenerates the pin on vdd'),
@@ -94,12 +94,14 @@ CELLS = {
             mim('C3', 1.8e-12, 'g3', 'vss', 'M3 gate decoupling'),
             pfet('Msh', 160, 0.15, 80, 'shd', 'nlg', 'vdd', 'vdd', '17 ohm on, small beside Rsh'),
             *parallel('Rsh', 4, 5.73, 1.2, 'drain', 'shd', 'four in parallel, 33 ohm'),
-            mim('Cdec', 40e-12, 'vdd', 'vss', 'under 2 ohm at 2.44 GHz', units=4),
-            *damped_decap('Cdd', 60e-12, 'vdd', 'dmp', 'Rdd', 'damps the supply feed near 0.7 GHz', units=6),
-            wire_load('Cw1', 30e-15, 'gate', 'estimated wire load, gate bus'),
-            wire_load('Cw2', 20e-15, 'source', 'estimated wire load, source to Ls'),
-            wire_load('Cw3', 30e-15, 'drain', 'estimated wire load, drain to Ld and buffer'),
-            wire_load('Cw4', 15e-15, 'x', 'estimated wire load, cascode node'),
+        ],
+    },
+    'lna_decap': {
+        'ports': [('vdd', 'iopin'), ('vss', 'iopin')],
+        'devices': [
+            mim('Cdec', 39.6e-12, 'vdd', 'vss', '22 units of 30 um', units=22),
+            *damped_decap('Cdd', 59.4e-12, 'vdd', 'dmp', 'Rdd', 'damps the supply feed near 0.7 GHz',
+                          units=33, count=16, width=5.73),
         ],
     },
     'lna_buffer': {
@@ -107,12 +109,13 @@ CELLS = {
                   ('vss', 'iopin')],
         'devices': [
             nfet('MF', 80, 0.15, 40, 'vdd_buf', 'drain', 'src', 'vss', 'follower, 15 mS'),
-            nfet('MS', 128, 0.25, 64, 'src', 'gs', 'vss', 'vss', '8 x MB, 1.2 mA'),
+            nfet('MS', 128, 0.26, 64, 'src', 'gs', 'vss', 'vss', '8 x MB, 1.2 mA'),
             res('Rf', 0.69, 50, 'iref', 'gs', 'vss', 'sink gate filter'),
             mim('Cf', 0.2e-12, 'gs', 'vss', 'sink gate filter'),
-            mim('Cout', 5e-12, 'src', 'rfout', '13 ohm at 2.44 GHz'),
-            mim('Cdecb', 10e-12, 'vdd_buf', 'vss', 'follower drain decoupling'),
-            *damped_decap('Cbd', 20e-12, 'vdd_buf', 'dmpb', 'Rbd', 'damps the supply feed near 0.9 GHz', units=2),
+            mim('Cout', 5e-12, 'src', 'rfout', '13 ohm at 2.44 GHz', units=3),
+            mim('Cdecb', 10e-12, 'vdd_buf', 'vss', 'follower drain decoupling', units=6),
+            *damped_decap('Cbd', 20e-12, 'vdd_buf', 'dmpb', 'Rbd', 'damps the supply feed near 0.9 GHz',
+                          units=12, count=8, width=5.73),
             wire_load('Cw1', 20e-15, 'drain', 'estimated wire load, follower gate'),
             wire_load('Cw2', 20e-15, 'src', 'estimated wire load, follower source'),
         ],
