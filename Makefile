@@ -52,6 +52,31 @@ records: netlists setup
 	signoff sim signoff/safegain.toml power --corner tt,ff_cold --at vdd=1.62,1.8,1.98 --samples 0 \
 		--out build/records/power | tee doc/records/core_current_vdd.txt
 
+# crossings of the specification's ranges, run outside CI and recorded with their failures;
+# SOURCE=extracted runs them again on the drawn layouts
+SOURCE ?= schematic
+CROSSINGS_SIM = signoff sim crossings/crossings.toml $(if $(filter schematic,$(SOURCE)),--schematic) -j 4
+CROSSINGS_OUT := build/crossings/$(SOURCE)
+CROSSINGS_RECORD := doc/records/crossings_$(SOURCE).txt
+
+.PHONY: crossings
+
+# signoff sim exits non-zero on a crash but not on a missed row, and pipefail keeps its status through tee
+crossings: private SHELL := /bin/bash
+crossings: private .SHELLFLAGS := -o pipefail -c
+crossings: netlists setup
+	@mkdir -p doc/records
+	$(CROSSINGS_SIM) sp noise --corner ff_cold_rc_high,ff_hot_vdd_low,ff_hot --samples 0 \
+		--out $(CROSSINGS_OUT)/corners | tee $(CROSSINGS_RECORD)
+	$(CROSSINGS_SIM) pad --corner ss_hot,ss_cold,ff_cold --samples 0 \
+		--out $(CROSSINGS_OUT)/pad | tee -a $(CROSSINGS_RECORD)
+	$(CROSSINGS_SIM) lg_half --corner ss_cold,ff_cold,ff_cold_rc_high --samples 0 \
+		--out $(CROSSINGS_OUT)/lg_half | tee -a $(CROSSINGS_RECORD)
+	$(CROSSINGS_SIM) sp --corner ss_hot_rc_low --samples 20 \
+		--out $(CROSSINGS_OUT)/sp_mismatch | tee -a $(CROSSINGS_RECORD)
+	$(CROSSINGS_SIM) lg_half --corner ff_cold_rc_high --samples 20 \
+		--out $(CROSSINGS_OUT)/lg_half_mismatch | tee -a $(CROSSINGS_RECORD)
+
 plots: netlists setup
 	PYTHONPATH=$(CURDIR) MPLCONFIGDIR=$(CURDIR)/build/cache/matplotlib python3 doc/plots.py
 

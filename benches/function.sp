@@ -1,19 +1,10 @@
 safegain transient gain through the whole circuit, high gain then low gain
-.include $ROOT/spice/coil.spice
-.include $ROOT/spice/safegain.spice
+.include $ROOT/benches/harness.spice
 
 * -40 dBm available at 2.44 GHz: 3.162 mV peak across a matched load, twice that open
 vsrc src 0 dc 0 sin(0 6.3246m 2.44e9 0 0 0)
 rsrc src rfin 50
 rmix rfout 0 500
-cmix rfout 0 150f
-
-vdd vdd_ext 0 {vdd}
-lvdd vdd_ext vdd 1n
-vbuf vdd_buf_ext 0 {vdd}
-lbuf vdd_buf_ext vdd_buf 1n
-vref vref 0 {vdd}
-iref vref iref 150u
 
 * the mode pin rises at 40 ns from a driver apart from vdd
 vmode mode 0 pulse(0 {vdd} 40n 1n 1n 1 2)

@@ -1,18 +1,10 @@
 safegain noise figure, high gain, 16 channel centres
-.include $ROOT/spice/coil.spice
-.include $ROOT/spice/safegain.spice
+.include $ROOT/benches/harness.spice
 
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 rmix rfout 0 500
-cmix rfout 0 150f
 
-vdd vdd_ext 0 {vdd}
-lvdd vdd_ext vdd 1n
-vbuf vdd_buf_ext 0 {vdd}
-lbuf vdd_buf_ext vdd_buf 1n
-vref vref 0 {vdd}
-iref vref iref 150u
 vmode low_gain 0 0
 
 xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain

@@ -1,17 +1,8 @@
 safegain low gain with the mode pin at another supply's level
-.include $ROOT/spice/coil.spice
-.include $ROOT/spice/safegain.spice
+.include $ROOT/benches/harness.spice
 
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-cmix rfout 0 150f
-
-vdd vdd_ext 0 {vdd}
-lvdd vdd_ext vdd 1n
-vbuf vdd_buf_ext 0 {vdd}
-lbuf vdd_buf_ext vdd_buf 1n
-vref vref 0 {vdd}
-iref vref iref 150u
 
 * first at vdd, then at the other end of the 1.62 to 1.98 V range
 .param other=0

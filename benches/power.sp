@@ -1,17 +1,8 @@
 safegain idle currents in both gain modes
-.include $ROOT/spice/coil.spice
-.include $ROOT/spice/safegain.spice
+.include $ROOT/benches/harness.spice
 
 rsrc rfin 0 50
 rmix rfout 0 500
-cmix rfout 0 150f
-
-vdd vdd_ext 0 {vdd}
-lvdd vdd_ext vdd 1n
-vbuf vdd_buf_ext 0 {vdd}
-lbuf vdd_buf_ext vdd_buf 1n
-vref vref 0 {vdd}
-iref vref iref 150u
 
 * the mode pin is driven apart from vdd, through a driver's 100 ohm
 vmode mode 0 pulse(0 {vdd} 400n 1n 1n 1 2)

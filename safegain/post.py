@@ -8,6 +8,7 @@ import numpy as np
 
 from safegain import dcsweep, noise, sparams, tran
 from safegain.touchstone import read_touchstone
+from safegain.wrdata import parse_number
 
 
 class UsageError(ValueError):
@@ -21,10 +22,8 @@ class _Parser(argparse.ArgumentParser):
         raise UsageError(message)
 
 
-def reduce_sp(folder):
-    networks = {
-        mode: sparams.renormalize(read_touchstone(folder / f"{mode}.s2p")) for mode in ("hg", "lg")
-    }
+def reduce_sp(folder, modes=("hg", "lg")):
+    networks = {mode: sparams.renormalize(read_touchstone(folder / f"{mode}.s2p")) for mode in modes}
 
     figures = []
     for name, figure in (("gain_db", sparams.voltage_gain_db), ("s11_db", sparams.s11_db)):
@@ -61,7 +60,7 @@ def corner_temperature(option):
     if text is None or not text.strip():
         raise UsageError("no corner temperature, give --temp or set SIGNOFF_TEMP")
     try:
-        return float(text)
+        return parse_number(text.strip())
     except ValueError:
         raise UsageError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
 
@@ -92,26 +91,33 @@ def reduce_function(folder, options):
     return figures
 
 
+def _count(text):
+    if not text.isascii() or not text.isdigit():
+        raise ValueError(f"not a whole number: {text!r}")
+    return int(text)
+
+
 def _parser():
     parser = _Parser(prog="python3 -m safegain.post")
     benches = parser.add_subparsers(dest="bench", required=True)
 
-    benches.add_parser("sp", help="hg.s2p and lg.s2p")
+    sp = benches.add_parser("sp", help="hg.s2p and lg.s2p")
+    sp.add_argument("--modes", nargs="+", choices=("hg", "lg"), default=["hg", "lg"], help="gain modes to read")
     benches.add_parser("pin", help="lg_ref.s2p and lg_pin.s2p")
     m1 = benches.add_parser("m1", help="m1_dc.txt")
-    m1.add_argument("--bias-ma", type=float, nargs="+", required=True, help="bias currents to judge (mA)")
+    m1.add_argument("--bias-ma", type=parse_number, nargs="+", required=True, help="bias currents to judge (mA)")
 
     noise_parser = benches.add_parser("noise", help="noise.txt")
-    noise_parser.add_argument("--temp", type=float, help="corner temperature in C (else SIGNOFF_TEMP)")
+    noise_parser.add_argument("--temp", type=parse_number, help="corner temperature in C (else SIGNOFF_TEMP)")
 
     function = benches.add_parser("function", help="tran.txt")
-    function.add_argument("--edge-ns", type=float, required=True, help="gain mode change (ns)")
-    function.add_argument("--hg-window-ns", type=float, nargs=2, required=True, metavar=("START", "STOP"))
-    function.add_argument("--lg-window-ns", type=float, nargs=2, required=True, metavar=("START", "STOP"))
-    function.add_argument("--f0", type=float, required=True, help="tone frequency (Hz)")
-    function.add_argument("--pin-dbm", type=float, required=True, help="available tone power (dBm)")
+    function.add_argument("--edge-ns", type=parse_number, required=True, help="gain mode change (ns)")
+    function.add_argument("--hg-window-ns", type=parse_number, nargs=2, required=True, metavar=("START", "STOP"))
+    function.add_argument("--lg-window-ns", type=parse_number, nargs=2, required=True, metavar=("START", "STOP"))
+    function.add_argument("--f0", type=parse_number, required=True, help="tone frequency (Hz)")
+    function.add_argument("--pin-dbm", type=parse_number, required=True, help="available tone power (dBm)")
     function.add_argument(
-        "--final-periods", type=int, required=True, help="periods averaged for the settled amplitude"
+        "--final-periods", type=_count, required=True, help="periods averaged for the settled amplitude"
     )
     return parser
 
@@ -124,7 +130,7 @@ def main(argv=None):
         # non-finite results are caught below, so numpy need not warn about them
         with np.errstate(divide="ignore", invalid="ignore"):
             if options.bench == "sp":
-                figures = reduce_sp(folder)
+                figures = reduce_sp(folder, dict.fromkeys(options.modes))
             elif options.bench == "pin":
                 figures = reduce_pin(folder)
             elif options.bench == "m1":

@@ -64,12 +64,23 @@ def mu(network):
 
 
 def band_extremes(frequency, values, start=BAND[0], stop=BAND[1]):
-    """Least and greatest of values at the points from start to stop inclusive."""
+    """Least and greatest of values at the points from start to stop inclusive.
+
+    The data must reach both edges, so that a sweep cut short is not judged
+    on part of the band.
+    """
     frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values, dtype=float)
 
     # allow for the rounding of printed frequencies at the band edges
     slack = 1e-9 * stop
+    if len(frequency) == 0:
+        raise BandError(f"no points from {start:g} to {stop:g} Hz")
+    if frequency.min() > start + slack or frequency.max() < stop - slack:
+        raise BandError(
+            f"data from {frequency.min():g} to {frequency.max():g} Hz"
+            f" do not reach both edges of {start:g} to {stop:g} Hz"
+        )
     inside = (frequency >= start - slack) & (frequency <= stop + slack)
     if not np.any(inside):
         raise BandError(f"no points from {start:g} to {stop:g} Hz")

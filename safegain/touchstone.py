@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from safegain.wrdata import numeric_table
+from safegain.wrdata import numeric_table, parse_number
 
 
 class TouchstoneError(ValueError):
@@ -42,7 +42,8 @@ def read_touchstone(path, ports=2):
 
     options = None
     rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
+    lines = text.splitlines()
+    for number, line in enumerate(lines, start=1):
         line = line.split("!", 1)[0].strip()
         if not line:
             continue
@@ -63,6 +64,10 @@ def read_touchstone(path, ports=2):
         raise TouchstoneError(f"{path}: no option line")
     if not rows:
         raise TouchstoneError(f"{path}: no data")
+
+    # a last row without its line end may have been cut inside a number
+    if rows[-1][0] == len(lines) and not text.endswith(("\n", "\r")):
+        raise TouchstoneError(f"{path}:{len(lines)}: last row has no line end (truncated file?)")
 
     # one full row per frequency for a two-port
     columns = 1 + 2 * ports * ports
@@ -122,7 +127,7 @@ def _parse_options(path, number, line):
             if index + 1 >= len(tokens):
                 raise TouchstoneError(f"{path}:{number}: option line ends after R")
             try:
-                resistance = float(tokens[index + 1])
+                resistance = parse_number(tokens[index + 1])
             except ValueError:
                 raise TouchstoneError(
                     f"{path}:{number}: bad reference resistance {tokens[index + 1]!r}"

@@ -1,11 +1,22 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
+# python's float() also takes 1_5, nan, inf and non-ASCII digits
+NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
+
 
 class WrdataError(ValueError):
     pass
+
+
+def parse_number(text):
+    """Value of a plain decimal number such as 2400, -0.5 or 1.234e+09, else ValueError."""
+    if NUMBER.fullmatch(text) is None:
+        raise ValueError(f"not a number: {text!r}")
+    return float(text)
 
 
 def numeric_table(path, rows, width, error, hint=""):
@@ -16,7 +27,7 @@ def numeric_table(path, rows, width, error, hint=""):
             raise error(f"{path}:{number}: {len(tokens)} columns, {width} expected{hint}")
         for column, token in enumerate(tokens):
             try:
-                value = float(token)
+                value = parse_number(token)
             except ValueError:
                 raise error(f"{path}:{number}: not a number: {token!r}") from None
             if not math.isfinite(value):
@@ -44,9 +55,9 @@ def read_wrdata(path, name=None):
     if not lines:
         raise WrdataError(f"{path}: no data")
 
-    # optional header line
+    # optional header line, which holds no number, so a garbled first row is not taken for names
     header = None
-    if not _is_number(lines[0][1][0]):
+    if not any(_is_number(token) for token in lines[0][1]):
         header = [token.lower() for token in lines[0][1]]
         lines = lines[1:]
     if not lines:
@@ -81,8 +92,4 @@ def read_wrdata(path, name=None):
 
 
 def _is_number(token):
-    try:
-        float(token)
-    except ValueError:
-        return False
-    return True
+    return NUMBER.fullmatch(token) is not None

@@ -56,6 +56,7 @@ HG = {
     2.44e9: (16.0, -9.0, 4.0),
     2.48e9: (15.0, -15.0, 5.0),
     6e9: (2.0, -1.0, 1.25),
+    1e10: (-3.0, -1.0, 2.0),
 }
 LG = {
     1e8: (-1.0, -2.0, 1.1),
@@ -90,6 +91,19 @@ def test_sp_figures(tmp_path, write_s2p, monkeypatch, capsys):
         ("lg_s11_db", -10.0),
         ("hg_mu_min", 1.25),
         ("lg_mu_min", 1.1),
+    ]
+    result = figures(out)
+    assert [name for name, _ in result] == [name for name, _ in expected]
+    np.testing.assert_allclose([value for _, value in result], [value for _, value in expected], atol=1e-4)
+
+
+def test_sp_low_gain_alone(tmp_path, write_s2p, monkeypatch, capsys):
+    write_mode(write_s2p, tmp_path / "lg.s2p", LG)
+    code, out, err = run(["sp", "--modes", "lg"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0, err
+    expected = [
+        ("lg_gain_db", -6.0), ("lg_gain_db", -4.0), ("lg_s11_db", -20.0), ("lg_s11_db", -10.0), ("lg_mu_min", 1.1)
     ]
     result = figures(out)
     assert [name for name, _ in result] == [name for name, _ in expected]
@@ -140,9 +154,16 @@ def test_sp_fails_on_empty_band(tmp_path, write_s2p, monkeypatch, capsys):
     assert_failed(*run(["sp"], tmp_path, monkeypatch, capsys))
 
 
+def test_sp_fails_on_sweep_short_of_the_stability_span(tmp_path, write_s2p, monkeypatch, capsys):
+    table = {f: HG[f] for f in HG if f <= 6e9}
+    write_mode(write_s2p, tmp_path / "hg.s2p", table)
+    write_mode(write_s2p, tmp_path / "lg.s2p", LG)
+    assert_failed(*run(["sp"], tmp_path, monkeypatch, capsys))
+
+
 def test_sp_fails_on_non_finite_figure(tmp_path, write_s2p, monkeypatch, capsys):
     # an isolating two-port has S21 = 0, so its gain is -inf dB
-    rows = [f" {f:.6e}  0.3 0  0 0  0 0  0.5 0" for f in (1e8, 2.44e9, 1e10)]
+    rows = [f" {f:.6e}  0.3 0  0 0  0 0  0.5 0" for f in (1e8, 2.405e9, 2.44e9, 2.48e9, 1e10)]
     (tmp_path / "hg.s2p").write_text("# Hz S RI R 50\n" + "\n".join(rows) + "\n")
     write_mode(write_s2p, tmp_path / "lg.s2p", LG)
     assert_failed(*run(["sp"], tmp_path, monkeypatch, capsys))
@@ -241,7 +262,7 @@ def test_noise_temperature_option_wins(tmp_path, monkeypatch, capsys):
     assert figures(out)[1][1] == pytest.approx(10 * np.log10(2.0), abs=1e-4)
 
 
-@pytest.mark.parametrize("temperature", [None, "", "hot"])
+@pytest.mark.parametrize("temperature", [None, "", "hot", "2_7"])
 def test_noise_fails_without_temperature(tmp_path, monkeypatch, capsys, temperature):
     write_noise(tmp_path, np.full(16, 2.0), 27.0)
     assert_failed(*run(["noise"], tmp_path, monkeypatch, capsys, temperature=temperature))
@@ -320,6 +341,14 @@ def test_function_needs_every_option(tmp_path, monkeypatch, capsys, dropped):
     write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
     index = FUNCTION_OPTIONS.index(dropped)
     argv = FUNCTION_OPTIONS[:index] + FUNCTION_OPTIONS[index + 2:]
+    assert_failed(*run(argv, tmp_path, monkeypatch, capsys))
+
+
+@pytest.mark.parametrize("option, value", [("--f0", "2_44e9"), ("--pin-dbm", "4_0"), ("--final-periods", "2_0")])
+def test_function_options_are_plain_numbers(tmp_path, monkeypatch, capsys, option, value):
+    write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
+    argv = list(FUNCTION_OPTIONS)
+    argv[argv.index(option) + 1] = value
     assert_failed(*run(argv, tmp_path, monkeypatch, capsys))
 
 

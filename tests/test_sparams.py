@@ -110,7 +110,19 @@ def test_empty_band_raises():
 
 def test_non_finite_in_band_raises():
     with pytest.raises(sparams.BandError, match="non-finite"):
-        sparams.band_extremes([2.41e9, 2.42e9], [1.0, -np.inf])
+        sparams.band_extremes([2.405e9, 2.44e9, 2.48e9], [1.0, -np.inf, 2.0])
+
+
+@pytest.mark.parametrize("frequency", [[2.405e9, 2.42e9, 2.44e9], [2.44e9, 2.46e9, 2.48e9]])
+def test_band_needs_both_edges(frequency):
+    with pytest.raises(sparams.BandError, match="do not reach"):
+        sparams.band_extremes(frequency, [1.0, 2.0, 3.0])
+
+
+def test_file_that_stops_mid_band_raises(cases):
+    network = read_touchstone(cases / "half_band.s2p")
+    with pytest.raises(ValueError, match="do not reach"):
+        sparams.band_extremes(network.f, sparams.s11_db(network))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -121,3 +133,10 @@ def test_mu_min_in_both_orders(order):
     s = [[[0.3, 0], [2, value]] for value in s22]
     expected = min(1 / value for value, f in zip(s22, frequency) if f <= 1e10)
     assert sparams.mu_min(two_port(frequency, s)) == pytest.approx(expected, rel=1e-12)
+
+
+def test_mu_min_needs_the_whole_span():
+    frequency = [1e9, 3e9, 5e9]
+    s = [[[0.3, 0], [2, 0.5]]] * 3
+    with pytest.raises(sparams.BandError, match="do not reach"):
+        sparams.mu_min(two_port(frequency, s))

@@ -66,6 +66,22 @@ def test_garbled_file(cases):
         read_touchstone(cases / "garbled.s2p")
 
 
+def test_file_cut_in_its_last_row(cases):
+    with pytest.raises(TouchstoneError, match="no line end"):
+        read_touchstone(cases / "cut_last_row.s2p")
+
+
+def test_last_row_needs_its_line_end(tmp_path):
+    path = tmp_path / "case.s2p"
+    path.write_text(HEADER + ROW_1 + ROW_2.rstrip("\n"))
+    with pytest.raises(TouchstoneError, match="no line end"):
+        read_touchstone(path)
+
+    # a comment after the last row may lack it
+    path.write_text(HEADER + ROW_1 + ROW_2 + "! end")
+    assert read_touchstone(path).s[1, 1, 1] == pytest.approx(0.4 - 0.1j)
+
+
 def test_error_is_value_error():
     assert issubclass(TouchstoneError, ValueError)
 
@@ -82,12 +98,15 @@ def test_error_is_value_error():
         (HEADER + " 1.0e9  0.1 0.0  2.0 0.5\n" + ROW_2, "columns"),
         (HEADER + ROW_1 + " 2.0e9 0.2 0.1 1.5 0.7 0.02 0.0 0.4 -0.1 0.0\n", "columns"),
         (HEADER + ROW_1 + ROW_2.replace("1.5", "1..5"), "not a number"),
-        (HEADER + ROW_1 + ROW_2.replace("1.5", "nan"), "non-finite"),
-        (HEADER + ROW_1 + ROW_2.replace("1.5", "inf"), "non-finite"),
+        (HEADER + ROW_1 + ROW_2.replace("1.5", "1_5"), "not a number"),
+        (HEADER + ROW_1 + ROW_2.replace("1.5", "nan"), "not a number"),
+        (HEADER + ROW_1 + ROW_2.replace("1.5", "inf"), "not a number"),
+        (HEADER + ROW_1 + ROW_2.replace("1.5", "1e999"), "non-finite"),
         (HEADER + ROW_2 + ROW_1, "do not increase"),
         (HEADER + ROW_1 + ROW_1, "do not increase"),
         ("# Hz S RI R\n" + ROW_1, "ends after R"),
         ("# Hz S RI R fifty\n" + ROW_1, "bad reference resistance"),
+        ("# Hz S RI R 5_0\n" + ROW_1, "bad reference resistance"),
         ("# Hz S RI R -50\n" + ROW_1, "bad reference resistance"),
         ("# Hz S XY R 50\n" + ROW_1, "unknown option"),
         ("# Hz S RI MA R 50\n" + ROW_1, "given twice"),

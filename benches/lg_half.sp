@@ -1,0 +1,32 @@
+safegain s-parameters in low gain with half the supply decoupling
+.include $ROOT/benches/harness.spice
+
+* 50 ohm at rfin, mixer input at rfout; the port is 50 ohm and the reduction moves it to 500 ohm
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+vmode low_gain 0 {vdd}
+
+* top level without lna_decap, the route to it stays in xamp
+xmatch rfin in 0 lna_match
+xamp in rfout low_gain iref vdd vdd_buf 0 safegain_amp
+
+* half of lna_decap: 11 direct units, 16 damped units and 8 damping resistors
+xcdec vdd 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
+xcdd vdd damp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=16 m=16
+xrdd1 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
+xrdd2 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
+xrdd3 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
+xrdd4 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
+xrdd5 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
+xrdd6 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
+xrdd7 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
+xrdd8 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
+
+.control
+set num_threads=1
+let Rbase=50
+sp lin 1981 0.1e9 10e9
+wrs2p lg.s2p
+.endc
+.end
