@@ -76,7 +76,7 @@ The project needs ngspice 45, xschem, the SKY130 kit under `PDK_ROOT` and the si
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf schematics and symbols, typed out by `xschem/leaves.py` from its device tables |
+| xschem/ | Leaf schematics and symbols (lna_match, lna_core, lna_decap, lna_buffer) |
 | spice/ | `safegain.spice` (hand-written top level) and `coil.spice` |
 | benches/ | Plain ngspice decks: sp, noise, power, function, pin |
 | safegain/ | Python reductions of Touchstone, noise and transient data |

@@ -37,3 +37,15 @@ A sweep of 397 points from 0.1 to 10 GHz left three points in the band and none 
 ## Bench mechanics
 
 ngspice's `wrs2p` refuses to write without a vector named Rbase, so the sp decks set it. A parameter in braces can't be used inside `.control`, so the power bench takes the supply voltages from saved vectors, and the second gain mode is set by `alterparam` and `reset`. A save list stops `.sp` from keeping its S-parameters and stops `.noise` from running, so the sp, pin and noise decks keep every vector, while the transient decks save only what they measure.
+
+## Noise figure of 4.85 dB at ss_hot with the floorplan's wire loads
+
+The first cut carried 95 fF of estimated wire load in lna_core. A floorplan of the drawn core raised the estimate to 60 fF from the gate to vss (40 fF in the core and 20 fF of route from Lg), 30 fF from the gate to the source, 20 fF from the gate to x, 40 fF at x, and 40 fF each at the source and the drain. With these, the 0.8 ohm gate-resistance estimate and M1 at L = 0.26 um, the noise figure rose to 3.61 to 3.77 dB at tt and 4.60 to 4.85 dB at ss_hot, and high-gain S11 fell to -12.4 dB. The match was re-centred on the estimates by sweeping Cex, Ct, C1, Cdc, Lg and Rq at tt and ss_hot. Cex went from 0.15 to 0.04 pF, since the wiring now supplies most of the gate-source capacitance, Ct from 0.5 to 0.4 pF, C1 from 0.6 to 0.45 pF, and Rq from 360 to 410 ohm (L = 6 um). The noise figure is then 3.20 to 3.23 dB at tt, 3.99 to 4.05 dB at ss_hot and 4.11 to 4.12 dB at ss_hot_rc_low, on the schematic with the estimates. Widening M2 or adding 10 % of current to M1 moved the noise figure by less than 0.05 dB, because the input coil's loss dominates.
+
+## Low gain moved by the route to the decoupling
+
+With lna_decap as a cell beside the core, the dumped signal current of M3 returns through the route between the core's vdd and the decoupling, and the load is referred to the same node. An inductance in that route of 0.2 nH raised low gain by 0.5 dB at ss_cold and ff_cold, and 0.4 nH by 1.5 to 1.9 dB. A node of its own for M3's drain (7.2 pF of MIM to vss, fed from vdd through a 129 ohm res_high_po) cut that sensitivity by about 2.5 times, but raised low gain by about 1 dB and added four 30 um MIM units to the drawn core. lna_decap therefore abuts the core's vdd edge, the top level carries 0.2 nH for the route, and the datasheet states it as a maximum.
+
+## Damping resistor of lna_decap
+
+A res_high_po unit of 5.73 by 1 um measures 129 ohm at tt, of which about 72 ohm are the two heads, so 16 units in parallel make the 8 ohm that damps the 60 pF bank. The first cut's 30 um wide resistors have no generator in the kit.
