@@ -2,7 +2,10 @@ CELLS := lna_match lna_core lna_decap lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp noise power function pin m1
-CORNERS := tt,ss_cold,ss_hot,ff_cold
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 VENV := build/venv
 SYSTEM_PYTHON ?= /usr/bin/python3
@@ -10,7 +13,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 # signoff runs the bench scripts with the python3 it finds on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists main test pytest signoff pending records plots clean
+.PHONY: all setup netlists layout main test pytest signoff pending records plots clean
 
 all: netlists main
 
@@ -28,7 +31,16 @@ build/xschem/%.spice: xschem/%.sch xschemrc
 	HOME=$(CURDIR)/build/home xschem --rcfile xschemrc -n -s -q -x --netlist_path build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-main: netlists setup
+# magic exits 0 when its script fails, so the gds must be fresh
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl
+	test -f $@
+
+main: netlists layout setup
 	signoff sim signoff/safegain.toml $(BENCHES) --corner tt --samples 0 --out build/main
 	@cat build/main/spec/table.md
 
@@ -37,7 +49,7 @@ test: pytest signoff pending
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: netlists setup
+signoff: netlists layout setup
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
@@ -45,7 +57,7 @@ pending:
 	@cat signoff/pending
 
 # review cases run outside CI, recorded with their failures
-records: netlists setup
+records: netlists layout setup
 	@mkdir -p doc/records
 	signoff sim signoff/safegain.toml pin --corner $(CORNERS) --samples 0 --out build/records/pin \
 		| tee doc/records/mode_pin_level.txt
@@ -64,7 +76,7 @@ CROSSINGS_RECORD := doc/records/crossings_$(SOURCE).txt
 # signoff sim exits non-zero on a crash but not on a missed row, and pipefail keeps its status through tee
 crossings: private SHELL := /bin/bash
 crossings: private .SHELLFLAGS := -o pipefail -c
-crossings: netlists setup
+crossings: netlists layout setup
 	@mkdir -p doc/records
 	$(CROSSINGS_SIM) sp noise --corner ff_cold_rc_high,ff_hot_vdd_low,ff_hot --samples 0 \
 		--out $(CROSSINGS_OUT)/corners | tee $(CROSSINGS_RECORD)
@@ -77,8 +89,9 @@ crossings: netlists setup
 	$(CROSSINGS_SIM) lg_half --corner ff_cold_rc_high --samples 20 \
 		--out $(CROSSINGS_OUT)/lg_half_mismatch | tee -a $(CROSSINGS_RECORD)
 
-plots: netlists setup
+plots: netlists layout setup
 	PYTHONPATH=$(CURDIR) MPLCONFIGDIR=$(CURDIR)/build/cache/matplotlib python3 doc/plots.py
+	$(KLAYOUT_PYTHON) layout/render.py
 
 clean:
 	rm -rf build

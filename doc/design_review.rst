@@ -48,15 +48,15 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The M3 gate filter is about 7 ns, the pin is driven from a source apart from vdd, and the bench prints lg_gain_tran_db 140 ns after the edge with the settling time.
      - Rows lg_gain_tran and mode_settle at every corner (60 ns at tt, 75 ns at ss_cold).
    * - R7
-     - ss at 1.62 V and 85 C with the passives low is the gain and noise worst case, and no locked corner reaches it.
+     - ss at 1.62 V and 85 C with the passives low is the gain and noise worst case, and no locked corner reached it.
      - risks hg_gain
-     - Named as the worst case. The high-gain gain at ss_hot is 19.0 dB, so about 6 dB above the limit before the crossing's loss.
-     - Open: the sp and noise benches at that crossing and at ff, 1.98 V, -40 C with the passives high.
+     - The crossing is now the locked corner ss_hot_rc_low, where every row is judged in CI.
+     - Every row at ss_hot_rc_low. ``make crossings`` runs the sp and noise benches at ff, 1.98 V, -40 C with the passives high, at ff, 1.62 V, 85 C and at ff, 1.98 V, 85 C, recorded in doc/records/crossings_schematic.txt and crossings_extracted.txt.
    * - R8
      - About 0.3 pF of pad and ESD at rfin moves the worst S11 from -9 to about -6.6 dB.
      - risks S11 in the chip
-     - The datasheet tells the integrator to take the pad capacitance out of C1, which is 0.6 pF.
-     - Open: the sp bench at ss_hot, ss_cold and ff_cold with 0.3 pF at rfin and C1 reduced by 0.3 pF.
+     - The datasheet tells the integrator to take the pad capacitance out of C1, which is 0.45 pF.
+     - ``make crossings`` runs benches/pad.sp (0.3 pF at rfin, C1 reduced by 0.3 pF) at ss_hot, ss_cold and ff_cold, with rows of the crossings configuration for gain, S11 and mu.
    * - S1
      - An amplitude-only cubic fit sees only the real part of a complex cubic term, so a true IIP3 of -8 dBm with the cubic term at 110 degrees reads about -3.3 dBm and passes.
      - risks lg_iip3

@@ -28,11 +28,4 @@ cw_gate lg_out vss 20f
 cw_source source_pin vss 20f
 cw_drain drain vss 30f
 
-* wire loads inside the core, until it is drawn
-cwc_gate gate vss 40f
-cwc_gate_source gate source 30f
-cwc_gate_x gate xcore.x 20f
-cwc_source source vss 20f
-cwc_x xcore.x vss 40f
-cwc_drain drain vss 10f
 .ends safegain_amp

@@ -1,0 +1,491 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
+# Coordinates are in um from the outer corner of the vss ring.
+
+drc off
+load lna_core
+
+proc um {value} {format %.3fum [expr {round($value * 200) / 200.0}]}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+# Magic's via boxes hold the least enclosure on every side, but the rules want
+# more on one axis, so both metals are grown along that axis.
+proc via {level x0 y0 x1 y1 {axis y}} {
+    switch $level {
+        1 {set grow {0.03 0 0.03 0}}
+        2 {set grow {0.045 0 0.025 0.025}}
+        3 {set grow {0.03 0.03 0.03 0.03}}
+    }
+    lassign $grow below_along below_side above_along above_side
+    foreach layer [list m$level m[expr {$level + 1}]] along [list $below_along $above_along] \
+            side [list $below_side $above_side] {
+        if {$axis eq "y"} {
+            rect $layer [expr {$x0 - $side}] [expr {$y0 - $along}] [expr {$x1 + $side}] [expr {$y1 + $along}]
+        } else {
+            rect $layer [expr {$x0 - $along}] [expr {$y0 - $side}] [expr {$x1 + $along}] [expr {$y1 + $side}]
+        }
+    }
+    rect via$level $x0 $y0 $x1 $y1
+}
+
+proc stack {from to x0 y0 x1 y1 {axis y}} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x0 $y0 $x1 $y1 $axis
+    }
+}
+
+proc device {kind args} {
+    global made
+    set key [concat $kind $args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args]
+    }
+    return $made($key)
+}
+
+# getcell puts the device's centre at x y
+proc place {name cell x y {turn 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $turn child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+proc pin {name index layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make $index
+}
+
+# floorplan
+set width 85.7
+set height 74.0
+set mirror_x 26.5
+set row_b 12.3
+set row_a 15.5
+set input_x [expr {$mirror_x + 20.645}]
+set cascode_x 5.5
+set cascode_end [expr {$cascode_x + 72.0}]
+set cascode_y 25.5
+set load_y 28.5
+set rail_y 39.3
+set tap_y 22.2
+
+# devices
+set mirror [device nfet_01v8 w 2 l 0.26 nf 3 guard 0]
+set input [device nfet_01v8 w 2 l 0.26 nf 67 guard 0]
+set cascode [device nfet_01v8 w 2 l 0.15 nf 150 guard 0]
+set shunt [device pfet_01v8 w 2 l 0.15 nf 40 m 2 guard 1 viagt 100 viagb 100]
+set inverter_n [device nfet_01v8 w 1 l 0.15 nf 1 guard 0]
+set inverter_p [device pfet_01v8 w 2 l 0.15 nf 1 guard 1 viagl 100]
+set inverter_p2 [device pfet_01v8 w 2 l 0.15 nf 2 guard 1 viagl 100 viagr 100]
+set rg_half [device res_high_po_0p69 w 0.69 l 30 guard 0]
+set r2 [device res_high_po_0p69 w 0.69 l 10 guard 0]
+set r3 [device res_high_po_0p69 w 0.69 l 5 guard 0]
+set rq [device res_high_po_5p73 w 5.73 l 6 guard 0]
+set rsh [device res_high_po_5p73 w 5.73 l 1.2 guard 0]
+set cex [device cap_mim_m3_1 w 4.47 l 4.47]
+set cb [device cap_mim_m3_1 w 20 l 20]
+set c30 [device cap_mim_m3_1 w 30 l 30]
+set ct [device cap_mim_m3_1 w 14.14 l 14.14]
+load lna_core
+
+# M1 rows, with three-finger mirror segments at both ends
+proc left_strip {i} {expr {$::mirror_x + 0.55 * $i}}
+proc input_strip {i} {expr {$::mirror_x + 2.22 + 0.55 * $i}}
+proc right_strip {i} {expr {$::mirror_x + 39.64 + 0.55 * $i}}
+
+foreach y [list $row_a $row_b] row {a b} {
+    place mb_left_$row $mirror [expr {$mirror_x + 0.825}] $y
+    place m1_$row $input $input_x $y
+    place mb_right_$row $mirror [expr {$mirror_x + 40.465}] $y
+}
+
+# M1 sources on even strips, x on odd strips
+foreach y [list $row_a $row_b] {
+    for {set i 0} {$i <= 67} {incr i} {
+        set x [input_strip $i]
+        if {$i % 2 == 0} {
+            via 1 [expr {$x - 0.13}] [expr {$y + 0.47}] [expr {$x + 0.13}] [expr {$y + 0.85}]
+            via 1 [expr {$x - 0.13}] [expr {$y - 0.85}] [expr {$x + 0.13}] [expr {$y - 0.47}]
+        } else {
+            via 1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+        }
+    }
+    foreach {low high} {0.47 0.85 -0.85 -0.47} {
+        rect m2 [expr {[input_strip 0] - 0.16}] [expr {$y + $low}] [expr {[input_strip 66] + 0.16}] [expr {$y + $high}]
+        rect m3 [expr {[input_strip 0] - 0.13}] [expr {$y + $low}] [expr {[input_strip 66] + 0.13}] [expr {$y + $high}]
+        rect via2 [expr {[input_strip 0] - 0.08}] [expr {$y + $low + 0.025}] \
+            [expr {[input_strip 66] + 0.08}] [expr {$y + $high - 0.025}]
+    }
+    # x stays on metal 2 between the source straps and rises only at the right end
+    rect m2 [expr {[input_strip 1] - 0.16}] [expr {$y - 0.15}] [expr {[input_strip 67] + 0.16}] [expr {$y + 0.15}]
+    rect m3 [expr {[input_strip 61] - 0.13}] [expr {$y - 0.165}] [expr {$mirror_x + 43.0}] [expr {$y + 0.165}]
+    rect via2 [expr {[input_strip 61] - 0.08}] [expr {$y - 0.14}] [expr {[input_strip 67] + 0.08}] [expr {$y + 0.14}]
+}
+
+# M1 gate bars above, between and below the rows, strapped up to metal 3
+set bar_x0 [expr {$mirror_x + 2.35}]
+set bar_x1 [expr {$mirror_x + 38.94}]
+set gate_x0 [expr {$input_x - 3.0}]
+set gate_x1 [expr {$input_x - 0.5}]
+foreach {bar0 bar1 line0 line1} [list \
+        [expr {$row_a + 1.16}] [expr {$row_a + 1.76}] [expr {$row_a + 1.26}] [expr {$row_a + 1.90}] \
+        [expr {$row_b + 1.16}] [expr {$row_a - 1.16}] [expr {$row_b + 1.26}] [expr {$row_a - 1.26}] \
+        [expr {$row_b - 1.76}] [expr {$row_b - 1.16}] [expr {$row_b - 1.90}] [expr {$row_b - 1.26}]] {
+    rect m1 $bar_x0 $bar0 $bar_x1 $bar1
+    rect m2 $bar_x0 $bar0 $bar_x1 $bar1
+    rect via1 [expr {$bar_x0 + 0.05}] $bar0 [expr {$bar_x1 - 0.05}] $bar1
+    rect m3 $bar_x0 $line0 $bar_x1 $line1
+    rect via2 [expr {$bar_x0 + 0.08}] [expr {max($bar0, $line0) + 0.025}] \
+        [expr {$bar_x1 - 0.08}] [expr {min($bar1, $line1) - 0.025}]
+    rect via3 [expr {$gate_x0 + 0.1}] [expr {$line0 + 0.04}] [expr {$gate_x1 - 0.1}] [expr {$line1 - 0.04}]
+}
+
+# Each mirror segment is a dummy finger at the row's end and two MB fingers.
+# MB's gates are strapped in the band between the rows, its drains in the half
+# rows next to that band and its sources in the far halves.
+proc mirror_segment {vss_strips iref_strip dummy mb_x0 mb_x1 stripe_x0 stripe_x1} {
+    global row_a row_b
+    foreach vss_low [list [expr {$row_a + 0.45}] [expr {$row_b - 0.95}]] \
+            iref_low [list [expr {$row_a - 0.95}] [expr {$row_b + 0.45}]] {
+        foreach strip $vss_strips {
+            via 1 [expr {$strip - 0.13}] $vss_low [expr {$strip + 0.13}] [expr {$vss_low + 0.5}]
+        }
+        via 1 [expr {$iref_strip - 0.13}] $iref_low [expr {$iref_strip + 0.13}] [expr {$iref_low + 0.5}]
+        set ends [lsort -real [concat $vss_strips $iref_strip]]
+        rect m2 [expr {[lindex $ends 0] - 0.16}] $vss_low [expr {[lindex $ends end] + 0.16}] [expr {$vss_low + 0.5}]
+    }
+
+    # dummy gate
+    via 1 [expr {$dummy - 0.13}] [expr {$row_a + 1.16}] [expr {$dummy + 0.13}] [expr {$row_a + 1.42}] x
+    via 1 [expr {$dummy - 0.13}] [expr {$row_b - 1.42}] [expr {$dummy + 0.13}] [expr {$row_b - 1.16}] x
+    rect m1 [expr {$dummy - 0.145}] [expr {$row_b + 1.16}] [expr {$dummy + 0.145}] [expr {$row_a - 1.16}]
+    via 1 [expr {$dummy - 0.13}] [expr {$row_b + 1.3}] [expr {$dummy + 0.13}] [expr {$row_a - 1.3}]
+    rect m2 $stripe_x0 [expr {$row_b - 2.6}] $stripe_x1 [expr {$row_a + 1.48}]
+
+    # MB gates and drains
+    rect m1 $mb_x0 [expr {$row_a + 1.16}] $mb_x1 [expr {$row_a + 1.39}]
+    rect m1 $mb_x0 [expr {$row_b - 1.39}] $mb_x1 [expr {$row_b - 1.16}]
+    rect m1 $mb_x0 [expr {$row_b + 1.16}] $mb_x1 [expr {$row_a - 1.16}]
+    via 1 [expr {$iref_strip - 0.13}] [expr {$row_b + 1.3}] [expr {$iref_strip + 0.13}] [expr {$row_a - 1.3}]
+    rect m2 [expr {$iref_strip - 0.13}] [expr {$row_b + 0.42}] [expr {$iref_strip + 0.13}] [expr {$row_a - 0.42}]
+
+    # iref up to metal 4
+    set centre [expr {($mb_x0 + $mb_x1) / 2.0}]
+    stack 2 4 [expr {$centre - 0.3}] [expr {$row_b + 1.32}] [expr {$centre + 0.3}] [expr {$row_a - 1.32}] x
+    rect m4 [expr {$centre - 0.6}] [expr {$row_b + 1.2}] [expr {$centre + 0.6}] [expr {$row_a + 3.1}]
+}
+mirror_segment [list [left_strip 0] [left_strip 1] [left_strip 3]] [left_strip 2] \
+    [expr {$mirror_x + 0.275}] [expr {$mirror_x + 0.68}] [expr {$mirror_x + 1.52}] \
+    [expr {$mirror_x - 0.16}] [expr {$mirror_x + 0.465}]
+mirror_segment [list [right_strip 0] [right_strip 2] [right_strip 3]] [right_strip 1] \
+    [expr {$mirror_x + 41.015}] [expr {$mirror_x + 39.77}] [expr {$mirror_x + 40.61}] \
+    [expr {$mirror_x + 40.855}] [expr {$mirror_x + 41.45}]
+
+# mirror vss down to the ring
+rect m2 [expr {$mirror_x - 0.16}] [expr {$row_b - 2.6}] [expr {$mirror_x + 41.45}] [expr {$row_b - 2.1}]
+foreach {x0 x1} [list [expr {$mirror_x - 0.16}] [expr {$mirror_x + 0.465}] \
+                      [expr {$mirror_x + 40.855}] [expr {$mirror_x + 41.45}]] {
+    rect m2 $x0 0.1 $x1 [expr {$row_b - 2.1}]
+    via 1 $x0 0.17 $x1 0.43 x
+}
+
+# source strap, straight down to the source pin
+set source_x0 [expr {$input_x + 0.75}]
+set source_x1 [expr {$input_x + 3.0}]
+rect m4 $source_x0 0 $source_x1 [expr {$row_a + 0.85}]
+foreach y [list $row_a $row_b] {
+    foreach {low high} {0.47 0.85 -0.85 -0.47} {
+        rect via3 [expr {$source_x0 + 0.1}] [expr {$y + $low + 0.03}] [expr {$source_x1 - 0.1}] [expr {$y + $high - 0.03}]
+    }
+}
+
+# gate bus down past Cex to the gate pin
+rect m4 $gate_x0 0 $gate_x1 [expr {$row_a + 1.90}]
+place cex $cex [expr {$input_x - 1.0}] 6.6
+
+# Rg is two 30 um halves in series, folded under the rows, which LVS merges
+# into one resistor. Both of its ends are at the left.
+set rg_x 41.5
+place rg_a $rg_half $rg_x 1.6 90
+place rg_b $rg_half $rg_x 3.2 90
+rect m1 [expr {$rg_x + 14.945}] 1.305 [expr {$rg_x + 17.05}] 3.495
+stack 1 4 [expr {$rg_x - 16.9}] 1.33 [expr {$rg_x - 16.1}] 1.87 x
+stack 1 4 [expr {$rg_x - 16.9}] 2.93 [expr {$rg_x - 16.1}] 3.47 x
+rect m4 [expr {$rg_x - 16.95}] 2.8 $gate_x1 3.6
+rect m4 22.3 0 [expr {$rg_x - 16.05}] 2.0
+
+# Cb, mirrored so that its bottom plate contact faces the ring
+set cb_x 12.22
+place cb $cb $cb_x 11.49 h
+rect m3 0.1 5.0 [expr {$cb_x - 10.9}] 6.0
+stack 1 3 0.15 5.1 0.5 5.9
+
+# iref over the rows into Cb's top plate
+rect m4 22.3 [expr {$row_a + 2.3}] [expr {$mirror_x + 40.79}] [expr {$row_a + 3.1}]
+
+# x up to the cascode row
+rect m3 [expr {$mirror_x + 42.0}] [expr {$row_b - 0.165}] [expr {$mirror_x + 43.0}] [expr {$cascode_y + 0.165}]
+
+# M2 and M3 share one diffusion on x, in finger pairs ordered M3 M3 M2 M3 M3
+place cascode $cascode [expr {$cascode_x + 36.0}] $cascode_y
+proc cascode_strip {i} {expr {$::cascode_x + 0.48 * $i}}
+proc cascode_gate {k} {expr {$::cascode_x + 0.48 * ($k + 0.5)}}
+proc is_m2 {pair} {expr {$pair % 5 == 2}}
+
+for {set i 0} {$i <= 150} {incr i} {
+    set x [cascode_strip $i]
+    if {$i % 2 == 0} {
+        set low -0.25
+    } elseif {[is_m2 [expr {($i - 1) / 2}]]} {
+        set low 0.45
+    } else {
+        set low -0.95
+    }
+    via 1 [expr {$x - 0.13}] [expr {$cascode_y + $low}] [expr {$x + 0.13}] [expr {$cascode_y + $low + 0.5}]
+}
+rect m2 [expr {[cascode_strip 0] - 0.16}] [expr {$cascode_y - 0.25}] [expr {[cascode_strip 150] + 0.16}] [expr {$cascode_y + 0.25}]
+rect m2 [expr {[cascode_strip 5] - 0.16}] [expr {$cascode_y + 0.45}] [expr {[cascode_strip 145] + 0.16}] [expr {$cascode_y + 0.95}]
+rect m2 [expr {[cascode_strip 1] - 0.16}] [expr {$cascode_y - 0.95}] 84.2 [expr {$cascode_y - 0.45}]
+rect m3 [expr {[cascode_strip 0] - 0.13}] [expr {$cascode_y - 0.165}] [expr {[cascode_strip 150] + 0.13}] [expr {$cascode_y + 0.165}]
+rect via2 [expr {[cascode_strip 0] - 0.08}] [expr {$cascode_y - 0.14}] [expr {[cascode_strip 150] + 0.08}] [expr {$cascode_y + 0.14}]
+
+# Below L = 0.26 the generator contacts even fingers under the row and odd
+# fingers above it. M3 pads are joined in runs onto the g3 line, and each M2
+# pad reaches past that line to the g2 line.
+proc span {side near far} {
+    global cascode_y
+    if {$side > 0} {return [list [expr {$cascode_y + $near}] [expr {$cascode_y + $far}]]}
+    return [list [expr {$cascode_y - $far}] [expr {$cascode_y - $near}]]
+}
+foreach side {1 -1} {
+    set run {}
+    for {set pair 0} {$pair <= 75} {incr pair} {
+        set centre [cascode_gate [expr {2 * $pair + ($side > 0)}]]
+        if {$pair < 75 && ![is_m2 $pair]} {
+            lappend run $centre
+            continue
+        }
+        if {[llength $run] > 0} {
+            lassign [span $side 1.16 1.60] y0 y1
+            rect m1 [expr {[lindex $run 0] - 0.145}] $y0 [expr {[lindex $run end] + 0.145}] $y1
+            lassign [span $side 1.20 1.60] y0 y1
+            rect via1 [expr {[lindex $run 0] - 0.115}] $y0 [expr {[lindex $run end] + 0.115}] $y1
+            set run {}
+        }
+        if {$pair < 75} {
+            lassign [span $side 1.16 2.33] y0 y1
+            rect m1 [expr {$centre - 0.145}] $y0 [expr {$centre + 0.145}] $y1
+            lassign [span $side 1.85 2.30] y0 y1
+            rect via1 [expr {$centre - 0.13}] $y0 [expr {$centre + 0.13}] $y1
+        }
+    }
+    lassign [span $side 1.20 1.60] y0 y1
+    rect m2 [expr {$cascode_x - 1.6}] $y0 [expr {[cascode_strip 150] + 0.2}] $y1
+    via 2 [expr {$cascode_x - 1.55}] $y0 [expr {$cascode_x - 0.95}] $y1 x
+    lassign [span $side 1.85 2.30] y0 y1
+    rect m2 [expr {[cascode_strip 0] - 0.2}] $y0 [expr {$cascode_end + 1.6}] $y1
+    via 2 [expr {$cascode_end + 0.95}] $y0 [expr {$cascode_end + 1.55}] $y1 x
+}
+
+# g3 lines join at the left end and go on to R3, g2 lines at the right end down to R2
+rect m3 [expr {$cascode_x - 1.6}] [expr {$cascode_y - 1.625}] [expr {$cascode_x - 0.9}] 29.0
+rect m3 [expr {$cascode_x - 1.6}] 28.4 10.3 29.0
+rect m3 [expr {$cascode_end + 0.9}] 3.8 [expr {$cascode_end + 1.6}] [expr {$cascode_y + 2.325}]
+rect m3 [expr {$cascode_end + 0.9}] 3.8 81.9 4.6
+
+# C2 and C3 fed from the upper gate lines
+stack 2 4 19.7 [expr {$cascode_y + 1.85}] 20.3 [expr {$cascode_y + 2.30}] x
+rect m4 19.6 [expr {$cascode_y + 1.85}] 20.4 43.5
+stack 2 4 35.7 [expr {$cascode_y + 1.20}] 36.3 [expr {$cascode_y + 1.60}] x
+rect m4 35.6 [expr {$cascode_y + 1.20}] 36.4 43.5
+
+# Rq and the Rsh units side by side, drain ends at the foot
+set rq_x 68.6
+set load_x0 [expr {$rq_x - 26.0 - 2.845}]
+place rq $rq $rq_x [expr {$load_y + 5.28}]
+foreach k {1 2 3 4} {
+    place rsh$k $rsh [expr {$rq_x - 6.5 * $k}] [expr {$load_y + 2.88}]
+}
+rect m1 $load_x0 [expr {$load_y + 0.26}] [expr {$rq_x + 2.845}] [expr {$load_y + 2.305}]
+rect m1 $load_x0 [expr {$load_y + 3.455}] [expr {$rq_x - 6.5 + 2.845}] [expr {$load_y + 5.5}]
+
+# drain from the cascode row up to the load
+foreach k {0 1 2 3 4} {
+    set x [expr {$rq_x - 6.5 * $k - 1.5}]
+    via 2 [expr {$x - 0.275}] [expr {$cascode_y + 0.495}] [expr {$x + 0.275}] [expr {$cascode_y + 0.95}] x
+    rect m3 [expr {$x - 0.3}] [expr {$cascode_y + 0.47}] [expr {$x + 0.3}] [expr {$load_y + 2.1}]
+    stack 1 3 [expr {$x - 0.275}] [expr {$load_y + 0.5}] [expr {$x + 0.275}] [expr {$load_y + 2.0}]
+}
+
+# drain to its pin and up to Ct
+stack 1 3 70.8 [expr {$load_y + 0.6}] 71.3 [expr {$load_y + 1.9}]
+rect m3 70.8 [expr {$load_y + 0.6}] $width [expr {$load_y + 1.9}]
+stack 1 4 69.6 [expr {$load_y + 0.5}] 70.9 [expr {$load_y + 2.0}]
+rect m4 69.5 [expr {$load_y + 0.4}] 71.0 43.0
+
+# Rq to the vdd rail
+via 1 66.0 [expr {$load_y + 8.5}] 71.0 [expr {$load_y + 10.05}] x
+rect m2 66.0 [expr {$load_y + 8.4}] 71.0 [expr {$rail_y + 0.7}]
+
+# Msh, two rows of 40 fingers in one n-well ring
+set shunt_x 28.5
+set shunt_y 33.6
+place msh $shunt $shunt_x $shunt_y
+proc shunt_strip {i} {expr {$::shunt_x - 9.6 + 0.48 * $i}}
+foreach side {1 -1} {
+    for {set i 0} {$i <= 40} {incr i} {
+        set x [shunt_strip $i]
+        set near [expr {$i % 2 == 0 ? 1.9 : 0.68}]
+        set y0 [expr {$side > 0 ? $shunt_y + $near : $shunt_y - $near - 0.6}]
+        via 1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y0 + 0.6}]
+    }
+
+    # vdd on the outer half rows, tied to the ring's contacted side
+    set edge [expr {$shunt_y + $side * 3.505}]
+    set inner [expr {$shunt_y + $side * 1.9}]
+    set ring [expr {$shunt_y + $side * 3.245}]
+    rect m2 [expr {$shunt_x - 9.76}] [expr {min($edge, $inner)}] [expr {$shunt_x + 9.76}] [expr {max($edge, $inner)}]
+    via 1 [expr {$shunt_x - 9.5}] [expr {min($edge, $ring)}] [expr {$shunt_x + 9.5}] [expr {max($edge, $ring)}] x
+
+    # shd on the inner half rows, out to the right
+    set y0 [expr {$side > 0 ? $shunt_y + 0.68 : $shunt_y - 1.28}]
+    rect m2 [expr {$shunt_x - 9.76}] $y0 [expr {$shunt_x + 11.9}] [expr {$y0 + 0.6}]
+}
+rect m2 [expr {$shunt_x + 11.3}] [expr {$shunt_y - 1.28}] [expr {$shunt_x + 11.9}] [expr {$shunt_y + 1.28}]
+via 1 [expr {$shunt_x + 11.35}] [expr {$shunt_y - 1.2}] [expr {$shunt_x + 11.85}] [expr {$load_y + 5.3}]
+rect m1 [expr {$shunt_x + 11.3}] [expr {$load_y + 3.455}] $load_x0 [expr {$load_y + 5.5}]
+rect m2 [expr {$shunt_x - 1.0}] [expr {$shunt_y + 3.3}] [expr {$shunt_x + 1.0}] [expr {$rail_y + 0.7}]
+
+# nlg on the three gate bars, out to the left past the ring
+foreach {y0 y1 x1} [list \
+        [expr {$shunt_y + 2.795}] [expr {$shunt_y + 3.025}] [expr {$shunt_x + 9.025}] \
+        [expr {$shunt_y - 0.385}] [expr {$shunt_y + 0.385}] [expr {$shunt_x + 9.505}] \
+        [expr {$shunt_y - 3.025}] [expr {$shunt_y - 2.795}] [expr {$shunt_x + 9.025}]] {
+    rect m1 [expr {$shunt_x - 11.3}] $y0 $x1 $y1
+    set centre [expr {($y0 + $y1) / 2.0}]
+    via 1 [expr {$shunt_x - 11.27}] [expr {$centre - 0.13}] [expr {$shunt_x - 10.73}] [expr {$centre + 0.13}] x
+}
+rect m2 [expr {$shunt_x - 11.3}] [expr {$shunt_y - 3.1}] [expr {$shunt_x - 10.7}] [expr {$shunt_y + 3.1}]
+
+# mode inverters, nfets under pfets
+set nfet_y 30.0
+set pfet_y 35.5
+place mi1n $inverter_n 2.6 $nfet_y
+place mi1p $inverter_p 2.6 $pfet_y
+place mi2n $inverter_n 6.6 $nfet_y
+place mi2p $inverter_p2 6.6 $pfet_y
+
+# low_gain in, nlg out
+rect m1 2.455 [expr {$nfet_y + 0.66}] 2.745 [expr {$pfet_y - 1.205}]
+rect m1 1.0 31.2 2.745 31.6
+via 1 1.0 31.2 1.26 31.6
+rect m2 0 31.2 1.26 31.6
+via 1 2.69 [expr {$nfet_y - 0.4}] 2.95 [expr {$nfet_y + 0.4}]
+via 1 2.69 [expr {$pfet_y - 0.4}] 2.95 [expr {$pfet_y + 0.4}]
+rect m2 2.69 [expr {$nfet_y - 0.4}] 2.95 [expr {$pfet_y + 0.4}]
+rect m2 2.69 32.4 [expr {$shunt_x - 10.7}] 32.7
+
+# nlg in, lgb out
+rect m1 6.215 [expr {$nfet_y + 0.66}] 6.745 [expr {$pfet_y - 1.205}]
+via 1 6.35 32.3 6.61 32.8 x
+via 1 6.71 [expr {$pfet_y + 1.205}] 6.97 [expr {$pfet_y + 1.465}] x
+rect m2 6.71 [expr {$pfet_y + 1.205}] 8.6 [expr {$pfet_y + 1.465}]
+rect m2 8.0 32.4 8.6 [expr {$pfet_y + 1.465}]
+stack 1 3 6.68 [expr {$nfet_y - 0.4}] 6.96 [expr {$nfet_y + 0.4}]
+stack 1 3 6.46 [expr {$pfet_y - 0.4}] 6.74 [expr {$pfet_y + 0.4}]
+rect m3 6.45 [expr {$nfet_y - 0.43}] 7.05 37.1
+
+# R3 from g3 to lgb
+place r3 $r3 10.0 33.8
+rect m3 9.7 28.4 10.3 30.9
+stack 1 3 9.72 29.4 10.28 30.9
+stack 1 3 9.72 36.5 10.28 38.0
+rect m3 6.45 36.5 10.3 37.1
+
+# gate pads left bare, grown to the least metal 1 area
+rect m1 2.455 28.85 2.745 [expr {$nfet_y - 0.66}]
+rect m1 6.455 28.85 6.745 [expr {$nfet_y - 0.66}]
+rect m1 2.455 [expr {$pfet_y + 1.205}] 2.745 37.1
+
+# inverter sources: vss below, vdd through the guard rings
+rect m1 0.3 28.1 6.2 28.5
+foreach x {2.38 6.38} {
+    rect m1 [expr {$x - 0.38}] [expr {$nfet_y - 0.4}] [expr {$x + 0.115}] $nfet_y
+    rect m1 [expr {$x - 0.38}] 28.1 [expr {$x - 0.08}] [expr {$nfet_y - 0.4}]
+}
+rect m1 1.725 [expr {$pfet_y - 0.2}] 2.495 [expr {$pfet_y + 0.2}]
+rect m1 5.465 [expr {$pfet_y - 0.2}] 6.235 [expr {$pfet_y + 0.2}]
+rect m1 6.965 [expr {$pfet_y - 0.2}] 7.735 [expr {$pfet_y + 0.2}]
+foreach x {1.68 5.42} {
+    via 1 $x 36.9 [expr {$x + 0.26}] 37.3
+    rect m2 $x 36.9 [expr {$x + 0.26}] [expr {$rail_y + 0.7}]
+}
+
+# R2 from g2 to vdd
+place r2 $r2 81.5 10.3
+stack 1 3 81.22 3.85 81.78 4.55
+via 1 81.22 16.25 81.78 16.75
+rect m2 81.2 16.2 84.2 16.8
+rect m2 83.5 16.2 84.2 [expr {$rail_y + 0.7}]
+
+# vdd rail
+rect m2 1.0 $rail_y $width [expr {$rail_y + 0.7}]
+
+# C2, C3 and Ct along the top, bottom plates of C2 and C3 to the ring
+set cap_y 57.0
+place c2 $c30 17.73 $cap_y h
+place c3 $c30 51.09 $cap_y
+place ct $ct 76.52 49.07
+rect m3 0.1 50.0 1.8 51.0
+stack 1 3 0.15 50.1 0.5 50.9
+rect m3 45.0 72.2 47.0 73.95
+stack 1 3 45.1 73.45 46.9 73.95 x
+rect m3 79.5 $rail_y 82.0 41.8
+rect via2 79.6 [expr {$rail_y + 0.05}] 81.9 [expr {$rail_y + 0.65}]
+
+# The cascode row would be more than 15 um from a tap (latch-up rule LU.2),
+# so a tap bar crosses the cell under it. Contacts stop short of the corners
+# and junctions, where the tap cannot enclose them.
+proc tap {x0 y0 x1 y1} {
+    rect psd $x0 $y0 $x1 $y1
+    rect li $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        rect psc [expr {$x0 + 0.5}] [expr {$y0 + 0.08}] [expr {$x1 - 0.5}] [expr {$y1 - 0.08}]
+        rect mcon [expr {$x0 + 0.5}] [expr {$y0 + 0.05}] [expr {$x1 - 0.5}] [expr {$y1 - 0.05}]
+    } else {
+        rect psc [expr {$x0 + 0.08}] [expr {$y0 + 0.5}] [expr {$x1 - 0.08}] [expr {$y1 - 0.5}]
+        rect mcon [expr {$x0 + 0.05}] [expr {$y0 + 0.5}] [expr {$x1 - 0.05}] [expr {$y1 - 0.5}]
+    }
+}
+tap 0 0 $width 0.33
+tap 0 [expr {$height - 0.33}] $width $height
+tap 0 0 0.33 $height
+tap [expr {$width - 0.33}] 0 $width $height
+tap 0 $tap_y $width [expr {$tap_y + 0.33}]
+foreach {x0 y0 x1 y1} [list \
+        0 0 $width 0.6 \
+        0 [expr {$height - 0.6}] $width $height \
+        0 0 0.6 $height \
+        [expr {$width - 0.6}] 0 $width $height \
+        0 [expr {$tap_y - 0.1}] $width [expr {$tap_y + 0.43}]] {
+    rect m1 $x0 $y0 $x1 $y1
+}
+
+# pins
+pin gate 1 m4 $gate_x0 0 $gate_x1 0.3
+pin source 2 m4 $source_x0 0 $source_x1 0.3
+pin drain 3 m3 [expr {$width - 0.3}] [expr {$load_y + 0.6}] $width [expr {$load_y + 1.9}]
+pin iref 4 m4 22.3 0 25.45 0.3
+pin low_gain 5 m2 0 31.2 0.3 31.6
+pin vdd 6 m2 [expr {$width - 0.3}] $rail_y $width [expr {$rail_y + 0.7}]
+pin vss 7 m1 0 20.0 0.3 21.0
+
+file mkdir build/layout
+select top cell
+gds write build/layout/lna_core.gds
+quit -noprompt
