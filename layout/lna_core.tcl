@@ -61,7 +61,7 @@ proc pin {name index layer x0 y0 x1 y1} {
 }
 
 # floorplan
-set width 85.7
+set width 119.3
 set height 74.0
 set mirror_x 26.5
 set row_b 12.3
@@ -73,6 +73,9 @@ set cascode_y 25.5
 set load_y 28.5
 set rail_y 39.3
 set tap_y 22.2
+set decap_x 101.7
+set decap_y 16.2
+set drain_y 32.6
 
 # devices
 set mirror [device nfet_01v8 w 2 l 0.26 nf 3 guard 0]
@@ -322,9 +325,10 @@ foreach k {0 1 2 3 4} {
     stack 1 3 [expr {$x - 0.275}] [expr {$load_y + 0.5}] [expr {$x + 0.275}] [expr {$load_y + 2.0}]
 }
 
-# drain to its pin and up to Ct
+# drain to its pin between the Cv units and up to Ct
 stack 1 3 70.8 [expr {$load_y + 0.6}] 71.3 [expr {$load_y + 1.9}]
-rect m3 70.8 [expr {$load_y + 0.6}] $width [expr {$load_y + 1.9}]
+rect m3 70.8 [expr {$load_y + 0.6}] 72.1 [expr {$drain_y + 1.3}]
+rect m3 70.8 $drain_y $width [expr {$drain_y + 1.3}]
 stack 1 4 69.6 [expr {$load_y + 0.5}] 70.9 [expr {$load_y + 2.0}]
 rect m4 69.5 [expr {$load_y + 0.4}] 71.0 43.0
 
@@ -448,6 +452,26 @@ stack 1 3 45.1 73.45 46.9 73.95 x
 rect m3 79.5 $rail_y 82.0 41.8
 rect via2 79.6 [expr {$rail_y + 0.05}] 81.9 [expr {$rail_y + 0.65}]
 
+# Cv in a column at the right edge, one unit on each side of the vdd rail.
+# Its MIM must stay 1.34 um from Ct's bottom plate (capm.11), which sets decap_x.
+place cv_a $c30 $decap_x $decap_y
+place cv_b $c30 $decap_x $cap_y
+
+# Cv top plates from the widened rail through one metal 4 plate. The drain
+# crosses under that plate on metal 3 and gains about 6 fF to vdd.
+set plate_x0 [expr {$decap_x - 15.5}]
+set plate_x1 [expr {$decap_x + 13.9}]
+rect m2 $plate_x0 35.9 $plate_x1 [expr {$rail_y + 0.7}]
+rect m3 $plate_x0 35.9 $plate_x1 40.3
+rect via2 [expr {$plate_x0 + 0.3}] 36.1 [expr {$plate_x1 - 0.3}] 39.8
+rect via3 [expr {$plate_x0 + 0.3}] 36.2 [expr {$plate_x1 - 0.3}] 40.0
+rect m4 $plate_x0 [expr {$decap_y + 13.8}] $plate_x1 [expr {$cap_y - 13.5}]
+
+# Cv bottom plates down to the ring along their full height
+foreach y [list $decap_y $cap_y] {
+    stack 1 3 [expr {$decap_x + 15.7}] [expr {$y - 14.8}] [expr {$width - 0.15}] [expr {$y + 14.8}] x
+}
+
 # The cascode row would be more than 15 um from a tap (latch-up rule LU.2),
 # so a tap bar crosses the cell under it. Contacts stop short of the corners
 # and junctions, where the tap cannot enclose them.
@@ -479,7 +503,7 @@ foreach {x0 y0 x1 y1} [list \
 # pins
 pin gate 1 m4 $gate_x0 0 $gate_x1 0.3
 pin source 2 m4 $source_x0 0 $source_x1 0.3
-pin drain 3 m3 [expr {$width - 0.3}] [expr {$load_y + 0.6}] $width [expr {$load_y + 1.9}]
+pin drain 3 m3 [expr {$width - 0.3}] $drain_y $width [expr {$drain_y + 1.3}]
 pin iref 4 m4 22.3 0 25.45 0.3
 pin low_gain 5 m2 0 31.2 0.3 31.6
 pin vdd 6 m2 [expr {$width - 0.3}] $rail_y $width [expr {$rail_y + 0.7}]

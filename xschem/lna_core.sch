@@ -14,7 +14,6 @@ T {M3 gate decoupling} 775 -35 0 0 0.2 0.2 {}
 T {steering cascode, 4 x M2
 M2 keeps 1/5 of the
 signal in low gain} 1011 -125 0 0 0.2 0.2 {}
-T {x is referenced by name in the top level} 1080 0 0 0 0.15 0.15 {}
 T {M2 gate at vdd,
 rf ground through C2} 1315 -245 0 0 0.2 0.2 {}
 T {main cascode} 1511 -125 0 0 0.2 0.2 {}
@@ -186,3 +185,9 @@ C {sky130_fd_pr/res_high_po.sym} 2060 -360 2 1 {name=Rsh1 W=5.73 L=1.2 model=res
 C {sky130_fd_pr/res_high_po.sym} 2220 -360 2 1 {name=Rsh2 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2380 -360 2 1 {name=Rsh3 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2540 -360 2 1 {name=Rsh4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=Cv W=30.0 L=30.0 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 170 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 230 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {local vdd decoupling, 3.6 pF
+keeps the route to lna_decap
+from ringing with the core} 2140 180 0 0 0.2 0.2 {}
