@@ -28,38 +28,46 @@ safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.
   low_gain --> inverter --> Msh gate
                inverter --> inverter --> R3, C3 --> M3 gate
   Rq and Ct from drain to vdd, beside Ld
-  damped MIM decoupling on vdd and vdd_buf
+  Cv decouples the core's vdd edge, lna_decap (100 pF, half of it damped) abuts it
+  damped MIM decoupling on vdd_buf inside lna_buffer
   (L) is a lumped coil model with Q = 10, outside the drawn core
 ```
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated wire loads, the hand-written top level and the lumped coils), simulated by `signoff sim signoff/safegain.toml sp noise power function --corner tt,ss_cold,ss_hot,ff_cold --samples 0`. The mismatch figures come from `signoff sim signoff/safegain.toml sp power --corner tt` with 20 samples. No figure comes from an extracted layout yet, because lna_core is not drawn, and no figure comes from the model, which is not built yet.
+Every figure below comes from the extracted layout of lna_core (Magic, capacitance only) with the other leaf cells as schematics with estimated wire loads, the hand-written top level with its route estimates and the lumped coils. The run was `signoff sim signoff/safegain.toml sp noise power function pin m1 --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`. The core alone comes from `signoff sim signoff/lna_core.toml core` at the same corners, and the mismatch figures from `signoff sim signoff/safegain.toml sp power --corner tt --samples 20`. No figure comes from the model, which is not built yet.
 
-| Figure | Specification | tt | ss_cold | ss_hot | ff_cold | Unit |
-|---|---|---|---|---|---|---|
-| Gain, high gain, band | at least 12 | 20.6 to 20.9 | 20.6 to 21.4 | 19.0 to 19.8 | 21.2 to 21.3 | dB |
-| Noise figure, high gain, band | at most 4.5 (3.5 at tt, stretch) | 3.20 | 2.61 | 4.11 | 2.34 | dB |
-| S11, high gain, band | at most -8 (-10 stretch) | -23.3 | -21.0 | -22.9 | -23.0 | dB |
-| S11, low gain, band | at most -8 (-10 stretch) | -14.3 | -17.6 | -15.1 | -13.9 | dB |
-| Gain, low gain, band | -8 to -2 | -5.5 to -5.4 | -4.2 to -4.1 | -5.6 to -5.4 | -5.2 to -5.1 | dB |
-| Least mu, 0.1 to 10 GHz, high gain | above 1 | 1.108 | 1.103 | 1.101 | 1.112 | |
-| Least mu, 0.1 to 10 GHz, low gain | above 1 | 1.111 | 1.105 | 1.103 | 1.115 | |
-| Power, high gain | at most 17 at tt | 6.88 | 5.89 | 6.03 | 7.80 | mW |
-| Core current, greater of the two modes | at most 3 | 2.52 | 2.40 | 2.46 | 2.60 | mA |
-| Buffer current | at most 1.5 | 1.22 | 1.16 | 1.18 | 1.26 | mA |
-| Bias current | at most 0.2 | 0.15 | 0.15 | 0.15 | 0.15 | mA |
-| Transient gain, high gain, -40 dBm tone | at least 12 | 20.8 | 21.0 | 19.5 | 21.3 | dB |
-| Transient gain, low gain | -8 to -2 | -5.4 | -4.1 | -5.4 | -5.1 | dB |
-| Low-gain IIP3 | at least -6 | not measured | | | | dBm |
+| Figure | Specification | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low | Unit |
+|---|---|---|---|---|---|---|---|
+| Gain, high gain, band | at least 12 | 20.9 to 21.4 | 21.1 to 21.9 | 19.4 to 20.2 | 21.7 to 21.9 | 19.2 to 19.3 | dB |
+| Noise figure, high gain, band | at most 4.5 (3.5 at tt, stretch) | 3.17 to 3.22 | 2.51 to 2.57 | 4.03 to 4.12 | 2.32 to 2.35 | 4.07 to 4.10 | dB |
+| S11, high gain, band | at most -8 (-10 stretch) | -21.8 | -22.9 | -21.4 | -19.4 | -17.4 | dB |
+| S11, low gain, band | at most -8 (-10 stretch) | -13.5 | -15.0 | -13.1 | -14.2 | -11.6 | dB |
+| Gain, low gain, band | -8 to -2 | -5.4 to -5.3 | -3.9 to -3.8 | -5.4 to -5.2 | -5.2 to -5.1 | -6.5 | dB |
+| Least mu, 0.1 to 10 GHz, high gain | above 1 | 1.108 | 1.104 | 1.101 | 1.113 | 1.100 | |
+| Least mu, 0.1 to 10 GHz, low gain | above 1 | 1.111 | 1.106 | 1.103 | 1.116 | 1.103 | |
+| Power, high gain | at most 17 at tt | 6.87 | 5.94 | 6.07 | 7.69 | 6.07 | mW |
+| Core current, greater of the two modes | at most 3 | 2.53 | 2.38 | 2.45 | 2.62 | 2.44 | mA |
+| Core alone, extracted, greater of the two modes | at most 3 | 2.53 | 2.38 | 2.45 | 2.62 | 2.45 | mA |
+| Buffer current | at most 1.5 | 1.21 | 1.20 | 1.22 | 1.18 | 1.22 | mA |
+| Bias current | at most 0.2 | 0.15 | 0.15 | 0.15 | 0.15 | 0.15 | mA |
+| Transient gain, high gain, -40 dBm tone | at least 12 | 21.2 | 21.6 | 19.8 | 21.8 | 19.3 | dB |
+| Transient gain, low gain | -8 to -2 | -5.3 | -3.8 | -5.2 | -5.1 | -6.5 | dB |
+| Low-gain settling after the mode edge | at most 150 | 65 | 80 | 80 | 53 | 57 | ns |
+| Gate voltage over available source voltage | at most 2.5 (2.3 at tt) | 2.14 | 2.13 | 2.22 | 2.05 | 2.25 | |
+| Gate-referred intercept of M1 in its cell | at least 0.5 | 0.73 | 0.62 | 0.63 | 0.87 | 0.63 | V |
+| Low-gain shift, pin at the other supply end | at most 0.2 | 0.002 | 0.002 | 0.002 | 0.001 | 0.003 | dB |
+| Low-gain IIP3 | at least -6 | not measured | | | | | dBm |
 
-Over 20 mismatch samples at tt the core current stays from 2.36 to 2.61 mA and the low-gain gain from -5.8 to -5.0 dB. The noise figure at tt meets the stretch row. S11 meets the stretch row of -10 dB in both modes at every corner.
+mu is the load-side Edwards-Sinsky factor with 50 ohm at rfin and 500 ohm at rfout. The noise figure includes an estimate of 0.8 ohm for M1's gate resistance (one poly contact at each end of 134 fingers, as drawn), because the kit's nfet model has none. Over 20 mismatch samples at tt the core current stays from 2.28 to 2.70 mA and the low-gain gain from -5.9 to -4.7 dB. The noise figure at tt meets the stretch row, and S11 meets the stretch row of -10 dB in both modes at every corner.
+
+The crossings that the specification's ranges allow are run outside CI by `make crossings` (and `make crossings SOURCE=extracted`), which writes doc/records/crossings_schematic.txt and crossings_extracted.txt. With the core extracted, the worst figures there are a high-gain noise figure of 3.83 dB at ff, 1.62 V, 85 C, a low-gain S11 of -11.0 dB with 0.3 pF of pad at ss_hot, and a low-gain gain from -7.00 dB (ss_hot_rc_low, 20 samples) to -3.31 dB (ff, 1.98 V, -40 C, passives high, half the decoupling, 20 samples), which puts the low-gain window's centre within 0.2 dB of its middle. No crossing misses a row of the specification.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operating conditions and the integration notes. The review of the plan and its cases are in [doc/design_review.rst](doc/design_review.rst), and the failures met during design are in [doc/design_notes.md](doc/design_notes.md).
 
 ## Use
 
-Two commands set up the tools and run the main job, which builds the netlists from the schematics, runs every bench at the typical corner and prints the table of results:
+Two commands set up the tools and run the main job, which builds the netlists from the schematics and the core's layout, runs every bench at the typical corner and prints the table of results:
 
 ```
 make setup
@@ -68,18 +76,22 @@ make
 
 `make test` runs the tests and the sign-off, as CI does through `.ci/run`.
 
-The project needs ngspice 45, xschem, the SKY130 kit under `PDK_ROOT` and the sign-off command `signoff`, all installed on the build machine. `make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the sign-off command `signoff`, all installed on the build machine. `make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`.
 
 ## Sign-off
 
-`signoff run signoff/safegain.toml` judges the design against the locked limits in `signoff/safegain.limits.toml`, at the four corners of the specification and over fixed-seed mismatch samples. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
+`signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with lna_core simulated from its extracted layout. `signoff run signoff/lna_core.toml` runs DRC, LVS and extraction of the drawn core and judges the core alone against `signoff/lna_core.limits.toml`. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
+
+safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD flow.
 
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf schematics and symbols (lna_match, lna_core, lna_decap, lna_buffer) |
-| spice/ | `safegain.spice` (hand-written top level) and `coil.spice` |
-| benches/ | Plain ngspice decks: sp, noise, power, function, pin |
-| safegain/ | Python reductions of Touchstone, noise and transient data |
+| spice/ | `safegain.spice` (hand-written top level with the route estimates) and `coil.spice` |
+| layout/ | `lna_core.tcl`, the Magic script of the drawn core, and `render.py`, which draws its PNG |
+| benches/ | Plain ngspice decks sharing `harness.spice`: sp, noise, power, function, pin, m1_dc, core, and the crossing decks pad and lg_half |
+| crossings/ | Configuration of the crossings run by `make crossings`, outside CI |
+| safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data |
 | tests/ | pytest, `tests/cases/`, `tests/fixtures/`, `tests/faults/` |
-| signoff/ | Configuration, the copy of the locked limits, pending list |
-| doc/ | Datasheet, review table, design notes, plots and their script |
+| signoff/ | Configurations, the copies of the locked limits, pending list |
+| doc/ | Datasheet, review table, design notes, records, plots and their script |

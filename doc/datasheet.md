@@ -2,7 +2,7 @@
 
 safegain is a single-ended 2.4 GHz low-noise amplifier for IEEE 802.15.4 receivers in SKY130, with two gain ranges selected by a static pin. It draws about 6.9 mW from 1.8 V in high gain and drives a mixer input of 500 ohm in parallel with 150 fF.
 
-The input device M1 is a cascode common-source stage with inductive source degeneration (Ls). The input is matched to 50 ohm by a pi network made of C1 at the pad side, the series coil Lg and the input capacitance of M1, which a gate-source MIM (Cex) sets together with Cgs. C1 steps the 50 ohm source down to the real part that M1 and Ls present, so the match holds while the voltage gain from the source to the gate stays near 2.2. The drain node is tuned by Ld and Ct and loaded by Rq, which sets the gain and damps the follower's negative input conductance at high frequencies. The follower MF with its sink MS drives the output through Cout.
+The input device M1 forms a cascode common-source stage with inductive source degeneration (Ls). The input is matched to 50 ohm by a pi network made of C1 at the pad side, the series coil Lg and the input capacitance of M1, which a gate-source MIM (Cex) sets together with Cgs. C1 steps the 50 ohm source down to the real part that M1 and Ls present, so the match holds while the voltage gain from the source to the gate stays near 2.2. The drain node is tuned by Ld and Ct and loaded by Rq, which sets the gain and damps the follower's negative input conductance at high frequencies. The follower MF with its sink MS drives the output through Cout.
 
 ## Ports
 
@@ -18,6 +18,10 @@ The input device M1 is a cascode common-source stage with inductive source degen
 
 The three coils (Lg 7.2 nH, Ls 0.4 nH, Ld 6 nH, each with Q = 10 at 2.44 GHz) sit outside the drawn core and are lumped models in `spice/coil.spice`.
 
+lna_core (M1, MB, M2, M3, the mode inverters, Msh and the Rsh units, Rq, Ct, Cex, the gate filters and the local decoupling Cv) is drawn in Magic by `layout/lna_core.tcl` and measures 119.3 by 74.0 um. lna_match, lna_decap and lna_buffer stay schematic.
+
+![Drawn lna_core](lna_core_layout.png)
+
 ## Operating conditions
 
 | Quantity | Value |
@@ -28,37 +32,17 @@ The three coils (Lg 7.2 nH, Ls 0.4 nH, Ld 6 nH, each with Q = 10 at 2.44 GHz) si
 | Band | 2.405 to 2.480 GHz |
 | Supply feed | at most 1 nH in series with each of vdd and vdd_buf (15 ohm at 2.44 GHz) |
 | Mode pin level | any level from 1.62 to 1.98 V selects low gain, whatever vdd is |
+| Route from the core's vdd edge to lna_decap | at most 0.2 nH |
 
 ## Performance
 
-Every figure in this table comes from the schematic with estimated wire loads, run by `signoff sim signoff/safegain.toml sp noise power function --corner tt,ss_cold,ss_hot,ff_cold --samples 0`. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one. Band figures give the least and greatest value over the 16 channel centres or the sweep points in the band. The IP has no trim, so every figure, the gain step included, is untrimmed.
+The figures at the five corners, with the run that made each and its source, are in the Results table of the README. Every figure there comes from the extracted core with the other cells as schematics, and none from the model yet. The IP has no trim, so every figure, the gain step between the modes included, is untrimmed. The step is 26.3 to 26.7 dB over the band at tt and spans 24.7 to 27.0 dB over the five corners (sp bench, core extracted).
 
-| Figure | Condition | tt | Worst corner | Unit | Source |
-|---|---|---|---|---|---|
-| Gain, high gain | band | 20.6 to 20.9 | 19.0 (ss_hot) | dB | schematic |
-| Gain, low gain | band | -5.5 to -5.4 | -4.1 (ss_cold), -5.6 (ss_hot) | dB | schematic |
-| Gain step between modes | 2.44 GHz | 26.2 | 25.0 (ss_hot), 26.5 (ff_cold) | dB | schematic |
-| Noise figure, high gain | band, 50 ohm source at 290 K | 3.15 to 3.20 | 4.11 (ss_hot) | dB | schematic |
-| S11, high gain | band | -23.3 | -21.0 (ss_cold) | dB | schematic |
-| S11, low gain | band | -14.3 | -13.9 (ff_cold) | dB | schematic |
-| Least mu | 0.1 to 10 GHz, both modes | 1.108 | 1.101 (ss_hot) | | schematic |
-| Gate voltage over available source voltage | 2.44 GHz, high gain | 2.20 | 2.25 (ss_hot) | | schematic |
-| Power, high gain | all supplies and iref | 6.88 | 7.80 (ff_cold) | mW | schematic |
-| Core current | greater of the two modes | 2.52 | 2.60 (ff_cold) | mA | schematic |
-| Buffer current | | 1.22 | 1.26 (ff_cold) | mA | schematic |
-| Transient gain, high gain | -40 dBm at 2.44 GHz | 20.8 | 19.5 (ss_hot) | dB | schematic |
-| Transient gain, low gain | after the mode change | -5.4 | -4.1 (ss_cold) | dB | schematic |
-| Mode change settling to 0.1 dB | from the pin edge | 60 | 75 (ss_cold) | ns | schematic |
-| Low-gain gain shift, pin at the other supply end | band, pin bench (`make records`) | 0.004 | 0.004 | dB | schematic |
-| Low-gain IIP3 | 2.44 GHz | not measured yet | | dBm | model, not built |
-
-Over 20 fixed-seed mismatch samples at tt (`signoff sim signoff/safegain.toml sp power --corner tt`) the core current spans 2.36 to 2.61 mA and the low-gain gain -5.8 to -5.0 dB.
-
-The kit's nfet model has no gate resistance, so the simulated noise figure leaves it out. M1 uses fingers of 2 um contacted at both ends to keep it small, and the model will add an estimate of it once it is built. The kit's MIM model has no loss and no bottom-plate capacitance, so neither shows in these figures.
+The kit's nfet model has no gate resistance, so the top level carries an estimate of 0.8 ohm in series with M1's gate, from one poly contact at each end of each of the 134 fingers as drawn. The kit's MIM model has no loss, so no figure shows MIM loss. Extraction adds the MIMs' bottom-plate capacitance only inside lna_core.
 
 ## Curves
 
-The curves below come from the sp and noise benches at tt on the schematic (`make main`, then `make plots`, which runs `doc/plots.py`).
+The curves below come from the sp and noise benches at tt with the core extracted (`make main`, then `make plots`, which runs `doc/plots.py`).
 
 ![Gain and S11 at tt](gain_match_tt.png)
 
@@ -66,12 +50,12 @@ The curves below come from the sp and noise benches at tt on the schematic (`mak
 
 ## Integration
 
-The pad and its ESD protection belong to the pad ring. Their capacitance lands in parallel with C1 (0.6 pF), so the integrator takes it out of C1. The benches drive rfin straight from a 50 ohm port.
+The pad and its ESD protection belong to the pad ring. Their capacitance lands in parallel with C1 (0.45 pF), so the integrator takes it out of C1. With 0.3 pF of pad at rfin and C1 reduced by the same amount, S11 stays below -11 dB in both modes at ss_hot, ss_cold and ff_cold (`make crossings`). The benches drive rfin straight from a 50 ohm port.
 
-Each supply is decoupled inside the IP by a MIM bank and a damped MIM bank (100 pF on vdd, 30 pF on vdd_buf). The signal current of M1 returns through vdd in low gain, and the load is referred to vdd, so any supply impedance adds directly to the low-gain gain. With a 1 nH feed and no decoupling the low-gain gain rises from -5.4 to +0.8 dB at tt, which is why the decoupling is part of the IP. The benches model each supply feed as 1 nH.
+The vdd decoupling is the cell lna_decap, 40 pF of MIM direct and 60 pF behind 8 ohm of res_high_po, which must abut the core's vdd edge. M3 dumps about four fifths of the signal current into vdd in low gain, and the drain load is referred to the same node, so the impedance between the core and lna_decap adds to the low-gain gain. The figures assume at most 0.2 nH of route there, and 0.4 nH raises low gain by 1.5 to 1.9 dB. The core's own 3.6 pF (Cv) holds its vdd edge at high frequencies, where the route would otherwise ring with the core near 18 GHz. vdd_buf is decoupled inside lna_buffer by 10 pF direct and 20 pF damped. The benches feed each supply through 1 nH, and the figures assume at most that.
 
-The mode pin is regenerated by two inverters on vdd, so the gates of M2 and M3 both sit at vdd in low gain whatever level drives the pin. A mode change settles to 0.1 dB within about 75 ns at every corner.
+The mode pin is regenerated by two inverters on vdd, so the gates of M2 and M3 both sit at vdd in low gain whatever level drives the pin. A mode change settles to 0.1 dB within about 80 ns at every corner.
 
 ## Open items
 
-The core is not drawn yet, so no figure comes from an extracted layout. The Python model is not built, so the low-gain IIP3 row and the model agreement row are not measured. Both stand in `signoff/pending`.
+The Python model is not built, so the low-gain IIP3 row and the model agreement row are not measured. Both stand in `signoff/pending`.
