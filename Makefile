@@ -78,7 +78,7 @@ crossings: private SHELL := /bin/bash
 crossings: private .SHELLFLAGS := -o pipefail -c
 crossings: netlists layout setup
 	@mkdir -p doc/records
-	$(CROSSINGS_SIM) sp noise --corner ff_cold_rc_high,ff_hot_vdd_low,ff_hot --samples 0 \
+	$(CROSSINGS_SIM) sp noise power --corner ff_cold_rc_high,ff_hot_vdd_low,ff_hot --samples 0 \
 		--out $(CROSSINGS_OUT)/corners | tee $(CROSSINGS_RECORD)
 	$(CROSSINGS_SIM) pad --corner ss_hot,ss_cold,ff_cold --samples 0 \
 		--out $(CROSSINGS_OUT)/pad | tee -a $(CROSSINGS_RECORD)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. "Open" means that the covering run has not been made yet. No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), and a review of the first cut, made from its netlists, benches and runs, added R9 to R16. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. "Open" means that the covering run has not been made yet. Figures of the current design are in the README's Results table and in doc/records. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R1
      - At tt over 20 mismatch samples, a mirror ratio of 54 from 50 uA puts 6 to 12 % of the core current on MB's offset, against 11 % of margin to 3 mA.
      - blocks core_current_mismatch
-     - iref is 150 uA, MB is 8 fingers of 2 um (16 um) and M1 is 134 fingers, so the ratio is 16.75 and the core takes 2.5 mA at tt. iref has a bench source of its own, so core_ma is the vdd current alone.
-     - The power bench with 20 samples at tt (row core_current_mismatch, 2.36 to 2.61 mA) and at ff_cold (2.60 mA). ``make records`` sweeps vdd from 1.62 to 1.98 V at tt and ff_cold (doc/records/core_current_vdd.txt, 2.35 to 2.60 mA).
+     - iref is 150 uA, MB is 8 fingers of 2 um (16 um) and M1 is 134 fingers, both at L = 0.26 um, so the ratio is 16.75 and the core takes 2.5 mA at tt. MB's fingers are drawn at both ends of M1's rows with dummies. iref has a bench source of its own, so core_ma is the vdd current alone.
+     - Row core_current_mismatch (power bench, 20 samples at tt, core extracted). ``make records`` sweeps vdd from 1.62 to 1.98 V at tt and ff_cold (doc/records/core_current_vdd.txt).
    * - R2
      - With M3's gate at the filtered pin and M2's gate at vdd, 30 mV between the pin's level and vdd moves the low-gain gain by about 3 dB.
      - risks lg_gain in the chip
@@ -25,28 +25,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R3
      - The step between the modes is a ratio, so the low-gain gain inherits the whole high-gain spread. A 5 dB spread plus the step's own does not fit the 6 dB window.
      - blocks lg_gain
-     - Rq is a res_high_po, so its spread offsets part of the transconductance spread, and the step tracks Rsh against Rq. The schematic spread is 2.3 dB in high gain and 1.5 dB in low gain over the four corners.
-     - The sp bench at every corner (rows hg_gain and lg_gain). The crossings of R7 are open.
+     - Rq is a res_high_po, so its spread offsets part of the transconductance spread, and the step tracks Rsh against Rq. The high-gain spread over the five corners is 2.8 dB with the core extracted, but reaches 3.7 dB with the crossing at ff, 1.98 V, -40 C, passives high, above the 3.5 dB budget. The low-gain window holds there all the same, see R9.
+     - The sp bench at every corner (rows hg_gain and lg_gain), and ``make crossings``.
    * - R4
      - A gate-voltage gain of 2.5 and a gm/Id near 15 to 20 at -40 C were taken to give a gate-referred intercept of 0.27 to 0.5 V, so -9 to -4 dBm of low-gain IIP3 at ff_cold. A cubic fit at high levels reads clipping.
      - risks lg_iip3
      - The gate-voltage gain is held at 2.3 at tt and 2.5 everywhere by rows of the project's configuration. The gm/Id rule of 12 at -40 C was not kept, see the entry below on M1's length. The cubic fit is to use levels at or below -30 dBm, with the top-level check of safegain.iip3.
-     - Rows gate_gain_typical and gate_gain (2.20 at tt, 2.25 at ss_hot). The model bench at ss_cold, ff_cold and ss_hot is open.
+     - Rows gate_gain_typical and gate_gain at every corner. Open: the model bench at ss_cold, ff_cold and ss_hot.
    * - M1 length
      - Keeping gm/Id at 12 or less at -40 C with M1 at least 16.75 times a 16 um MB needs L = 0.5 um, and then Cgs alone exceeds the input capacitance that the match needs. The noise figure at tt rose to 4.5 to 5.3 dB in a sweep of the first cut.
      - change to the plan
-     - M1 and MB use L = 0.25 um, where gm/Id is 14 to 16 at -40 C. A DC sweep of M1 in its cell, under its cascode and fitted near biases of 2.2, 2.5 and 2.9 mA, gives a gate-referred intercept of 0.60 V or more at every corner (0.71 V at tt), against the 0.27 to 0.5 V that the rule was meant to secure. A sweep of the device alone at L = 0.15 um gave 0.26 V at ff_cold, so the length matters.
-     - Row m1_intercept (benches/m1_dc.sp) holds the intercept at 0.5 V or more at every corner. The model bench and its IIP3 row are open.
+     - M1 and MB use L = 0.26 um (0.25 um in the first cut, lengthened for R15), where gm/Id is 14 to 16 at -40 C. A DC sweep of M1 in its cell, under its cascode and fitted near biases of 2.2, 2.5 and 2.9 mA, keeps the gate-referred intercept above 0.6 V at every corner, against the 0.27 to 0.5 V that the rule was meant to secure. A sweep of the device alone at L = 0.15 um gave 0.26 V at ff_cold, so the length matters.
+     - Row m1_intercept (benches/m1_dc.sp, core extracted) at every corner. Open: the model bench and its IIP3 row.
    * - R5
      - A Q = 10 gate coil loses 1.3 to 2.3 dB. A gate-to-vss MIM raises the noise figure at ss_hot toward 4.5 dB, and single-contacted 5 um fingers would add gate resistance that no figure shows.
      - risks hg_nf
-     - No gate-to-vss MIM, M1 fingers of 2 um contacted at both ends. Rq is about 360 ohm in place of the plan's 200 ohm, which cut the noise figure at ss_hot from 4.31 to 4.11 dB. Its 2.8 mS still exceeds the follower's negative conductance of about 1.5 mS, and the least mu stays at 1.10.
-     - Noise bench at every corner (3.20 dB at tt, 4.11 dB at ss_hot). The model's gate-resistance estimate is open.
+     - No gate-to-vss MIM, M1 fingers of 2 um contacted at both ends. Rq is about 400 ohm in place of the plan's 200 ohm, which lowers the noise of the load. Its 2.5 mS still exceeds the follower's negative conductance of about 1.5 mS, and the least mu stays above 1.10.
+     - Noise bench at every corner with the core extracted and the gate-resistance estimate in place (R15). Open: the model's noise figure with and without that estimate.
    * - R6
      - The function bench changed mode but printed only the high-gain figure, so a broken steering path passed.
      - cosmetic for the locked rows
      - The M3 gate filter is about 7 ns, the pin is driven from a source apart from vdd, and the bench prints lg_gain_tran_db 140 ns after the edge with the settling time.
-     - Rows lg_gain_tran and mode_settle at every corner (60 ns at tt, 75 ns at ss_cold).
+     - Rows lg_gain_tran and mode_settle at every corner, core extracted.
    * - R7
      - ss at 1.62 V and 85 C with the passives low is the gain and noise worst case, and no locked corner reached it.
      - risks hg_gain
@@ -65,10 +65,55 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S2
      - In low gain the whole signal current returns through vdd, which is also the load's reference. A 1 nH feed with no decoupling adds its 15 ohm to the 14 ohm of wanted drain impedance.
      - blocked lg_gain
-     - The case held. With a 1 nH feed and no decoupling the low-gain gain at tt was +0.8 dB. 40 pF of MIM and 60 pF of damped MIM now decouple vdd inside the IP, and 10 pF plus 20 pF damped decouple vdd_buf. The gates of M2 and M3 are filtered to vss so that the feed's resonance cannot reach them. The datasheet allows at most 1 nH of feed.
+     - The case held. With a 1 nH feed and no decoupling the low-gain gain at tt was +0.8 dB. lna_decap (40 pF of MIM and 60 pF damped) decouples vdd beside the core, and 10 pF plus 20 pF damped decouple vdd_buf inside lna_buffer. The gates of M2 and M3 are filtered to vss so that the feed's resonance cannot reach them. The datasheet allows at most 1 nH of feed.
      - Every bench feeds vdd and vdd_buf through 1 nH, so rows lg_gain, lg_gain_tran and the mu rows cover it.
    * - S3
      - In low gain M3 joins M2, node x rises and M1 draws more current, while core_ma was judged in high gain only.
      - risks core_current
-     - The case held in sign. The power bench prints core_ma in both modes, and the row judges both. The rise is 70 uA at tt, since M1 at L = 0.25 um has a high output resistance.
-     - Rows core_current at every corner and core_current_mismatch over 20 samples, both modes.
+     - The case held in sign. The power bench prints core_ma in both modes, and the row judges both. The rise is about 70 uA at tt, since M1 has a high output resistance.
+     - Rows core_current at every corner and core_current_mismatch over 20 samples, both modes. The core bench of signoff/lna_core.toml judges the drawn core alone in both modes (row core_alone_current).
+   * - R9
+     - Low gain is least at ss, 1.62 V, 85 C with the passives low, outside the four locked corners, and with the core's layout capacitance and mismatch it reached -7.93 dB against -8.
+     - blocks lg_gain and lg_s11
+     - The crossing is the fifth locked corner, ss_hot_rc_low. The step was left as it was and checked only after the match was re-centred (R10) and again on the extracted core, where the two edges are -7.00 dB (ss_hot_rc_low, 20 samples) and -3.31 dB (ff, 1.98 V, -40 C, passives high, half the decoupling, 20 samples), so the window's centre lies 0.2 dB below its middle.
+     - Every row at ss_hot_rc_low in CI. ``make crossings`` runs both edges with 20 samples, on the schematic and with the core extracted (doc/records/crossings_*.txt).
+   * - R10
+     - The core's layout capacitance at the gate (to vss, to the source and to x) takes the noise-figure margin at ss_hot, 4.84 dB on the first cut with the estimate.
+     - blocks hg_nf after extraction
+     - The wire loads were raised to a floorplan's estimate and Cex, Ct, C1 and Rq were re-centred on them (Cex 0.04 pF, Ct 0.4 pF, C1 0.45 pF, Rq about 400 ohm). M1's gate bus is drawn in metal 4 away from the x strips. Extraction gives 30 fF from the gate to vss, 46 fF to the source and 12 fF to x, against the estimate of 60, 30 and 20 fF.
+     - Noise bench at every corner with the core extracted (rows hg_nf and hg_nf_typical). The re-centring runs are in the design notes.
+   * - R11
+     - The first cut's 100 pF of vdd decoupling sat in lna_core as 70.71 um MIM arrays and 30 um resistors, which the kit's generators do not draw, and at 18 pF low gain rises above -2 dB at the cold corners.
+     - blocks lg_gain in the chip
+     - The decoupling is the cell lna_decap, 22 plus 33 MIM units of 30 um and 16 res_high_po units of 5.73 by 1 um, at the same 100 pF and damping. The MIMs of lna_match and lna_buffer are split into units of at most 30 um too. The datasheet states the decoupling and the 1 nH feed.
+     - ``make crossings`` runs the low-gain sp bench with half of lna_decap at ss_cold, ff_cold and ff, 1.98 V, -40 C, passives high (rows half_lg_gain and half_lg_s11 of crossings/crossings.toml).
+   * - R12
+     - A Touchstone file that stops inside the band, a sweep short of 0.1 to 10 GHz, a number such as ``1_5`` and a last row cut mid-number all gave figures with no error.
+     - risks every band figure
+     - A band figure and the stability span need data at or beyond both edges, every number token must match a plain numeric pattern, and a Touchstone file must end with a complete row.
+     - pytest cases for each (tests/test_sparams.py, test_touchstone.py, test_wrdata.py, test_post.py), which failed before the fix.
+   * - R13
+     - The leaf schematics were a grid of devices with net labels typed out by a script, so the schematic that LVS compares was read nowhere as a schematic, and the core held ideal wire-load capacitors.
+     - blocks LVS of lna_core
+     - Each leaf is a drawn, wired xschem schematic with each size's reason beside its device. The script was retired after netgen showed each new netlist equal to the one it typed. The core's wire loads moved to the top level, and the in-core part left with extraction.
+     - The netgen comparison (doc/records/netgen_leaves.txt) and LVS of lna_core in signoff/lna_core.toml.
+   * - R14
+     - The dumped current of M3 returns through the route from the core's vdd to lna_decap, which neither extraction nor the top level held, and 0.2 nH there raises low gain by about 0.5 dB at ss_cold and ff_cold.
+     - risks lg_gain
+     - lna_decap abuts the core's vdd edge and the top level carries 0.2 nH of route, which the datasheet states as a maximum. A node of its own for M3's drain was simulated and not taken (design notes). With the route in place the extracted core oscillated near 18 GHz until a local 3.6 pF (Cv) was drawn on the core's vdd edge.
+     - ``make crossings`` runs the halved-decoupling case with the route estimate. The function bench at every corner shows the transient gain equal to the sp gain, which an oscillation would break.
+   * - R15
+     - Below L = 0.26 um the kit's generator contacts each gate finger at one end only, which would give M1 about 2.1 ohm of gate resistance that no simulation shows.
+     - risks hg_nf
+     - M1 and MB are drawn at L = 0.26 um with one poly contact at each end of every finger (as drawn, counted in the layout). The top level carries 0.8 ohm in series with the gate, so the signed-off noise figure includes it.
+     - Noise bench and row m1_intercept at every corner with the estimate in place.
+   * - R16
+     - Most of the core's wire-load estimate stands for routes between cells, which extraction of the core does not cover, so dropping it all would make every figure optimistic.
+     - makes every figure optimistic
+     - Each estimate was split. The route parts (20 fF at the gate side of the gate resistance, 20 fF at the Ls pin, 30 fF at the drain, 20 pH of source strap) stay in spice/safegain.spice, and the parts inside the core were replaced by extraction.
+     - The route estimates in spice/safegain.spice, stated in the datasheet.
+   * - Mirror fault
+     - The circuit fault gave MB the wrong finger count in lna_core's schematic and was caught by core_current. With the core drawn, every bench simulates the extracted layout, so that slip no longer moves any figure.
+     - test gap
+     - The same patch is now planted against signoff/lna_core.toml, where LVS catches the schematic that no longer matches its layout. A second circuit fault, the buffer sink MS drawn with twice its fingers in lna_buffer's schematic, is caught by buffer_current. A layout fault (the M2 and M3 finger pattern off by one group) is caught by LVS.
+     - The faults check of both configurations.

@@ -12,7 +12,7 @@ from safegain.touchstone import read_touchstone
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "main" / "spec"
 DOC = ROOT / "doc"
-SOURCE = "signoff sim, sp and noise benches at tt, schematic"
+SOURCE = "signoff sim, sp and noise benches at tt, lna_core extracted"
 
 
 def networks():
@@ -48,7 +48,7 @@ def stability_and_noise(modes):
         mu_axis.semilogx(network.f / 1e9, sparams.mu(network), label=label)
     mu_axis.axhline(1, color="k", linewidth=0.8)
     mu_axis.set_xlabel("frequency (GHz)")
-    mu_axis.set_ylabel("mu")
+    mu_axis.set_ylabel("mu, 50 ohm in, 500 ohm out")
     mu_axis.legend()
     mu_axis.grid(True, color="0.8")
     mu_axis.set_title(SOURCE, fontsize=9)

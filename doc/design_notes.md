@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while the first cut was designed, each with its cause and fix. The figures come from ngspice runs of the circuit at the corner named.
+Failures met during design, each with its cause and fix. The figures come from ngspice runs of the circuit at the corner named, on the schematic up to the notes on the extracted core.
 
 ## Noise figure of 4.5 to 5.3 dB with M1 at L = 0.5 um
 
@@ -53,3 +53,4 @@ A res_high_po unit of 5.73 by 1 um measures 129 ohm at tt, of which about 72 ohm
 ## Oscillation near 18 GHz with the extracted core
 
 The first extracted core oscillated at 17.9 GHz in high gain. The function bench read 5.3 to 14.4 dB of transient gain over the five corners while the sp bench read 19 to 22 dB and a least mu of 1.10 up to 10 GHz, because the loop closes inside the amplifier and never shows at its ports. The core's vdd swung by 1.7 V. The 0.2 nH route estimate between the core and lna_decap resonated with the core's own vdd capacitance, and the loop closed through the extracted 53 fF from vdd to node x (M3's drain strips beside the x strips), M2 as a common-gate stage and Ct from the drain back to vdd. With the route shorted the oscillation stopped. A local decoupling MIM, Cv, of two 30 um units (3.6 pF) on the core's vdd edge now holds that node. In runs with an ideal capacitor there, 1 pF still let a ring of 14 mV through, 1.8 pF held the oscillation off, and with 3.6 pF a route of 0.4 nH left 1.4 mV at the core's vdd. The transient and sp gains now agree within 0.3 dB at every corner.
+Cv and the route resonate near 5.5 to 6.1 GHz over the corners. mu shows it as a narrow rise, and stays at 1.14 or more on either side of it.
