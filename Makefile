@@ -7,6 +7,8 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
+comma := ,
+
 VENV := build/venv
 SYSTEM_PYTHON ?= /usr/bin/python3
 
@@ -64,30 +66,33 @@ records: netlists layout setup
 	signoff sim signoff/safegain.toml power --corner tt,ff_cold --at vdd=1.62,1.8,1.98 --samples 0 \
 		--out build/records/power | tee doc/records/core_current_vdd.txt
 
-# crossings of the specification's ranges, run outside CI and recorded with their failures;
-# SOURCE=extracted runs them again on the drawn layouts
-SOURCE ?= schematic
+# crossings of the specification's ranges, run outside CI and recorded with their failures.
+# SOURCE=schematic simulates lna_core's bare schematic, which no longer carries the
+# in-core wire loads that extraction replaced.
+SOURCE ?= extracted
 CROSSINGS_SIM = signoff sim crossings/crossings.toml $(if $(filter schematic,$(SOURCE)),--schematic) -j 4
 CROSSINGS_OUT := build/crossings/$(SOURCE)
 CROSSINGS_RECORD := doc/records/crossings_$(SOURCE).txt
 
+# signoff sim exits 1 both for a missed row and for a failed run, so a failed run is
+# told apart by the "; see" pointer to its log, and the target stops there
+define crossing
+	output=$$($(CROSSINGS_SIM) $(1) --out $(CROSSINGS_OUT)/$(2) 2>&1); status=$$?; \
+	printf '%s\n' "$$output" | tee -a $(CROSSINGS_RECORD); \
+	if [ $$status -gt 1 ] || printf '%s\n' "$$output" | grep -q '; see '; then \
+		echo "crossing run $(2) failed"; exit 1; fi
+endef
+
 .PHONY: crossings
 
-# signoff sim exits non-zero on a crash but not on a missed row, and pipefail keeps its status through tee
-crossings: private SHELL := /bin/bash
-crossings: private .SHELLFLAGS := -o pipefail -c
 crossings: netlists layout setup
 	@mkdir -p doc/records
-	$(CROSSINGS_SIM) sp noise power --corner ff_cold_rc_high,ff_hot_vdd_low,ff_hot --samples 0 \
-		--out $(CROSSINGS_OUT)/corners | tee $(CROSSINGS_RECORD)
-	$(CROSSINGS_SIM) pad --corner ss_hot,ss_cold,ff_cold --samples 0 \
-		--out $(CROSSINGS_OUT)/pad | tee -a $(CROSSINGS_RECORD)
-	$(CROSSINGS_SIM) lg_half --corner ss_cold,ff_cold,ff_cold_rc_high --samples 0 \
-		--out $(CROSSINGS_OUT)/lg_half | tee -a $(CROSSINGS_RECORD)
-	$(CROSSINGS_SIM) sp --corner ss_hot_rc_low --samples 20 \
-		--out $(CROSSINGS_OUT)/sp_mismatch | tee -a $(CROSSINGS_RECORD)
-	$(CROSSINGS_SIM) lg_half --corner ff_cold_rc_high --samples 20 \
-		--out $(CROSSINGS_OUT)/lg_half_mismatch | tee -a $(CROSSINGS_RECORD)
+	@: > $(CROSSINGS_RECORD)
+	@$(call crossing,sp noise power --corner ff_cold_rc_high$(comma)ff_hot_vdd_low$(comma)ff_hot --samples 0,corners)
+	@$(call crossing,pad --corner ss_hot$(comma)ss_cold$(comma)ff_cold --samples 0,pad)
+	@$(call crossing,lg_half --corner ss_cold$(comma)ff_cold$(comma)ff_cold_rc_high --samples 0,lg_half)
+	@$(call crossing,sp --corner ss_hot_rc_low --samples 20,sp_mismatch)
+	@$(call crossing,lg_half --corner ff_cold_rc_high --samples 20,lg_half_mismatch)
 
 plots: netlists layout setup
 	PYTHONPATH=$(CURDIR) MPLCONFIGDIR=$(CURDIR)/build/cache/matplotlib python3 doc/plots.py
