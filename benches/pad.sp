@@ -8,16 +8,13 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 vmode low_gain 0 {vdd*mode}
 .param mode=0
 
-* top level opened up so that node in can be reached
-xmatch rfin in 0 lna_match
-xamp in rfout low_gain iref vdd vdd_buf 0 safegain_amp
-xdecap vdd 0 lna_decap
+xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
 
 * chip pad and ESD capacitance, outside the IP
-* cpad_c1 is in parallel with C1 (in to vss in lna_match) and takes exactly 0.3 pF out of it
+* cpad_c1 is in parallel with C1 (node in to vss in lna_match) and takes exactly 0.3 pF out of it
 * in the small-signal analyses. Capacitors are open at the operating point, so the bias is unchanged.
 cpad rfin 0 0.3p
-cpad_c1 in 0 -0.3p
+cpad_c1 xdut.in 0 -0.3p
 
 .control
 set num_threads=1
