@@ -1,6 +1,6 @@
 # safegain datasheet
 
-safegain is a single-ended 2.4 GHz low-noise amplifier for IEEE 802.15.4 receivers in SKY130, with two gain ranges selected by a static pin. It draws about 6.9 mW from 1.8 V in high gain and drives a mixer input of 500 ohm in parallel with 150 fF.
+safegain is a single-ended 2.4 GHz low-noise amplifier for IEEE 802.15.4 receivers in SKY130, with two gain ranges selected by a static pin. It draws about 6.9 mW from 1.8 V in high gain at tt (power bench, core extracted) and drives a mixer input of 500 ohm in parallel with 150 fF.
 
 The input device M1 forms a cascode common-source stage with inductive source degeneration (Ls). The input is matched to 50 ohm by a pi network made of C1 at the pad side, the series coil Lg and the input capacitance of M1, which a gate-source MIM (Cex) sets together with Cgs. C1 steps the 50 ohm source down to the real part that M1 and Ls present, so the match holds while the voltage gain from the source to the gate stays near 2.2. The drain node is tuned by Ld and Ct and loaded by Rq, which sets the gain and damps the follower's negative input conductance at high frequencies. The follower MF with its sink MS drives the output through Cout.
 
@@ -36,7 +36,7 @@ lna_core (M1, MB, M2, M3, the mode inverters, Msh and the Rsh units, Rq, Ct, Cex
 
 ## Performance
 
-The figures at the five corners, with the run that made each and its source, are in the Results table of the README. Every figure there comes from the extracted core with the other cells as schematics, and none from the model yet. The IP has no trim, so every figure, the gain step between the modes included, is untrimmed. The step is 26.3 to 26.7 dB over the band at tt and spans 24.7 to 27.0 dB over the five corners (sp bench, core extracted).
+The figures at the five corners, with the run that made each and its source, are in the Results table of the README. Every figure there comes from the extracted core with the other cells as schematics, and none from the model yet. The IP has no trim, so every figure, the gain step between the modes included, is untrimmed. The step is 26.3 to 26.7 dB over the band at tt and spans 24.7 to 27.0 dB over the five corners (the sp bench of the README's five-corner run, core extracted).
 
 The kit's nfet model has no gate resistance, so the top level carries an estimate of 0.8 ohm in series with M1's gate, from one poly contact at each end of each of the 134 fingers as drawn. The kit's MIM model has no loss, so no figure shows MIM loss. Extraction adds the MIMs' bottom-plate capacitance only inside lna_core.
 
@@ -50,11 +50,11 @@ The curves below come from the sp and noise benches at tt with the core extracte
 
 ## Integration
 
-The pad and its ESD protection belong to the pad ring. Their capacitance lands in parallel with C1 (0.45 pF), so the integrator takes it out of C1. With 0.3 pF of pad at rfin and C1 reduced by the same amount, S11 stays below -11 dB in both modes at ss_hot, ss_cold and ff_cold (`make crossings`). The benches drive rfin straight from a 50 ohm port.
+The pad and its ESD protection belong to the pad ring. Their capacitance lands in parallel with C1 (0.45 pF), so the integrator takes it out of C1. With 0.3 pF of pad at rfin and C1 reduced by the same amount, S11 stays below -11 dB in both modes at ss_hot, ss_cold and ff_cold (`make crossings`, core extracted, doc/records/crossings_extracted.txt). The benches drive rfin straight from a 50 ohm port.
 
-The vdd decoupling is the cell lna_decap, 40 pF of MIM direct and 60 pF behind 8 ohm of res_high_po, which must abut the core's vdd edge. M3 dumps about four fifths of the signal current into vdd in low gain, and the drain load is referred to the same node, so the impedance between the core and lna_decap adds to the low-gain gain. The figures assume at most 0.2 nH of route there, and 0.4 nH raises low gain by 1.5 to 1.9 dB. The core's own 3.6 pF (Cv) holds its vdd edge at high frequencies, where the route would otherwise ring with the core near 18 GHz. vdd_buf is decoupled inside lna_buffer by 10 pF direct and 20 pF damped. The benches feed each supply through 1 nH, and the figures assume at most that.
+The vdd decoupling is the cell lna_decap, 40 pF of MIM direct and 60 pF behind 8 ohm of res_high_po, which must abut the core's vdd edge. M3 dumps about four fifths of the signal current into vdd in low gain, and the drain load is referred to the same node, so the impedance between the core and lna_decap adds to the low-gain gain. The figures assume at most 0.2 nH of route there. Against no route at all, 0.4 nH raised low gain by 1.5 to 1.9 dB at ss_cold and ff_cold in sp runs of the schematic with the core's wire-load estimates, before the core was drawn (see the design notes). The core's own 3.6 pF (Cv) holds its vdd edge at high frequencies, where the route would otherwise ring with the core near 18 GHz. vdd_buf is decoupled inside lna_buffer by 10 pF direct and 20 pF damped. The benches feed each supply through 1 nH, and the figures assume at most that.
 
-The mode pin is regenerated by two inverters on vdd, so the gates of M2 and M3 both sit at vdd in low gain whatever level drives the pin. A mode change settles to 0.1 dB within about 80 ns at every corner.
+The mode pin is regenerated by two inverters on vdd, so the gates of M2 and M3 both sit at vdd in low gain whatever level drives the pin. A mode change settles to 0.1 dB within about 80 ns at every corner (function bench of the README's five-corner run, core extracted).
 
 ## Open items
 
