@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), and a review of the first cut, made from its netlists, benches and runs, added R9 to R16. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. "Open" means that the covering run has not been made yet. Figures of the current design are in the README's Results table and in doc/records. No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), and a review of the first cut, made from its netlists, benches and runs, added R9 to R16. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -31,17 +31,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A gate-voltage gain of 2.5 and a gm/Id near 15 to 20 at -40 C were taken to give a gate-referred intercept of 0.27 to 0.5 V, so -9 to -4 dBm of low-gain IIP3 at ff_cold. A cubic fit at high levels reads clipping.
      - risks lg_iip3
      - The gate-voltage gain is held at 2.3 at tt and 2.5 everywhere by rows of the project's configuration. The gm/Id rule of 12 at -40 C was not kept, see the entry below on M1's length. The cubic fit is to use levels at or below -30 dBm, with the top-level check of safegain.iip3.
-     - Rows gate_gain_typical and gate_gain at every corner. Open: the model bench at ss_cold, ff_cold and ss_hot.
+     - Rows gate_gain_typical and gate_gain at every corner. Row lg_iip3 of the model bench at every corner, with the cubic term from single-tone transients at -45 to -36 dBm: -1.70 dBm at tt, -2.14 at ss_cold, -1.80 at ss_hot, -1.21 at ff_cold and -1.86 at ss_hot_rc_low (core extracted).
    * - M1 length
      - Keeping gm/Id at 12 or less at -40 C with M1 at least 16.75 times a 16 um MB needs L = 0.5 um, and then Cgs alone exceeds the input capacitance that the match needs. The noise figure at tt rose to 4.5 to 5.3 dB in a sweep of the first cut.
      - change to the plan
      - M1 and MB use L = 0.26 um (0.25 um in the first cut, lengthened for R15), where gm/Id is 14 to 16 at -40 C. A DC sweep of M1 in its cell, under its cascode and fitted near biases of 2.2, 2.5 and 2.9 mA, keeps the gate-referred intercept above 0.6 V at every corner, against the 0.27 to 0.5 V that the rule was meant to secure. A sweep of the device alone at L = 0.15 um gave 0.26 V at ff_cold, so the length matters.
-     - Row m1_intercept (benches/m1_dc.sp, core extracted) at every corner. Open: the model bench and its IIP3 row.
+     - Row m1_intercept (benches/m1_dc.sp, core extracted) at every corner, and row lg_iip3 of the model bench at every corner.
    * - R5
      - A Q = 10 gate coil loses 1.3 to 2.3 dB. A gate-to-vss MIM raises the noise figure at ss_hot toward 4.5 dB, and single-contacted 5 um fingers would add gate resistance that no figure shows.
      - risks hg_nf
      - No gate-to-vss MIM, M1 fingers of 2 um contacted at both ends. Rq is about 400 ohm in place of the plan's 200 ohm, which lowers the noise of the load. Its 2.5 mS still exceeds the follower's negative conductance of about 1.5 mS, and the least mu stays above 1.10.
-     - Noise bench at every corner with the core extracted and the gate-resistance estimate in place (R15). Open: the model's noise figure with and without that estimate.
+     - Noise bench at every corner with the core extracted and the gate-resistance estimate in place (R15). The model bench prints the noise figure at 2.44 GHz with and without the estimate at every corner, 3.19 and 3.10 dB at tt and 4.08 and 3.99 dB at ss_hot_rc_low.
    * - R6
      - The function bench changed mode but printed only the high-gain figure, so a broken steering path passed.
      - cosmetic for the locked rows
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - An amplitude-only cubic fit sees only the real part of a complex cubic term, so a true IIP3 of -8 dBm with the cubic term at 110 degrees reads about -3.3 dBm and passes.
      - risks lg_iip3
      - safegain.iip3 fits the complex fundamental phasor, with its phase referred to a fixed time, and takes IIP3 from the magnitude of a3 over a1. The model bench must use it.
-     - tests/test_iip3.py, with a cubic term in quadrature. The model bench case stands in signoff/pending until that bench exists.
+     - tests/test_iip3.py, with a cubic term in quadrature, and tests/test_modelbench.py, where single-tone waveforms with a cubic term in quadrature and an intercept of -8 dBm go through the model bench's own reduction and fail lg_iip3, while a magnitude fit of the same phasors would pass.
    * - S2
      - In low gain the whole signal current returns through vdd, which is also the load's reference. A 1 nH feed with no decoupling adds its 15 ohm to the 14 ohm of wanted drain impedance.
      - blocked lg_gain

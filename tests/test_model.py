@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+import skrf
+
+from safegain import model
+from safegain.noise import BOLTZMANN
+
+FREQUENCY = np.array([1e6, 2.44e9])
+
+
+def media():
+    return skrf.media.DefinedGammaZ0(frequency=skrf.Frequency.from_f(FREQUENCY, unit="Hz"), z0=50)
+
+
+def matched_load_response(network, kelvin):
+    source = model.norton_source(network, kelvin)
+    circuit = model.Circuit(FREQUENCY, ["out"])
+    circuit.branch("out", "vss", source.admittance)
+    circuit.noise_current("out", "vss", source.network_noise)
+    circuit.branch("out", "vss", 1 / 50)
+    output, factor, _ = circuit.solve("out", source.drive, source.source_noise, "out")
+    return output / 0.5, factor
+
+
+def test_attenuator_at_290_kelvin_has_its_loss_as_noise_figure():
+    gain, factor = matched_load_response(media().attenuator(-6, d=0), 290.0)
+
+    assert 20 * np.log10(np.abs(gain)) == pytest.approx([-6, -6], abs=1e-9)
+    assert 10 * np.log10(factor) == pytest.approx([6, 6], abs=1e-9)
+
+
+def test_attenuator_noise_follows_its_temperature():
+    loss = 10 ** (6 / 10)
+    _, factor = matched_load_response(media().attenuator(-6, d=0), 400.0)
+
+    assert factor == pytest.approx(1 + (loss - 1) * 400 / 290, rel=1e-9)
+
+
+def test_thevenin_of_a_series_resistor():
+    transfer, impedance = model.thevenin(media().resistor(25))
+
+    assert transfer == pytest.approx([1, 1])
+    assert impedance == pytest.approx([75, 75])
+
+
+def common_source(gm, gds, cgs, cgd, gamma, kelvin, load):
+    """Hybrid-pi stage fed straight from the 50 ohm source."""
+    omega = 2 * np.pi * FREQUENCY
+    admittance = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
+    admittance[:, 0, 0] = 1j * omega * (cgs + cgd)
+    admittance[:, 0, 1] = -1j * omega * cgd
+    admittance[:, 1, 0] = gm - 1j * omega * cgd
+    admittance[:, 1, 1] = gds + 1j * omega * cgd
+    noise = np.zeros_like(admittance)
+    noise[:, 1, 1] = 4 * BOLTZMANN * kelvin * gamma * gm
+
+    source = model.norton_source(media().thru(), kelvin)
+    circuit = model.Circuit(FREQUENCY, ["gate", "out"])
+    circuit.branch("gate", "vss", source.admittance)
+    circuit.ports(["gate", "out"], admittance, noise)
+    circuit.branch("out", "vss", 1 / load, kelvin)
+    output, factor, _ = circuit.solve("gate", source.drive, source.source_noise, "out")
+    return output / 0.5, factor
+
+
+def test_common_source_stage_at_low_frequency():
+    gm, load, gamma = 20e-3, 1000.0, 2 / 3
+    gain, factor = common_source(gm, 0.0, 1e-18, 0.0, gamma, 290.0, load)
+
+    # the open gate sees the whole source EMF, twice the available voltage
+    assert gain[0] == pytest.approx(-2 * gm * load, rel=1e-6)
+    assert factor[0] == pytest.approx(1 + gamma / (gm * 50) + 1 / (gm**2 * 50 * load), rel=1e-6)
+
+
+def test_common_source_stage_with_miller_feedback():
+    gm, gds, cgs, cgd, load = 20e-3, 1e-3, 200e-15, 50e-15, 1000.0
+    gain, _ = common_source(gm, gds, cgs, cgd, 2 / 3, 290.0, load)
+
+    omega = 2 * np.pi * FREQUENCY
+    out = 1 / load + gds
+    # nodal equations of the two-node stage solved by hand
+    determinant = (1 / 50 + 1j * omega * (cgs + cgd)) * (out + 1j * omega * cgd) - (-1j * omega * cgd) * (gm - 1j * omega * cgd)
+    expected = -(gm - 1j * omega * cgd) * (1 / 50) / determinant
+    assert gain == pytest.approx(expected / 0.5, rel=1e-9)
+
+
+def test_intercept_from_a1_and_a3():
+    # A = sqrt(4/3 |a1/a3|) = 0.2 V peak, which is 10 log10(0.04 / 100 / 1e-3) dBm in 50 ohm
+    a1, a3 = 0.5, 0.5 * 4 / 3 / 0.04
+    assert model.intercept_dbm(a1, -a3) == pytest.approx(10 * np.log10(0.4), abs=1e-12)
+    assert model.intercept_dbm(a1, 1j * a3) == pytest.approx(10 * np.log10(0.4), abs=1e-12)
+
+
+def test_top_level_values_are_read(tmp_path):
+    top = model.read_top_level(model.Path(__file__).resolve().parents[1] / "spice" / "safegain.spice")
+    assert top.lg == pytest.approx(7.2e-9)
+    assert top.rgate == pytest.approx(0.8)
+    assert top.lroute == pytest.approx(0.2e-9)
+
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt safegain_amp in rfout\nxlg in lg_out coil l=7.2n\n.ends safegain_amp\n")
+    with pytest.raises(ValueError, match="has no"):
+        model.read_top_level(netlist)
+
+
+@pytest.mark.parametrize("text, value", [("20f", 20e-15), ("0.2n", 0.2e-9), ("7.2N", 7.2e-9), ("1meg", 1e6), ("0.8", 0.8)])
+def test_spice_numbers(text, value):
+    assert model.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["pf", "1.2.3", "{lg}"])
+def test_spice_number_refuses_garbage(text):
+    with pytest.raises(ValueError):
+        model.spice_number(text)

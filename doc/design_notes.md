@@ -54,3 +54,11 @@ A res_high_po unit of 5.73 by 1 um measures 129 ohm at tt, of which about 72 ohm
 
 The first extracted core oscillated at 17.9 GHz in high gain. The function bench read 5.3 to 14.4 dB of transient gain over the five corners while the sp bench read 19 to 22 dB and a least mu of 1.10 up to 10 GHz, because the loop closes inside the amplifier and never shows at its ports. The core's vdd swung by 1.7 V. The 0.2 nH route estimate between the core and lna_decap resonated with the core's own vdd capacitance, and the loop closed through the extracted 53 fF from vdd to node x (M3's drain strips beside the x strips), M2 as a common-gate stage and Ct from the drain back to vdd. With the route shorted the oscillation stopped. A local decoupling MIM, Cv, of two 30 um units (3.6 pF) on the core's vdd edge now holds that node. In runs with an ideal capacitor there, 1 pF still let a ring of 14 mV through, 1.8 pF held the oscillation off, and with 3.6 pF a route of 0.4 nH left 1.4 mV at the core's vdd. The transient and sp gains now agree within 0.3 dB at every corner.
 Cv and the route resonate near 5.5 to 6.1 GHz over the corners. mu shows it as a narrow rise, and stays at 1.14 or more on either side of it.
+
+## Gate bias walking in the single-tone transients
+
+The first single-tone runs of the model bench in low gain used ngspice's default reltol of 1e-3. Dropping the -30 dBm level moved the cubic coefficient by 14 to 26 %, against the 10 % that the fit allows, and the result drifted with the start of the analysis window. The mean voltage across the 28 kohm gate bias resistor, taken over whole periods, rose by about 12 uV every 4 ns through the 60 ns run at -30 dBm, toward a level of several hundred microvolts, although no device in the kit's models draws gate current (igcmod and igbmod are 0). The integration lost charge at the gate, which only that resistor feeds, and the gate's bias walked with the square of the tone. At reltol 1e-5 the same voltage settles to within 7 uV of zero after the onset and decays from there, so the tone decks of the model bench set it. The small onset shift that remains decays with about 5 pF around the resistor, longer than the run, so every window's phasor is regressed on the resistor's mean voltage and the phasor at zero voltage is kept. A fixed 1 ps step or Gear integration alone did not stop the walk.
+
+## Levels of the cubic fit
+
+With the gate bias settled, the fit over -39 to -30 dBm still moved by 27 % at ss_cold and 13 % at ss_hot_rc_low when the top level was dropped, and the same runs with reltol 1e-6, vntol 1e-10 and abstol 1e-15 gave the same phasors within 1e-6, so the bend is the circuit's and not the integration's. In low gain M2 carries a fifth of M1's current and sits near weak inversion, and at -30 dBm node x swings by about 20 mV, which is not small beside nkT/q at -40 C. The quadrature part of the fundamental then rises in steps rather than with the square of the level, so higher orders reach into the fit. The model bench therefore fits -45, -42, -39 and -36 dBm, where dropping the top level moved the coefficient by 7.7 % at ss_cold and 4.3 % at ss_hot_rc_low, and the intercept moved from -2.9 to -2.1 dBm at ss_cold.
