@@ -1,7 +1,7 @@
 CELLS := lna_match lna_core lna_decap lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise power function pin m1
+BENCHES := sp noise power function pin m1 model
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -15,7 +15,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 # signoff runs the bench scripts with the python3 it finds on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists layout main test pytest signoff pending records plots clean
+.PHONY: all setup netlists layout main test pytest signoff pending records figures plots clean
 
 all: netlists main
 
@@ -93,6 +93,33 @@ crossings: netlists layout setup
 	@$(call crossing,lg_half --corner ss_cold$(comma)ff_cold$(comma)ff_cold_rc_high --samples 0,lg_half)
 	@$(call crossing,sp --corner ss_hot_rc_low --samples 20,sp_mismatch)
 	@$(call crossing,lg_half --corner ff_cold_rc_high --samples 20,lg_half_mismatch)
+
+# views for system simulation, run outside CI at tt with lna_core extracted. safegain_hg.s2p and
+# safegain_lg.s2p are Touchstone 1.1 files with the S-parameters from rfin to rfout, 0.1 to 10 GHz
+# at 50 ohm, and the noise parameters from 2.3 to 2.6 GHz. The S-parameters include the mixer's
+# 150 fF at rfout and leave out its 500 ohm, and the supplies are fed through 1 nH with iref at
+# 150 uA. safegain_hg_nf.txt and safegain_lg_nf.txt hold the noise figure at 50 ohm.
+VIEWS_OUT := build/views
+VIEWS_SIM := signoff sim records/views.toml views_sp views_noise --corner tt --samples 0 -j 2 --out $(VIEWS_OUT)/run
+
+.PHONY: views
+
+# the view files are removed first, so a failed run leaves none behind
+views: netlists layout setup
+	@mkdir -p $(VIEWS_OUT)
+	rm -f $(VIEWS_OUT)/safegain_hg.s2p $(VIEWS_OUT)/safegain_lg.s2p $(VIEWS_OUT)/safegain_hg_nf.txt $(VIEWS_OUT)/safegain_lg_nf.txt
+	@output=$$($(VIEWS_SIM) 2>&1); status=$$?; printf '%s\n' "$$output"; \
+	if [ $$status -ne 0 ] || printf '%s\n' "$$output" | grep -q '; see '; then \
+		echo "views run failed"; exit 1; fi
+	python3 -m safegain.views write $(VIEWS_OUT)/run --corner tt --out $(VIEWS_OUT) --command "$(VIEWS_SIM)"
+
+# the datasheet's figures table, from five corners, mismatch and the core alone
+figures: netlists layout setup
+	signoff sim signoff/safegain.toml sp noise power function pin m1 model --corner $(CORNERS) --samples 0 \
+		--out build/figures/corners
+	signoff sim signoff/safegain.toml sp power --corner tt --samples 20 --out build/figures/mismatch
+	signoff sim signoff/lna_core.toml core --corner $(CORNERS) --samples 0 --out build/figures/core
+	PYTHONPATH=$(CURDIR) python3 doc/figures.py
 
 plots: netlists layout setup
 	PYTHONPATH=$(CURDIR) MPLCONFIGDIR=$(CURDIR)/build/cache/matplotlib python3 doc/plots.py
