@@ -115,5 +115,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - Mirror fault
      - The circuit fault gave MB the wrong finger count in lna_core's schematic and was caught by core_current. With the core drawn, every bench simulates the extracted layout, so that slip no longer moves any figure.
      - test gap
-     - The same patch is now planted against signoff/lna_core.toml, where LVS catches the schematic that no longer matches its layout. A second circuit fault, the buffer sink MS drawn with twice its fingers in lna_buffer's schematic, is caught by buffer_current. A layout fault (the M2 and M3 finger pattern off by one group) is caught by LVS.
-     - The faults check of both configurations.
+     - The same patch is now planted against signoff/lna_core.toml, where LVS catches the schematic that no longer matches its layout. A second circuit fault, the buffer sink MS drawn with twice its fingers in lna_buffer's schematic, is caught by buffer_current. A layout fault (the M2 and M3 finger pattern off by one group) is caught by LVS. The fault meant to move a model figure (MS drawn with MB's 8 fingers) takes lg_iip3 only to -5.91 dBm at ss_cold, so it is planted and listed as a miss, and the model fault stays open (design notes).
+     - The faults check of both configurations, with sink_mirror_one and the model fault in signoff/pending.

@@ -35,7 +35,7 @@ safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.
 
 ## Results
 
-Every figure below comes from the extracted layout of lna_core (Magic, capacitance only) with the other leaf cells as schematics with estimated wire loads, the hand-written top level with its route estimates and the lumped coils. The run was `signoff sim signoff/safegain.toml sp noise power function pin m1 --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`. The core alone comes from `signoff sim signoff/lna_core.toml core` at the same corners, and the mismatch figures from `signoff sim signoff/safegain.toml sp power --corner tt --samples 20`. No figure comes from the model, which is not built yet.
+Every transistor figure below comes from the extracted layout of lna_core (Magic, capacitance only) with the other leaf cells as schematics with estimated wire loads, the hand-written top level with its route estimates and the lumped coils. The run was `signoff sim signoff/safegain.toml sp noise power function pin m1 --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`. The core alone comes from `signoff sim signoff/lna_core.toml core` at the same corners, and the mismatch figures from `signoff sim signoff/safegain.toml sp power --corner tt --samples 20`. The last four rows come from the model, through `signoff sim signoff/safegain.toml model` at the same five corners, whose parameters are block simulations of the same netlists at each corner.
 
 | Figure | Specification | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low | Unit |
 |---|---|---|---|---|---|---|---|
@@ -57,13 +57,18 @@ Every figure below comes from the extracted layout of lna_core (Magic, capacitan
 | Gate voltage over available source voltage | at most 2.5 (2.3 at tt) | 2.14 | 2.13 | 2.22 | 2.05 | 2.25 | |
 | Gate-referred intercept of M1 in its cell | at least 0.5 | 0.73 | 0.62 | 0.63 | 0.87 | 0.63 | V |
 | Low-gain shift, pin at the other supply end | at most 0.2 | 0.002 | 0.002 | 0.002 | 0.001 | 0.003 | dB |
-| Low-gain IIP3 | at least -6 | not measured | | | | | dBm |
+| Low-gain IIP3 (model) | at least -6 | -1.70 | -2.14 | -1.80 | -1.21 | -1.86 | dBm |
+| High gain at 2.44 GHz, model against transistors | at most 0.5 at tt | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0002 | dB |
+| Noise figure at 2.44 GHz, high gain (model) | | 3.19 | 2.53 | 4.07 | 2.33 | 4.08 | dB |
+| The same without the 0.8 ohm gate estimate (model) | | 3.10 | 2.46 | 3.97 | 2.26 | 3.99 | dB |
 
 mu is the load-side Edwards-Sinsky factor with 50 ohm at rfin and 500 ohm at rfout. The noise figure includes an estimate of 0.8 ohm for M1's gate resistance (one poly contact at each end of 134 fingers, as drawn), because the kit's nfet model has none. Over 20 mismatch samples at tt the core current stays from 2.28 to 2.70 mA and the low-gain gain from -5.9 to -4.7 dB. The noise figure at tt meets the stretch row, and S11 meets the stretch row of -10 dB in both modes at every corner.
 
+The model agrees with the transistors to within 0.0002 dB of high gain and 0.0003 dB of noise figure at 2.44 GHz at every corner, because it takes lna_core and lna_buffer as their simulated port admittances and noise correlations at the corner and composes the rest from the same element values. The low-gain IIP3 takes its cubic coefficient from single-tone transients of the whole circuit at -45 to -36 dBm, and dropping the top level moves that coefficient by 7.7 % at most (ss_cold). The 0.8 ohm gate estimate costs 0.07 to 0.09 dB of noise figure.
+
 The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. With the core extracted, the worst figures there are a high-gain noise figure of 3.83 dB at ff, 1.62 V, 85 C, a low-gain S11 of -11.0 dB with 0.3 pF of pad at ss_hot, and a low-gain gain from -7.00 dB (ss_hot_rc_low, 20 samples) to -3.31 dB (ff, 1.98 V, -40 C, passives high, half the decoupling, 20 samples), which puts the low-gain window's centre within 0.2 dB of its middle. No crossing misses a binding row. The stretch noise-figure row of 3.5 dB, which the specification sets at tt only, reads 3.71 and 3.83 dB at the two ff crossings at 85 C.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operating conditions and the integration notes. The review of the plan and its cases are in [doc/design_review.rst](doc/design_review.rst), and the failures met during design are in [doc/design_notes.md](doc/design_notes.md).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, every figure with its least, typical and greatest value and its source (written by `make figures`), the model and the integration notes. `make views` writes Touchstone and noise files of both modes for system simulation into build/views/, and `make two-tone` records a two-tone intercept in low gain (doc/records/two_tone.txt). The review of the plan and its cases are in [doc/design_review.rst](doc/design_review.rst), and the failures met during design are in [doc/design_notes.md](doc/design_notes.md).
 
 ## Use
 
@@ -89,9 +94,10 @@ safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD
 | xschem/ | Leaf schematics and symbols (lna_match, lna_core, lna_decap, lna_buffer) |
 | spice/ | `safegain.spice` (hand-written top level with the route estimates) and `coil.spice` |
 | layout/ | `lna_core.tcl`, the Magic script of the drawn core, and `render.py`, which draws its PNG |
-| benches/ | Plain ngspice decks sharing `harness.spice`: sp, noise, power, function, pin, m1_dc, core, and the crossing decks pad and lg_half |
+| benches/ | Plain ngspice decks sharing `harness.spice`: sp, noise, power, function, pin, m1_dc, core, the crossing decks pad and lg_half, and the record decks views_sp, views_noise and two_tone. The model bench writes its own decks from the same harness |
 | crossings/ | Configuration of the crossings run by `make crossings`, outside CI |
-| safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data |
+| records/ | Configurations of `make views` and `make two-tone`, outside CI |
+| safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data, the model (`model.py`) and its bench (`modelbench.py`), the view writer and the two-tone reduction |
 | tests/ | pytest, its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | Configurations, the copies of the locked limits, pending list |
 | doc/ | Datasheet, review table, design notes, records, plots and their script |

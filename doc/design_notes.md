@@ -62,3 +62,19 @@ The first single-tone runs of the model bench in low gain used ngspice's default
 ## Levels of the cubic fit
 
 With the gate bias settled, the fit over -39 to -30 dBm still moved by 27 % at ss_cold and 13 % at ss_hot_rc_low when the top level was dropped, and the same runs with reltol 1e-6, vntol 1e-10 and abstol 1e-15 gave the same phasors within 1e-6, so the bend is the circuit's and not the integration's. In low gain M2 carries a fifth of M1's current and sits near weak inversion, and at -30 dBm node x swings by about 20 mV, which is not small beside nkT/q at -40 C. The quadrature part of the fundamental then rises in steps rather than with the square of the level, so higher orders reach into the fit. The model bench therefore fits -45, -42, -39 and -36 dBm, where dropping the top level moved the coefficient by 7.7 % at ss_cold and 4.3 % at ss_hot_rc_low, and the intercept moved from -2.9 to -2.1 dBm at ss_cold.
+
+## Search for a circuit fault that the model must catch
+
+The model follows every leaf netlist that the bench simulates, so its agreement row cannot catch a circuit slip, and the slip must take lg_iip3 below -6 dBm at some corner. lna_core is simulated from its layout, so a slip in its schematic alone moves no figure, which leaves lna_match, lna_buffer and lna_decap. Each slip below was patched into a copy of the project and run through the model bench (low-gain intercept, least over the corners run, against -2.14 dBm at ss_cold and -1.70 dBm at tt for the design).
+
+| Slip | Corners run | Least intercept |
+|---|---|---|
+| MS drawn with MB's 8 fingers, so the follower runs on about 150 uA | all five | -5.91 dBm at ss_cold |
+| MS drawn at L = 2.6 um | ss_cold | -3.85 dBm |
+| C1 drawn with Cdc's 25.82 um side | tt | -2.60 dBm (fit over -39 to -30 dBm) |
+| Cdc drawn as one unit in place of three | ss_cold | -1.86 dBm |
+| MF drawn with 4 fingers in place of 40 | tt, ss_cold | -1.34 dBm at tt, the fit refused at ss_cold (13.9 %) |
+| MF drawn at L = 1.5 um | tt, ss_cold | -1.53 dBm at ss_cold |
+| Cf taken from the sink's gate to src in place of vss | tt, ss_cold | -2.03 dBm at ss_cold |
+
+The low-gain distortion comes from M2 and M3 at node x, with the follower second once it is starved, and neither the match cells nor the follower's size move it far. None of these slips passes the limit, so the model fault stays open in signoff/pending.
