@@ -121,6 +121,42 @@ figures: netlists layout setup
 	signoff sim signoff/lna_core.toml core --corner $(CORNERS) --samples 0 --out build/figures/core
 	PYTHONPATH=$(CURDIR) python3 doc/figures.py
 
+# two-tone intercept in low gain at two levels, run outside CI and recorded with its failures.
+# A failed run exits non-zero or leaves a "; see" pointer to its log, and the target stops there.
+TWO_TONE_SIM := signoff sim records/two_tone.toml two_tone --corner tt,ff_cold --at pin_dbm=-40,-30 --samples 0
+TWO_TONE_OUT := build/two_tone/run
+TWO_TONE_RECORD := doc/records/two_tone.txt
+
+.PHONY: two-tone
+
+two-tone: netlists layout setup
+	@mkdir -p doc/records
+	@echo "Two tones at 2.4400 and 2.4410 GHz in low gain, whole circuit with lna_core extracted: $(TWO_TONE_SIM)" \
+		> $(TWO_TONE_RECORD)
+	@output=$$($(TWO_TONE_SIM) -j 4 --out $(TWO_TONE_OUT) 2>&1); status=$$?; \
+	printf '%s\n' "$$output" | tee -a $(TWO_TONE_RECORD); \
+	if [ $$status -ne 0 ] || printf '%s\n' "$$output" | grep -q '; see '; then \
+		echo "two-tone run failed" | tee -a $(TWO_TONE_RECORD); exit 1; fi
+	@for corner in tt ff_cold; do \
+		output=$$(python3 -m safegain.twotone levels --settle-db 0.1 $(TWO_TONE_OUT)/spec/two_tone/$${corner}_pin_dbm_* 2>&1); \
+		status=$$?; printf '%s\n' "$$output" | tee -a $(TWO_TONE_RECORD); \
+		if [ $$status -ne 0 ]; then echo "two-tone levels at $$corner failed" | tee -a $(TWO_TONE_RECORD); exit 1; fi; \
+	done
+	@$(MAKE) --no-print-directory two-tone-model
+
+# the model's intercept at the same corners, appended to the same record
+TWO_TONE_MODEL := signoff sim signoff/safegain.toml model --corner tt,ff_cold --samples 0
+
+.PHONY: two-tone-model
+
+two-tone-model: netlists layout setup
+	@echo "Model bench at the same corners, lg_iip3_dbm from single tones at -45 to -36 dBm: $(TWO_TONE_MODEL)" \
+		| tee -a $(TWO_TONE_RECORD)
+	@output=$$($(TWO_TONE_MODEL) --out build/two_tone/model 2>&1); status=$$?; \
+	printf '%s\n' "$$output" | tee -a $(TWO_TONE_RECORD); \
+	if [ $$status -ne 0 ] || printf '%s\n' "$$output" | grep -q '; see '; then \
+		echo "model run failed" | tee -a $(TWO_TONE_RECORD); exit 1; fi
+
 plots: netlists layout setup
 	PYTHONPATH=$(CURDIR) MPLCONFIGDIR=$(CURDIR)/build/cache/matplotlib python3 doc/plots.py
 	$(KLAYOUT_PYTHON) layout/render.py

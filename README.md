@@ -64,7 +64,7 @@ Every transistor figure below comes from the extracted layout of lna_core (Magic
 
 mu is the load-side Edwards-Sinsky factor with 50 ohm at rfin and 500 ohm at rfout. The noise figure includes an estimate of 0.8 ohm for M1's gate resistance (one poly contact at each end of 134 fingers, as drawn), because the kit's nfet model has none. Over 20 mismatch samples at tt the core current stays from 2.28 to 2.70 mA and the low-gain gain from -5.9 to -4.7 dB. The noise figure at tt meets the stretch row, and S11 meets the stretch row of -10 dB in both modes at every corner.
 
-The model agrees with the transistors to within 0.0002 dB of high gain and 0.0003 dB of noise figure at 2.44 GHz at every corner, because it takes lna_core and lna_buffer as their simulated port admittances and noise correlations at the corner and composes the rest from the same element values. The low-gain IIP3 takes its cubic coefficient from single-tone transients of the whole circuit at -45 to -36 dBm, and dropping the top level moves that coefficient by 7.7 % at most (ss_cold). The 0.8 ohm gate estimate costs 0.07 to 0.09 dB of noise figure.
+The model agrees with the transistors to within 0.0002 dB of high gain and 0.0003 dB of noise figure at 2.44 GHz at every corner, because it takes lna_core and lna_buffer as their simulated port admittances and noise correlations at the corner and composes the rest from the same element values. The low-gain IIP3 takes its cubic coefficient from single-tone transients of the whole circuit at -45 to -36 dBm, and dropping the top level moves that coefficient by 7.7 % at most (ss_cold). The 0.8 ohm gate estimate costs 0.07 to 0.09 dB of noise figure. Two tones 1 MHz apart at -40 dBm per tone (`make two-tone`, doc/records/two_tone.txt) give intercepts of -1.80 dBm at tt and -1.24 dBm at ff_cold, against -1.70 and -1.21 dBm from the model.
 
 The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. With the core extracted, the worst figures there are a high-gain noise figure of 3.83 dB at ff, 1.62 V, 85 C, a low-gain S11 of -11.0 dB with 0.3 pF of pad at ss_hot, and a low-gain gain from -7.00 dB (ss_hot_rc_low, 20 samples) to -3.31 dB (ff, 1.98 V, -40 C, passives high, half the decoupling, 20 samples), which puts the low-gain window's centre within 0.2 dB of its middle. No crossing misses a binding row. The stretch noise-figure row of 3.5 dB, which the specification sets at tt only, reads 3.71 and 3.83 dB at the two ff crossings at 85 C.
 
