@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from safegain import iip3, model, noise, tran
+from safegain.post import figure_lines
 from safegain.wrdata import numeric_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -486,6 +487,7 @@ def main(argv=None):
         if not arguments.reduce_only:
             simulate(setting)
         results, report, curves, distortion = figures(setting.folder, setting.temperature)
+        lines = figure_lines([(name, results[name]) for name in ORDER], ".6g")
     except (BenchError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -502,8 +504,7 @@ def main(argv=None):
     )
     for line in report:
         print(f"* {line}")
-    for name in ORDER:
-        print(f"{name} = {results[name]:.6g}")
+    print("\n".join(lines))
     return 0
 
 

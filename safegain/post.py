@@ -15,6 +15,14 @@ class UsageError(ValueError):
     pass
 
 
+def figure_lines(figures, style=".4f"):
+    """'name = value' lines for the sign-off log, refusing a figure that is not finite."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite ({value})")
+    return [f"{name} = {value:{style}}" for name, value in figures]
+
+
 class _Parser(argparse.ArgumentParser):
     # argparse prints the whole usage on a bad option, and the sign-off log
     # wants a single line
@@ -141,17 +149,13 @@ def main(argv=None):
                 if not (options.f0 > 0 and math.isfinite(options.f0)):
                     raise UsageError(f"--f0 must be a positive frequency, not {options.f0}")
                 figures = reduce_function(folder, options)
-
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is not finite ({value})")
+        lines = figure_lines(figures)
     except (ValueError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"safegain.post: {message}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    print("\n".join(lines))
     return 0
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from safegain import tran
+from safegain.post import figure_lines
 from safegain.wrdata import parse_number, read_wrdata
 
 WAVEFORM = "two_tone.txt"
@@ -165,10 +166,7 @@ def _reduce(options):
 
     with np.errstate(divide="ignore", invalid="ignore"):
         figures = reduce_folder(folder, low, high, window, options.shift_ns * 1e-9)
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite ({value})")
-    return [f"{name} = {value:.4f}" for name, value in figures], 0
+    return figure_lines(figures), 0
 
 
 def _levels(options):

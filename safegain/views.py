@@ -10,6 +10,7 @@ import numpy as np
 import skrf
 
 from safegain import noise
+from safegain.post import figure_lines
 from safegain.touchstone import read_touchstone
 from safegain.wrdata import numeric_table, parse_number, read_wrdata
 
@@ -530,16 +531,13 @@ def main(argv=None):
                     print(f"wrote {path}")
                 return 0
             figures = post_sp(folder) if options.action == "sp" else post_noise(folder)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise ViewsError(f"{name} is not finite ({value})")
+        lines = figure_lines(figures)
     except (ValueError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"safegain.views: {message}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    print("\n".join(lines))
     return 0
 
 
