@@ -57,7 +57,7 @@ Cv and the route resonate near 5.5 to 6.1 GHz over the corners. mu shows it as a
 
 ## Gate bias walking in the single-tone transients
 
-The first single-tone runs of the model bench in low gain used ngspice's default reltol of 1e-3. Dropping the -30 dBm level moved the cubic coefficient by 14 to 26 %, against the 10 % that the fit allows, and the result drifted with the start of the analysis window. The mean voltage across the 28 kohm gate bias resistor, taken over whole periods, rose by about 12 uV every 4 ns through the 60 ns run at -30 dBm, toward a level of several hundred microvolts, although no device in the kit's models draws gate current (igcmod and igbmod are 0). The integration lost charge at the gate, which only that resistor feeds, and the gate's bias walked with the square of the tone. At reltol 1e-5 the same voltage settles to within 7 uV of zero after the onset and decays from there, so the tone decks of the model bench set it. The small onset shift that remains decays with about 5 pF around the resistor, longer than the run, so every window's phasor is regressed on the resistor's mean voltage and the phasor at zero voltage is kept. A fixed 1 ps step or Gear integration alone did not stop the walk.
+The first single-tone runs of the model bench in low gain used ngspice's default reltol of 1e-3. Dropping the -30 dBm level moved the cubic coefficient by 14 to 26 %, against the 10 % that the fit allows, and the result drifted with the start of the analysis window. The mean voltage across the 28 kohm gate bias resistor, taken over whole periods, rose by about 12 uV every 4 ns through the 60 ns run at -30 dBm, toward a level of several hundred microvolts, although no device in the kit's models draws gate current (igcmod and igbmod are 0). The integration lost charge at the gate, which only that resistor feeds, and the gate's bias walked with the square of the tone. At reltol 1e-5 the same voltage settles to within 7 uV of zero after the onset and decays from there, so the tone decks of the model bench set it. The small onset shift that remains decays with about 5 pF around the resistor, longer than the run, so every window's phasor is regressed on the resistor's mean voltage and the phasor at zero voltage is kept. A fixed 1 ps step or Gear integration alone did not stop the walk. The two-tone deck of `make two-tone` met the same trap, where reltol 1e-3 moved the IM3 products by up to 0.4 dB at -40 dBm, so it sets reltol 1e-5, vntol 1e-9 and abstol 1e-14 and leaves the first 600 ns for the gate bias to settle, after which the products stay within 0.5 % between windows.
 
 ## Levels of the cubic fit
 
