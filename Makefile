@@ -58,30 +58,42 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# review cases run outside CI, recorded with their failures
+# signoff sim exits 1 both for a missed row and for a failed run, so a failed run is told apart
+# by the "; see" pointer to its log. A missed row stays in the record and the target goes on.
+# $(call checked_sim,COMMAND,RECORD,NAME) appends the output to RECORD
+define checked_sim
+	output=$$($(1) 2>&1); status=$$?; \
+	printf '%s\n' "$$output" | tee -a $(2); \
+	if [ $$status -gt 1 ] || printf '%s\n' "$$output" | grep -q '; see '; then \
+		echo "$(3) failed" | tee -a $(2); exit 1; fi
+endef
+
+# review records outside CI
+RECORDS_OUT ?= build/records
+PIN_SIM := signoff sim signoff/safegain.toml pin --corner $(CORNERS) --samples 0 -j 3
+POWER_SIM := signoff sim signoff/safegain.toml power --corner tt,ff_cold --at vdd=1.62,1.8,1.98 --samples 0 -j 3
+MU_WIDE_SIM := signoff sim signoff/safegain.toml sp --corner $(CORNERS) --samples 0 \
+	--at start_hz=10e6 --at stop_hz=30e9 --at points=5999 -j 3
+
 records: netlists layout setup
 	@mkdir -p doc/records
-	signoff sim signoff/safegain.toml pin --corner $(CORNERS) --samples 0 --out build/records/pin \
-		| tee doc/records/mode_pin_level.txt
-	signoff sim signoff/safegain.toml power --corner tt,ff_cold --at vdd=1.62,1.8,1.98 --samples 0 \
-		--out build/records/power | tee doc/records/core_current_vdd.txt
+	@: > doc/records/mode_pin_level.txt
+	@$(call checked_sim,$(PIN_SIM) --out $(RECORDS_OUT)/pin,doc/records/mode_pin_level.txt,pin record run)
+	@: > doc/records/core_current_vdd.txt
+	@$(call checked_sim,$(POWER_SIM) --out $(RECORDS_OUT)/power,doc/records/core_current_vdd.txt,power record run)
+	@echo "Least mu of each gain mode from 10 MHz to 30 GHz in 5 MHz steps, whole circuit with lna_core" \
+		"extracted (hg_mu_min at hg_mu_min_ghz, lg_mu_min at lg_mu_min_ghz): $(MU_WIDE_SIM)" > doc/records/mu_wide.txt
+	@$(call checked_sim,$(MU_WIDE_SIM) --out $(RECORDS_OUT)/mu_wide,doc/records/mu_wide.txt,mu_wide record run)
 
-# crossings of the specification's ranges, run outside CI and recorded with their failures.
-# SOURCE=schematic simulates lna_core's bare schematic, which no longer carries the
-# in-core wire loads that extraction replaced.
+# crossings outside CI
+# SOURCE=schematic simulates lna_core's bare schematic, which has lost the in-core wire loads
+# that extraction replaced
 SOURCE ?= extracted
 CROSSINGS_SIM = signoff sim crossings/crossings.toml $(if $(filter schematic,$(SOURCE)),--schematic) -j 4
 CROSSINGS_OUT := build/crossings/$(SOURCE)
 CROSSINGS_RECORD := doc/records/crossings_$(SOURCE).txt
 
-# signoff sim exits 1 both for a missed row and for a failed run, so a failed run is
-# told apart by the "; see" pointer to its log, and the target stops there
-define crossing
-	output=$$($(CROSSINGS_SIM) $(1) --out $(CROSSINGS_OUT)/$(2) 2>&1); status=$$?; \
-	printf '%s\n' "$$output" | tee -a $(CROSSINGS_RECORD); \
-	if [ $$status -gt 1 ] || printf '%s\n' "$$output" | grep -q '; see '; then \
-		echo "crossing run $(2) failed"; exit 1; fi
-endef
+crossing = $(call checked_sim,$(CROSSINGS_SIM) $(1) --out $(CROSSINGS_OUT)/$(2),$(CROSSINGS_RECORD),crossing run $(2))
 
 .PHONY: crossings
 
@@ -94,26 +106,21 @@ crossings: netlists layout setup
 	@$(call crossing,sp --corner ss_hot_rc_low --samples 20,sp_mismatch)
 	@$(call crossing,lg_half --corner ff_cold_rc_high --samples 20,lg_half_mismatch)
 
-# views for system simulation, run outside CI at tt with lna_core extracted. safegain_hg.s2p and
-# safegain_lg.s2p are Touchstone 1.1 files with the S-parameters from rfin to rfout, 0.1 to 10 GHz
-# at 50 ohm, and the noise parameters from 2.3 to 2.6 GHz. The S-parameters include the mixer's
-# 150 fF at rfout and leave out its 500 ohm, and the supplies are fed through 1 nH with iref at
-# 150 uA. safegain_hg_nf.txt and safegain_lg_nf.txt hold the noise figure at 50 ohm.
+# views for system simulation
+# the S-parameters keep the mixer's 150 fF at rfout and leave out its 500 ohm.
 VIEWS_OUT := build/views
 VIEWS_SIM := signoff sim records/views.toml views_sp views_noise --corner tt --samples 0 -j 2 --out $(VIEWS_OUT)/run
 
 .PHONY: views
 
-# the view files are removed first, so a failed run leaves none behind
+# old view files go first, so a failed run leaves none behind
 views: netlists layout setup
 	@mkdir -p $(VIEWS_OUT)
 	rm -f $(VIEWS_OUT)/safegain_hg.s2p $(VIEWS_OUT)/safegain_lg.s2p $(VIEWS_OUT)/safegain_hg_nf.txt $(VIEWS_OUT)/safegain_lg_nf.txt
-	@output=$$($(VIEWS_SIM) 2>&1); status=$$?; printf '%s\n' "$$output"; \
-	if [ $$status -ne 0 ] || printf '%s\n' "$$output" | grep -q '; see '; then \
-		echo "views run failed"; exit 1; fi
+	@$(call checked_sim,$(VIEWS_SIM),/dev/null,views run)
 	python3 -m safegain.views write $(VIEWS_OUT)/run --corner tt --out $(VIEWS_OUT) --command "$(VIEWS_SIM)"
 
-# the datasheet's figures table, from five corners, mismatch and the core alone
+# datasheet figures and the README's results table
 figures: netlists layout setup
 	signoff sim signoff/safegain.toml sp noise power function pin m1 model --corner $(CORNERS) --samples 0 \
 		--out build/figures/corners
@@ -121,8 +128,7 @@ figures: netlists layout setup
 	signoff sim signoff/lna_core.toml core --corner $(CORNERS) --samples 0 --out build/figures/core
 	PYTHONPATH=$(CURDIR) python3 doc/figures.py
 
-# two-tone intercept in low gain at two levels, run outside CI and recorded with its failures.
-# A failed run exits non-zero or leaves a "; see" pointer to its log, and the target stops there.
+# two-tone intercept in low gain
 TWO_TONE_SIM := signoff sim records/two_tone.toml two_tone --corner tt,ff_cold --at pin_dbm=-40,-30 --samples 0
 TWO_TONE_OUT := build/two_tone/run
 TWO_TONE_RECORD := doc/records/two_tone.txt
@@ -133,10 +139,7 @@ two-tone: netlists layout setup
 	@mkdir -p doc/records
 	@echo "Two tones at 2.4400 and 2.4410 GHz in low gain, whole circuit with lna_core extracted: $(TWO_TONE_SIM)" \
 		> $(TWO_TONE_RECORD)
-	@output=$$($(TWO_TONE_SIM) -j 4 --out $(TWO_TONE_OUT) 2>&1); status=$$?; \
-	printf '%s\n' "$$output" | tee -a $(TWO_TONE_RECORD); \
-	if [ $$status -ne 0 ] || printf '%s\n' "$$output" | grep -q '; see '; then \
-		echo "two-tone run failed" | tee -a $(TWO_TONE_RECORD); exit 1; fi
+	@$(call checked_sim,$(TWO_TONE_SIM) -j 4 --out $(TWO_TONE_OUT),$(TWO_TONE_RECORD),two-tone run)
 	@for corner in tt ff_cold; do \
 		output=$$(python3 -m safegain.twotone levels --settle-db 0.1 $(TWO_TONE_OUT)/spec/two_tone/$${corner}_pin_dbm_* 2>&1); \
 		status=$$?; printf '%s\n' "$$output" | tee -a $(TWO_TONE_RECORD); \
@@ -144,7 +147,7 @@ two-tone: netlists layout setup
 	done
 	@$(MAKE) --no-print-directory two-tone-model
 
-# the model's intercept at the same corners, appended to the same record
+# model intercept, same record
 TWO_TONE_MODEL := signoff sim signoff/safegain.toml model --corner tt,ff_cold --samples 0
 
 .PHONY: two-tone-model
@@ -152,10 +155,7 @@ TWO_TONE_MODEL := signoff sim signoff/safegain.toml model --corner tt,ff_cold --
 two-tone-model: netlists layout setup
 	@echo "Model bench at the same corners, lg_iip3_dbm from single tones at -45 to -36 dBm: $(TWO_TONE_MODEL)" \
 		| tee -a $(TWO_TONE_RECORD)
-	@output=$$($(TWO_TONE_MODEL) --out build/two_tone/model 2>&1); status=$$?; \
-	printf '%s\n' "$$output" | tee -a $(TWO_TONE_RECORD); \
-	if [ $$status -ne 0 ] || printf '%s\n' "$$output" | grep -q '; see '; then \
-		echo "model run failed" | tee -a $(TWO_TONE_RECORD); exit 1; fi
+	@$(call checked_sim,$(TWO_TONE_MODEL) --out build/two_tone/model,$(TWO_TONE_RECORD),model run)
 
 plots: netlists layout setup
 	PYTHONPATH=$(CURDIR) MPLCONFIGDIR=$(CURDIR)/build/cache/matplotlib python3 doc/plots.py

@@ -1,12 +1,12 @@
 safegain transient gain through the whole circuit, high gain then low gain
 .include $ROOT/benches/harness.spice
 
-* -40 dBm available at 2.44 GHz: 3.162 mV peak across a matched load, twice that open
+* -40 dBm available at 2.44 GHz, given as the open-circuit peak
 vsrc src 0 dc 0 sin(0 6.3246m 2.44e9 0 0 0)
 rsrc src rfin 50
 rmix rfout 0 500
 
-* the mode pin rises at 40 ns from a driver apart from vdd
+* mode pin rises at 40 ns
 vmode mode 0 pulse(0 {vdd} 40n 1n 1n 1 2)
 rmode mode low_gain 100
 

@@ -1,17 +1,17 @@
 safegain s-parameters in low gain with half the supply decoupling
 .include $ROOT/benches/harness.spice
 
-* 50 ohm at rfin, mixer input at rfout; the port is 50 ohm and the reduction moves it to 500 ohm
+* ports at 50 ohm, the reduction moves rfout to 500 ohm
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 vmode low_gain 0 {vdd}
 
-* top level without lna_decap, the route to it stays in xamp
+* top level without lna_decap
 xmatch rfin in 0 lna_match
 xamp in rfout low_gain iref vdd vdd_buf 0 safegain_amp
 
-* half of lna_decap: 11 direct units, 16 damped units and 8 damping resistors
+* half of lna_decap
 xcdec vdd 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
 xcdd vdd damp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=16 m=16
 xrdd1 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1

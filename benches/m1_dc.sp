@@ -1,5 +1,5 @@
 safegain M1 in its cell, dc sweep for its cubic term
-* the core in high gain, source grounded as through Ls, drain current read at the drain pin
+* core in high gain, source grounded
 vdd vdd 0 {vdd}
 vdrain drain vdd 0
 vref vref 0 {vdd}

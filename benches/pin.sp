@@ -4,7 +4,7 @@ safegain low gain with the mode pin at another supply's level
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-* first at vdd, then at the other end of the 1.62 to 1.98 V range
+* mode pin at vdd, then at the other end of 1.62 to 1.98 V
 .param other=0
 vmode low_gain 0 {vdd + other*(3.6 - 2*vdd)}
 

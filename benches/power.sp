@@ -4,7 +4,7 @@ safegain idle currents in both gain modes
 rsrc rfin 0 50
 rmix rfout 0 500
 
-* the mode pin is driven apart from vdd, through a driver's 100 ohm
+* mode pin through a 100 ohm driver
 vmode mode 0 pulse(0 {vdd} 400n 1n 1n 1 2)
 rmode mode low_gain 100
 

@@ -1,11 +1,11 @@
 safegain two-tone intermodulation in low gain
 .include $ROOT/benches/harness.spice
 
-* available power of each tone in dBm, set by each run (--at pin_dbm=...)
+* available power per tone (dBm)
 .param pin_dbm=-40
 
-* 1 us holds whole periods of both tones and of the IM3 products at 2.4390 and 2.4420 GHz
-* each source is set to the open-circuit peak, twice what a matched load sees
+* tones 1 MHz apart, so 1 us holds whole periods of them and of the IM3 products
+* sources at the open-circuit peak
 vtone1 src tone2 dc 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 2.4400e9 0 0 0)
 vtone2 tone2 0 dc 0 sin(0 {2*sqrt(0.1*pow(10, pin_dbm/10))} 2.4410e9 0 0 0)
 rsrc src rfin 50
@@ -15,8 +15,8 @@ vmode low_gain 0 {vdd}
 
 xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
 
-* tight tolerances, because the default reltol of 1e-3 moved the IM3 products by up to 0.4 dB at
-* -40 dBm and 1.8 dB at -50 dBm
+* tight tolerances, because the default reltol of 1e-3 moved the IM3 products by up to 0.4 dB
+* at -40 dBm and 1.8 dB at -50 dBm
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14
 
 .control

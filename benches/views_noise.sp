@@ -1,15 +1,16 @@
 safegain noise from several source admittances, both gain modes, for the noise parameters
 .include $ROOT/benches/harness.spice
 
-* source: resistor, series inductor, shunt inductor and shunt capacitor, all set below
+* source network
 vsrc src 0 dc 0 ac 1
 rsrc src series 50
 lseries series rfin 1f
 lshunt rfin 0 1m
 cshunt rfin 0 0
 
-* mixer resistance. rquiet is noiseless and carries the load, so the noise parameters are the IP's own.
-* rload is the noisy copy of the noise bench and stays open except in the last run.
+* mixer resistance
+* rquiet is noiseless, so the noise parameters are the IP's own. rload, the noisy load of the
+* noise bench, stays open except in the last run.
 rload rfout 0 1T
 rquiet rfout 0 500 noisy=0
 
@@ -27,8 +28,8 @@ set wr_vecnames
 set wr_singlescale
 
 * source and load of each run
-* rfin sits behind the dc block of lna_match, so the shunt inductor leaves the bias alone.
-* 1f, 1m and 0 stand for a short or an open. The last run repeats the noise bench for comparison.
+* 1f, 1m and 0 stand for a short or an open. The shunt inductor sits ahead of the dc block of
+* lna_match and leaves the bias alone. The last run repeats the noise bench.
 setplot const
 compose source_r values 50 25 100 50 50 50 100 25 50
 compose series_l values 1f 1f 1f 2n 1f 1f 1f 1n 1f
@@ -51,7 +52,7 @@ foreach mode 0 1
     alter rload = load_noisy[run]
     noise v(rfout) vsrc lin 31 2.3e9 2.6e9
 
-    * the elements' values go with the noise, so the reduction uses what was simulated
+    * element values as simulated, for the reduction
     setplot previous
     let resistance = inoise_spectrum*0 + @rsrc[resistance]
     let series_inductance = inoise_spectrum*0 + @lseries[inductance]

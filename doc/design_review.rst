@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), and a review of the first cut, made from its netlists, benches and runs, added R9 to R16. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), a review of the first cut, made from its netlists, benches and runs, added R9 to R16, and a review of the model and its bench added R17 to R20, R26 and R27. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R4
      - A gate-voltage gain of 2.5 and a gm/Id near 15 to 20 at -40 C were taken to give a gate-referred intercept of 0.27 to 0.5 V, so -9 to -4 dBm of low-gain IIP3 at ff_cold. A cubic fit at high levels reads clipping.
      - risks lg_iip3
-     - The gate-voltage gain is held at 2.3 at tt and 2.5 everywhere by rows of the project's configuration. The gm/Id rule of 12 at -40 C was not kept, see the entry below on M1's length. The cubic fit is to use levels at or below -30 dBm, with the top-level check of safegain.iip3.
-     - Rows gate_gain_typical and gate_gain at every corner. Row lg_iip3 of the model bench at every corner, with the cubic term from single-tone transients at -45 to -36 dBm: -1.70 dBm at tt, -2.14 at ss_cold, -1.80 at ss_hot, -1.21 at ff_cold and -1.86 at ss_hot_rc_low (core extracted).
+     - The gate-voltage gain is held at 2.3 at tt and 2.5 everywhere by rows of the project's configuration. The gm/Id rule of 12 at -40 C was not kept, see the entry below on M1's length. The cubic fit uses levels at or below -36 dBm, with the top-level change judged by row a3_fit (R18).
+     - Rows gate_gain_typical and gate_gain at every corner. Row lg_iip3 of the model bench at every corner, with the cubic term from single-tone transients at -48 to -36 dBm (datasheet, model table).
    * - M1 length
      - Keeping gm/Id at 12 or less at -40 C with M1 at least 16.75 times a 16 um MB needs L = 0.5 um, and then Cgs alone exceeds the input capacitance that the match needs. The noise figure at tt rose to 4.5 to 5.3 dB in a sweep of the first cut.
      - change to the plan
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A Q = 10 gate coil loses 1.3 to 2.3 dB. A gate-to-vss MIM raises the noise figure at ss_hot toward 4.5 dB, and single-contacted 5 um fingers would add gate resistance that no figure shows.
      - risks hg_nf
      - No gate-to-vss MIM, M1 fingers of 2 um contacted at both ends. Rq is about 400 ohm in place of the plan's 200 ohm, which lowers the noise of the load. Its 2.5 mS still exceeds the follower's negative conductance of about 1.5 mS, and the least mu stays above 1.10.
-     - Noise bench at every corner with the core extracted and the gate-resistance estimate in place (R15). The model bench prints the noise figure at 2.44 GHz with and without the estimate at every corner, 3.19 and 3.10 dB at tt and 4.08 and 3.99 dB at ss_hot_rc_low.
+     - Noise bench at every corner with the core extracted and the gate-resistance estimate in place (R15). The model bench prints the noise figure at 2.44 GHz with and without the estimate, and the share of each noise source, at every corner (datasheet, model and noise tables).
    * - R6
      - The function bench changed mode but printed only the high-gain figure, so a broken steering path passed.
      - cosmetic for the locked rows
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - About 0.3 pF of pad and ESD at rfin moves the worst S11 from -9 to about -6.6 dB.
      - risks S11 in the chip
      - The datasheet tells the integrator to take the pad capacitance out of C1, which is 0.45 pF.
-     - ``make crossings`` runs benches/pad.sp (0.3 pF at rfin, C1 reduced by 0.3 pF) at ss_hot, ss_cold and ff_cold, with rows of the crossings configuration for gain, S11 and mu.
+     - ``make crossings`` runs benches/sp.sp with pad_cap at 0.3 pF (0.3 pF at rfin, C1 reduced by 0.3 pF) at ss_hot, ss_cold and ff_cold, with rows of the crossings configuration for gain, S11 and mu.
    * - S1
      - An amplitude-only cubic fit sees only the real part of a complex cubic term, so a true IIP3 of -8 dBm with the cubic term at 110 degrees reads about -3.3 dBm and passes.
      - risks lg_iip3
@@ -115,5 +115,35 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - Mirror fault
      - The circuit fault gave MB the wrong finger count in lna_core's schematic and was caught by core_current. With the core drawn, every bench simulates the extracted layout, so that slip no longer moves any figure.
      - test gap
-     - The same patch is now planted against signoff/lna_core.toml, where LVS catches the schematic that no longer matches its layout. A second circuit fault, the buffer sink MS drawn with twice its fingers in lna_buffer's schematic, is caught by buffer_current. A layout fault (the M2 and M3 finger pattern off by one group) is caught by LVS. The fault meant to move a model figure (MS drawn with MB's 8 fingers) takes lg_iip3 only to -5.91 dBm at ss_cold, so it is planted and listed as a miss, and the model fault stays open (design notes).
-     - The faults check of both configurations, with sink_mirror_one and the model fault in signoff/pending.
+     - The same patch is now planted against signoff/lna_core.toml, where LVS catches the schematic that no longer matches its layout. A second circuit fault, the buffer sink MS drawn with twice its fingers in lna_buffer's schematic, is caught by buffer_current. A layout fault (the M2 and M3 finger pattern off by one group) is caught by LVS. The fault meant to move a model figure through lg_iip3 (MS drawn with MB's 8 fingers) takes it only to -5.91 dBm at ss_cold, so it is planted and listed as a miss (design notes). The model fault is coil_q, see R17.
+     - The faults check of both configurations, with sink_mirror_one in signoff/pending.
+   * - R17
+     - The model composed lna_core and lna_buffer from their simulated port admittances and noise correlations and solved the same network as the transistor benches, so it agreed to 0.0002 dB by construction, no slip inside a leaf cell could move model_gain, and it could not say which element sets a figure.
+     - blocks the model's purpose and the model fault
+     - The model describes the amplifier by named elements (M1, M2, M3, MF and the sink by their transconductances, conductances, capacitances and transcapacitances, the drain tank, the match, the coils at the specification's Q of 10, the routes, lna_decap, the feeds and the mixer load), each fitted as a constant from block runs at the corner, with node x and the follower's source held as ports. The fault coil_q (the coil model typed with Q near 10000) is caught by model_gain at 4.25 dB at tt.
+     - Row model_gain at tt (0.028 dB) and the fault coil_q. The model table of the datasheet gives the agreement over the band at every corner, and tests/test_model.py fits cells built from known elements.
+   * - R18
+     - The bench exited with no figure when dropping the top level moved a3 by 10 % or more. Three strong slips (Ls typed 0.04n, M2 with 16 fingers, MB with 16 fingers) and the schematic core at ss_cold (19.8 %) voided the run, so a fault read as not measured and a design near the edge as a crash.
+     - test gap
+     - A fifth level at -48 dBm, the change printed as model.a3_top_change and held to 0.10 at every corner by the project row a3_fit.
+     - Row a3_fit at every corner (1.3 to 5.9 %, core extracted), and tests/test_modelbench.py, where a fifth-order term at the top level moves the change above 0.10.
+   * - R19
+     - The design notes put the low-gain distortion at M2 and M3 at node x, while a decomposition found an in-phase compression set by M1 and its gate swing.
+     - wrong record
+     - The tones keep the fundamental at the gate, x, the drain and rfout, and the bench fits each node's cubic term. The notes were corrected from those runs.
+     - The design note on where the low-gain cubic term comes from, from the model bench at the five corners.
+   * - R20
+     - The model bench started its four tones and its block chain at once, five ngspice runs of about 80 s of CPU each that signoff's -j did not see.
+     - CI time
+     - The bench runs its decks one after another, so one sign-off job is one ngspice thread. A corner takes about 7 minutes of CPU with the core extracted, and the fault coil_q, which reruns model_gain at tt alone, took 7.5 minutes on a patched copy.
+     - The CI time of .ci/run.
+   * - R26
+     - The design notes read the least mu as 1.14 or more on either side of the Cv resonance, while from 0.1 to 10 GHz the least sits at the 10 GHz end at every corner and mu falls toward 1 beyond it.
+     - wrong record
+     - The note was corrected. ``make records`` runs the sp bench from 10 MHz to 30 GHz in both modes at the five corners and records the least mu and where it sits, with the same failure check as the other record targets.
+     - doc/records/mu_wide.txt (least 1.004 to 1.008 at 10 MHz, core extracted).
+   * - R27
+     - Figures were typed in several places (README, datasheet, notes), and the design notes gave superseded values as current.
+     - wrong record
+     - doc/figures.py writes the datasheet's tables and the README's results table from the same runs of ``make figures``. The notes were rewritten as a history in the past tense.
+     - tests/test_figures.py on a run tree built in the test.

@@ -1,4 +1,4 @@
-"""Writes the figures table of doc/datasheet.md from the runs of `make figures`."""
+"""Writes the figures tables of doc/datasheet.md and the results table of README.md from the runs of `make figures`."""
 import csv
 import math
 import pathlib
@@ -12,10 +12,15 @@ from safegain import sparams
 from safegain.touchstone import read_touchstone
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "figures"
 DATASHEET = ROOT / "doc" / "datasheet.md"
+README = ROOT / "README.md"
+LIMITS = "signoff/safegain.limits.toml"
 
 CORNER_NAMES = ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_rc_low")
 CORNERS = ",".join(CORNER_NAMES)
+
+# figures printed by the model bench, in the order of the datasheet's model table
 MODEL_FIGURES = (
     ("lg_iip3_dbm", "Low-gain IIP3", "dBm"),
     ("hg_gain_db", "High gain at 2.44 GHz", "dB"),
@@ -24,16 +29,51 @@ MODEL_FIGURES = (
     ("hg_nf_db", "High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate", "dB"),
     ("hg_nf_without_rgate_db", "High-gain NF at 2.44 GHz, without it", "dB"),
     ("hg_nf_error_db", "High-gain NF, model against transistors", "dB"),
-    ("lg_a3_top_change", "Change of a3 without the top level", ""),
+    ("a3_top_change", "Change of a3 without the top level", ""),
+    ("lg_iip3_tran_dbm", "Low-gain IIP3 from the tones alone", "dBm"),
+    ("hg_band_error_db", "High gain, model against transistors, worst over 2.3 to 2.6 GHz", "dB"),
+    ("lg_band_error_db", "Low gain, model against transistors, worst over 2.3 to 2.6 GHz", "dB"),
 )
-RUNS = {
+
+# shares of the high-gain excess noise at 2.44 GHz, printed by the model bench as hg_noise_NAME
+NOISE_SHARES = (
+    ("m1", "M1 channel"),
+    ("lg", "Lg"),
+    ("m2", "M2 through node x"),
+    ("buffer", "buffer (MF, MS and the vdd_buf damping)"),
+    ("load", "Rq and Ld"),
+    ("rgate", "0.8 ohm gate estimate"),
+    ("ls", "Ls"),
+    ("gate", "Rg and M1's induced gate noise"),
+    ("mixer", "mixer's 500 ohm"),
+    ("supply", "lna_decap's damping"),
+)
+
+# corners of the element table
+ELEMENT_CORNERS = ("tt", "ss_hot")
+BOLTZMANN = 1.380649e-23
+CORNER_TEMPERATURES = {"tt": 27.0, "ss_cold": -40.0, "ss_hot": 85.0, "ff_cold": -40.0, "ss_hot_rc_low": 85.0}
+COMMANDS = {
     "corners": f"signoff sim signoff/safegain.toml sp noise power function pin m1 model --corner {CORNERS} --samples 0",
     "mismatch": "signoff sim signoff/safegain.toml sp power --corner tt --samples 20",
     "core": f"signoff sim signoff/lna_core.toml core --corner {CORNERS} --samples 0",
 }
 
-MODEL_SOURCE = "model, from block runs of the extracted core and the schematic cells at each corner"
-CIRCUIT_SOURCE = "transistors, lna_core extracted, other cells schematic"
+# signoff writes this line into a run's cells.spice for a cell simulated from its layout
+EXTRACTED = re.compile(r"^\* lna_core, extracted", re.MULTILINE)
+
+# source of a figure by its kind and by whether lna_core was extracted, for the datasheet and for the README
+SOURCES = {
+    ("circuit", True): ("transistors, lna_core extracted, other cells schematic", "transistors, lna_core extracted"),
+    ("circuit", False): ("transistors, every cell schematic", "transistors, schematic"),
+    ("model", True): (
+        "model, from block runs of the extracted core and the schematic cells at each corner",
+        "model, lna_core extracted",
+    ),
+    ("model", False): ("model, from block runs of the schematic cells at each corner", "model, schematic"),
+    ("core", True): ("transistors, lna_core extracted, alone", "transistors, lna_core extracted"),
+    ("core", False): ("transistors, lna_core schematic, alone", "transistors, lna_core schematic"),
+}
 
 
 def rows(config):
@@ -46,15 +86,63 @@ def rows(config):
     return found
 
 
-def read_values(folder):
-    path = ROOT / "build" / "figures" / folder / "spec" / "values.csv"
+def read_values(runs, run):
+    path = runs / run / "spec" / "values.csv"
     if not path.exists():
         raise SystemExit(f"{path}: no such file, run make figures first")
     values = {}
-    with path.open() as handle:
-        for record in csv.DictReader(handle):
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
+            raise SystemExit(f"{path}: no row, where and value columns")
+        for record in reader:
             values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
     return values
+
+
+class Runs:
+    """The values and netlists of the runs of make figures."""
+
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+        self.values = {run: read_values(self.folder, run) for run in COMMANDS}
+        self.netlists = {}
+
+    def extracted(self, run, bench):
+        """Whether every run of a bench simulated lna_core from its layout."""
+        if (run, bench) not in self.netlists:
+            folder = self.folder / run / "spec" / bench
+            files = sorted(folder.glob("*/cells.spice"))
+            if not files:
+                raise SystemExit(f"{folder}: no cells.spice, run make figures first")
+            found = {bool(EXTRACTED.search(path.read_text())) for path in files}
+            if len(found) > 1:
+                raise SystemExit(f"{folder}: lna_core is extracted in some runs and not in others")
+            self.netlists[run, bench] = found.pop()
+        return self.netlists[run, bench]
+
+    def measured(self, spec, config):
+        """Run name and (where, value) pairs of a row, kept to the row's own corners."""
+        if config == "core":
+            run = "core"
+        elif "samples" in spec:
+            run = "mismatch"
+        else:
+            run = "corners"
+        found = self.values[run].get(spec["name"], [])
+        if "corners" in spec:
+            found = [(where, value) for where, value in found if where.split()[0] in spec["corners"]]
+        return run, found
+
+    def source(self, spec, config, run, short=False):
+        bench = spec["figure"].split(".")[0]
+        if config == "core":
+            kind = "core"
+        elif bench == "model":
+            kind = "model"
+        else:
+            kind = "circuit"
+        return SOURCES[kind, self.extracted(run, bench)][short]
 
 
 def gain_step(folder):
@@ -65,12 +153,12 @@ def gain_step(folder):
     return sparams.band_extremes(frequency, step)
 
 
-def step_table():
+def step_table(runs):
     lines = ["| Where | Least step | Greatest step | Unit |", "|---|---|---|---|"]
     for corner in CORNER_NAMES:
-        least, greatest = gain_step(ROOT / "build" / "figures" / "corners" / "spec" / "sp" / corner)
+        least, greatest = gain_step(runs / "corners" / "spec" / "sp" / corner)
         lines.append(f"| {corner} | {least:.2f} | {greatest:.2f} | dB |")
-    samples = sorted((ROOT / "build" / "figures" / "mismatch" / "spec" / "sp").glob("tt_sample_*"))
+    samples = sorted((runs / "mismatch" / "spec" / "sp").glob("tt_sample_*"))
     if not samples:
         raise SystemExit("no mismatch samples of the sp bench")
     steps = np.array([gain_step(folder) for folder in samples])
@@ -78,14 +166,8 @@ def step_table():
     return "\n".join(lines)
 
 
-def model_table():
-    printed = {}
-    for corner in CORNER_NAMES:
-        log = ROOT / "build" / "figures" / "corners" / "spec" / "model" / corner / "command.log"
-        if not log.exists():
-            raise SystemExit(f"{log}: no such file")
-        found = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE))
-        printed[corner] = found
+def model_table(runs):
+    printed = {corner: model_printed(runs, corner) for corner in CORNER_NAMES}
     lines = ["| Figure | " + " | ".join(CORNER_NAMES) + " | Unit |", "|---" * (len(CORNER_NAMES) + 2) + "|"]
     for name, label, unit in MODEL_FIGURES:
         cells = []
@@ -94,6 +176,87 @@ def model_table():
                 raise SystemExit(f"the model bench printed no {name} at {corner}")
             cells.append(number(float(printed[corner][name])))
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+    return "\n".join(lines)
+
+
+def model_printed(runs, corner):
+    log = runs / "corners" / "spec" / "model" / corner / "command.log"
+    if not log.exists():
+        raise SystemExit(f"{log}: no such file")
+    return dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE))
+
+
+def noise_table(runs):
+    printed = {corner: model_printed(runs, corner) for corner in CORNER_NAMES}
+    lines = ["| Source | " + " | ".join(CORNER_NAMES) + " |", "|---" * (len(CORNER_NAMES) + 1) + "|"]
+    for name, label in NOISE_SHARES:
+        cells = []
+        for corner in CORNER_NAMES:
+            key = f"hg_noise_{name}"
+            if key not in printed[corner]:
+                raise SystemExit(f"the model bench printed no {key} at {corner}")
+            cells.append(f"{100 * float(printed[corner][key]):.1f} %")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def read_elements(path):
+    if not path.exists():
+        raise SystemExit(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        if len(words) == 4:
+            values[tuple(words[:3])] = float(words[3])
+        elif len(words) == 5:
+            values[tuple(words[:3])] = complex(float(words[3]), float(words[4]))
+        else:
+            raise SystemExit(f"{path}: cannot read {line!r}")
+    return values
+
+
+ELEMENT_UNITS = {"C": ("fF", 1e15), "cm": ("fF", 1e15), "G": ("mS", 1e3), "gm": ("mS", 1e3)}
+
+
+def element_table(runs):
+    """Fitted element values of both modes at the element corners."""
+    from safegain import model
+
+    found = {corner: read_elements(runs / "corners" / "spec" / "model" / corner / "model_elements.txt")
+             for corner in ELEMENT_CORNERS}
+    columns = [(corner, mode) for corner in ELEMENT_CORNERS for mode in ("hg", "lg")]
+
+    def value(corner, mode, cell, name):
+        key = (mode, cell, name)
+        if key not in found[corner]:
+            raise SystemExit(f"no {cell} {name} in {mode} at {corner}")
+        return found[corner][key]
+
+    header = "| Cell | Element | What | " + " | ".join(f"{corner} {mode}" for corner, mode in columns) + " | Unit |"
+    lines = [header, "|---" * (len(columns) + 4) + "|"]
+    for topology in (model.MATCH, model.CORE, model.BUFFER, model.DECAP):
+        for element in topology.elements:
+            unit, scale = ELEMENT_UNITS[element.kind]
+            if element.kind == "C" and abs(value("tt", "hg", topology.name, element.name)) > 1e-12:
+                unit, scale = "pF", 1e12
+            cells = [number(scale * value(corner, mode, topology.name, element.name)) for corner, mode in columns]
+            lines.append(f"| {topology.name} | {element.name} | {element.about} | " + " | ".join(cells) + f" | {unit} |")
+        for source in topology.noise:
+            cells = [number(1e24 * value(corner, mode, topology.name, f"noise_{source.name}").real)
+                     for corner, mode in columns]
+            lines.append(f"| {topology.name} | noise {source.name} | {source.about}, noise current density | "
+                         + " | ".join(cells) + " | pA^2/Hz |")
+
+    # drain-noise factors, the channel density over 4kT gm
+    for device in ("m1", "m2"):
+        cells = []
+        for corner, mode in columns:
+            kelvin = CORNER_TEMPERATURES[corner] + 273.15
+            density = value(corner, mode, "lna_core", f"noise_{device}").real
+            transconductance = value(corner, mode, "lna_core", f"{device}_gm")
+            cells.append(number(density / (4 * BOLTZMANN * kelvin * transconductance)))
+        lines.append(f"| lna_core | {device}_gamma | {device.upper()} drain-noise factor, density over 4kT gm | "
+                     + " | ".join(cells) + " |  |")
     return "\n".join(lines)
 
 
@@ -120,8 +283,20 @@ def limit(spec):
     return text
 
 
-def table():
-    runs = {name: read_values(name) for name in RUNS}
+def margin(spec, value):
+    sides = []
+    if "min" in spec:
+        sides.append(value - spec["min"])
+    if "max" in spec:
+        sides.append(spec["max"] - value)
+    return min(sides, default=0)
+
+
+def run_list(names):
+    return "\n".join(f"- {name}: `{COMMANDS[name]}`" for name in names)
+
+
+def figures_table(runs):
     lines = [
         "| Figure | Min | Typ | Max | Limit | Unit | Source | Run |",
         "|---|---|---|---|---|---|---|---|",
@@ -130,15 +305,7 @@ def table():
     specs = [(spec, "safegain") for spec in rows("signoff/safegain.toml")]
     specs += [(spec, "core") for spec in rows("signoff/lna_core.toml")]
     for spec, config in specs:
-        if config == "core":
-            run = "core"
-        elif "samples" in spec:
-            run = "mismatch"
-        else:
-            run = "corners"
-        found = runs[run].get(spec["name"], [])
-        if "corners" in spec:
-            found = [(where, value) for where, value in found if where.split()[0] in spec["corners"]]
+        run, found = runs.measured(spec, config)
         if not found:
             missing.append(spec["name"])
             continue
@@ -150,12 +317,7 @@ def table():
             typ = number(typical[0])
         else:
             typ = f"{number(min(typical))} to {number(max(typical))}"
-        if config == "core":
-            source = "transistors, lna_core extracted, alone"
-        elif spec["figure"].startswith("model."):
-            source = MODEL_SOURCE
-        else:
-            source = CIRCUIT_SOURCE
+        source = runs.source(spec, config, run)
         if run == "mismatch":
             source += f", {spec['samples']} mismatch samples at tt"
         cells = [
@@ -171,31 +333,64 @@ def table():
         lines.append("| " + " | ".join(cells) + " |")
     if missing:
         raise SystemExit(f"no values for {', '.join(missing)}")
-
-    lines.append("")
-    lines.append("Runs:")
-    lines.append("")
-    for name, command in RUNS.items():
-        lines.append(f"- {name}: `{command}`")
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n\nRuns:\n\n" + run_list(COMMANDS)
 
 
-def replace(text, name, body):
+def results_table(runs):
+    """The specification's rows with the worst value of each, for the README."""
+    lines = ["| Figure | Limit | Worst | Where | Unit | Source | Run |", "|---|---|---|---|---|---|---|"]
+    missing = []
+    used = []
+    for spec in rows(LIMITS):
+        run, found = runs.measured(spec, "safegain")
+        if not found:
+            missing.append(spec["name"])
+            continue
+        where, value = min(found, key=lambda pair: margin(spec, pair[1]))
+        cells = [
+            spec.get("about", spec["name"]),
+            limit(spec),
+            number(value),
+            where,
+            spec.get("unit", ""),
+            runs.source(spec, "safegain", run, short=True),
+            run,
+        ]
+        lines.append("| " + " | ".join(cells) + " |")
+        used.append(run)
+    if missing:
+        raise SystemExit(f"no values for {', '.join(missing)}")
+    return "\n".join(lines) + "\n\nRuns:\n\n" + run_list(dict.fromkeys(used))
+
+
+def replace(path, text, name, body):
     start = f"<!-- {name}, written by doc/figures.py from the runs of make figures -->"
     end = f"<!-- end of the {name} -->"
-    if start not in text or end not in text:
-        raise SystemExit(f"{DATASHEET} has no markers for the {name}")
+    if text.count(start) != 1 or text.count(end) != 1:
+        raise SystemExit(f"{path} needs exactly one pair of markers for the {name}")
     before, rest = text.split(start, 1)
     _, after = rest.split(end, 1)
     return before + start + "\n\n" + body + "\n\n" + end + after
 
 
-def main():
-    text = DATASHEET.read_text()
-    text = replace(text, "figures table", table())
-    text = replace(text, "step table", step_table())
-    text = replace(text, "model table", model_table())
-    DATASHEET.write_text(text)
+def main(runs=RUNS, datasheet=DATASHEET, readme=README):
+    measured = Runs(runs)
+    tables = {
+        "figures table": figures_table(measured),
+        "step table": step_table(measured.folder),
+        "model table": model_table(measured.folder),
+        "noise table": noise_table(measured.folder),
+        "element table": element_table(measured.folder),
+    }
+    results = results_table(measured)
+
+    # every table is made before either file is written, so a failed run leaves both as they were
+    text = datasheet.read_text()
+    for name, body in tables.items():
+        text = replace(datasheet, text, name, body)
+    readme_text = replace(readme, readme.read_text(), "results table", results)
+    datasheet.write_text(text)
+    readme.write_text(readme_text)
 
 
 if __name__ == "__main__":

@@ -14,18 +14,21 @@ MIXER_RESISTANCE = 500.0
 MIXER_CAPACITANCE = 150e-15
 SUPPLY_FEED = 1e-9
 
-# coil model of spice/coil.spice
+# the specification's coil, whatever spice/coil.spice computes
 COIL_Q = 10.0
 COIL_Q_FREQUENCY = 2.44e9
-
-CORE_PORTS = ("gate", "source", "drain", "vdd_core")
-BUFFER_PORTS = ("drain", "rfout", "vdd_buf")
-NODES = ("gate", "source", "source_pin", "drain", "vdd_core", "vdd", "rfout", "vdd_buf")
 
 
 def coil_resistance(inductance):
     return 2 * np.pi * COIL_Q_FREQUENCY * inductance / COIL_Q
 
+
+def coil(omega, inductance):
+    """Admittance of a lumped coil with its series loss."""
+    return 1 / (1j * omega * inductance + coil_resistance(inductance))
+
+
+# top level
 
 @dataclass
 class TopLevel:
@@ -78,23 +81,325 @@ def read_top_level(path):
     return TopLevel(**{name: values[name] for name in TopLevel.__dataclass_fields__})
 
 
-@dataclass
-class Blocks:
-    """Small-signal data of the blocks at one corner and in one gain mode.
+def without_gate_resistance(top):
+    return replace(top, rgate=0.0)
 
-    Admittance matrices hold the current into each port per volt at a port,
-    the other ports shorted. Noise matrices hold the one-sided correlation
-    of the short-circuit noise currents, <i i^H> in A^2/Hz.
+
+# nodal equations
+
+class Circuit:
+    """Nodal equations of a small-signal circuit with named noise sources.
+
+    Node names index the matrix and "vss" is the reference. Each noise
+    source is the one-sided correlation of the currents that it injects
+    at every node, in A^2/Hz, kept by name so that its share of the
+    output noise can be told apart.
     """
 
-    frequency: np.ndarray
+    def __init__(self, frequency, nodes):
+        self.frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        self.omega = 2 * np.pi * self.frequency
+        self.nodes = tuple(nodes)
+        self.index = {name: number for number, name in enumerate(self.nodes)}
+        self.matrix = np.zeros((len(self.frequency), len(self.nodes), len(self.nodes)), dtype=complex)
+        self.noise = {}
+
+    def _vector(self, first, second):
+        vector = np.zeros(len(self.nodes))
+        if first != "vss":
+            vector[self.index[first]] += 1
+        if second != "vss":
+            vector[self.index[second]] -= 1
+        return vector
+
+    def _spread(self, value):
+        return np.broadcast_to(np.asarray(value, dtype=complex), self.frequency.shape)
+
+    def admittance(self, first, second, value):
+        vector = self._vector(first, second)
+        self.matrix += self._spread(value)[:, None, None] * np.outer(vector, vector)
+
+    def conductance(self, first, second, value):
+        self.admittance(first, second, value)
+
+    def capacitor(self, first, second, value):
+        self.admittance(first, second, 1j * self.omega * value)
+
+    def branch(self, first, second, value, kelvin=None, name=None):
+        """A passive two-terminal admittance, with noise 4kT Re(y) under name when kelvin is given."""
+        value = self._spread(value)
+        self.admittance(first, second, value)
+        if kelvin is not None:
+            self.noise_source(name, first, second, 4 * BOLTZMANN * kelvin * value.real)
+
+    def transconductance(self, drain, source, plus, minus, value):
+        """Current value * (v(plus) - v(minus)) from drain through the device to source."""
+        self.matrix += self._spread(value)[:, None, None] * np.outer(self._vector(drain, source), self._vector(plus, minus))
+
+    def transcapacitance(self, drain, source, plus, minus, value):
+        self.transconductance(drain, source, plus, minus, 1j * self.omega * value)
+
+    def noise_source(self, name, first, second, density):
+        vector = self._vector(first, second)
+        density = self._spread(density).real
+        self._add_noise(name, density[:, None, None] * np.outer(vector, vector))
+
+    def correlation(self, name, first_pair, second_pair, value):
+        """Cross term <i1 i2*> of two noise currents, each given by its two nodes."""
+        one, two = self._vector(*first_pair), self._vector(*second_pair)
+        value = self._spread(value)[:, None, None]
+        self._add_noise(name, value * np.outer(one, two) + value.conj() * np.outer(two, one))
+
+    def _add_noise(self, name, matrix):
+        self.noise[name] = self.noise.get(name, 0) + matrix
+
+    def solve(self, source, drive, source_noise, output):
+        """Output voltage for a current drive at source, and each noise source's share.
+
+        source_noise is the density of the drive's own noise current, the
+        one that the noise factor is referred to. The shares are output
+        noise over the source's own output noise, so that one plus their
+        sum is the noise factor.
+        """
+        impedances = np.linalg.inv(self.matrix)
+        transfer = impedances[:, self.index[output], self.index[source]]
+        row = impedances[:, self.index[output], :]
+        reference = np.abs(transfer) ** 2 * source_noise
+        shares = {
+            name: np.einsum("fi,fij,fj->f", row, matrix, row.conj()).real / reference
+            for name, matrix in self.noise.items()
+        }
+        return transfer * drive, shares, impedances
+
+
+# cells by their elements
+
+@dataclass(frozen=True)
+class Element:
+    """One element of a cell: kind C, G, gm or cm, and its nodes.
+
+    C and G join two nodes. gm and cm carry a current from their first
+    node to their second, set by the voltage of the third over the fourth.
+    """
+
+    name: str
+    kind: str
+    nodes: tuple
+    about: str
+
+
+@dataclass(frozen=True)
+class NoiseSource:
+    name: str
+    nodes: tuple
+    about: str
+
+
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    nodes: tuple
+    elements: tuple
+    noise: tuple = ()
+    correlations: tuple = ()
+
+
+def place(circuit, element, value, nodes=None):
+    """Stamp one element, its nodes renamed through nodes."""
+    names = [nodes.get(node, node) if nodes else node for node in element.nodes]
+    if element.kind == "C":
+        circuit.capacitor(*names, value)
+    elif element.kind == "G":
+        circuit.conductance(*names, value)
+    elif element.kind == "gm":
+        circuit.transconductance(*names, value)
+    elif element.kind == "cm":
+        circuit.transcapacitance(*names, value)
+    else:
+        raise ValueError(f"element {element.name} of unknown kind {element.kind}")
+
+
+CORE = Topology(
+    "lna_core",
+    ("gate", "source", "x", "drain", "vdd"),
+    (
+        Element("cgs", "C", ("gate", "source"), "M1 gate to source, with Cex and the gate bus"),
+        Element("cgd", "C", ("gate", "x"), "M1 gate to drain"),
+        Element("cg", "C", ("gate", "vss"), "gate to vss"),
+        Element("rg", "G", ("gate", "vss"), "Rg to the bias line"),
+        Element("m1_gm", "gm", ("x", "source", "gate", "source"), "M1 transconductance"),
+        Element("m1_gmb", "gm", ("x", "source", "vss", "source"), "M1 body transconductance"),
+        Element("m1_gds", "G", ("x", "source"), "M1 output conductance"),
+        Element("m1_cm", "cm", ("x", "source", "gate", "source"), "M1 transcapacitance, Cdg less Cgd"),
+        Element("m1_cmb", "cm", ("x", "source", "vss", "source"), "M1 body transcapacitance"),
+        Element("m1_cgx", "cm", ("gate", "vss", "x", "vss"), "M1 gate charge set by the drain"),
+        Element("cs", "C", ("source", "vss"), "source to vss"),
+        Element("cxs", "C", ("x", "source"), "node x to the source"),
+        Element("cx", "C", ("x", "vss"), "node x to vss"),
+        Element("cxd", "C", ("x", "drain"), "node x to the drain"),
+        Element("cxv", "C", ("x", "vdd"), "node x to vdd"),
+        Element("m2_gm", "gm", ("drain", "x", "vss", "x"), "M2 transconductance from its source, body included"),
+        Element("m2_gds", "G", ("drain", "x"), "M2 output conductance"),
+        Element("m2_cm", "cm", ("drain", "x", "vss", "x"), "M2 transcapacitance"),
+        Element("m2_vdd", "cm", ("drain", "x", "vdd", "vss"), "M2 driven from vdd through R2 and C2"),
+        Element("m3_gm", "gm", ("vdd", "x", "vss", "x"), "M3 transconductance from its source, body included"),
+        Element("m3_gds", "G", ("vdd", "x"), "M3 output conductance"),
+        Element("m3_cm", "cm", ("vdd", "x", "vss", "x"), "M3 transcapacitance"),
+        Element("cd", "C", ("drain", "vss"), "drain to vss"),
+        Element("ct", "C", ("drain", "vdd"), "Ct and the drain's capacitance to vdd"),
+        Element("rq", "G", ("drain", "vdd"), "Rq, with Rsh and Msh in low gain"),
+        Element("cv", "C", ("vdd", "vss"), "Cv and the core's own capacitance on vdd"),
+        Element("r2", "G", ("vdd", "vss"), "R2 into C2, M2's gate filter"),
+    ),
+    (
+        NoiseSource("m1", ("x", "source"), "M1 channel"),
+        NoiseSource("gate", ("gate", "vss"), "Rg and M1's induced gate noise"),
+        NoiseSource("m2", ("drain", "x"), "M2 channel"),
+        NoiseSource("m3", ("vdd", "x"), "M3 channel"),
+        NoiseSource("load", ("drain", "vdd"), "Rq, with Rsh and Msh in low gain"),
+        NoiseSource("r2", ("vdd", "vss"), "R2"),
+    ),
+    (("m1", "gate"),),
+)
+
+BUFFER = Topology(
+    "lna_buffer",
+    ("drain", "rfout", "vdd_buf", "src"),
+    (
+        Element("mf_cgs", "C", ("drain", "src"), "MF gate to source"),
+        Element("mf_cgd", "C", ("drain", "vdd_buf"), "MF gate to drain"),
+        Element("cin", "C", ("drain", "vss"), "MF gate to vss"),
+        Element("mf_gm", "gm", ("vdd_buf", "src", "drain", "src"), "MF transconductance"),
+        Element("mf_gmb", "gm", ("vdd_buf", "src", "vss", "src"), "MF body transconductance"),
+        Element("mf_gds", "G", ("vdd_buf", "src"), "MF output conductance"),
+        Element("mf_cm", "cm", ("vdd_buf", "src", "drain", "src"), "MF transcapacitance"),
+        Element("mf_cmb", "cm", ("vdd_buf", "src", "vss", "src"), "MF body transcapacitance"),
+        Element("mf_cgx", "cm", ("drain", "vss", "vdd_buf", "vss"), "MF gate charge set by its drain"),
+        Element("cout", "C", ("src", "rfout"), "Cout"),
+        Element("csrc", "C", ("src", "vss"), "MF source to vss, the sink's drain included"),
+        Element("ms_gds", "G", ("src", "vss"), "MS output conductance"),
+        Element("cdec", "C", ("vdd_buf", "vss"), "vdd_buf decoupling, capacitance over the band"),
+        Element("gdec", "G", ("vdd_buf", "vss"), "vdd_buf decoupling, damping conductance over the band"),
+    ),
+    (
+        NoiseSource("mf", ("vdd_buf", "src"), "MF channel"),
+        NoiseSource("ms", ("src", "vss"), "MS channel and its gate filter"),
+        NoiseSource("mf_gate", ("drain", "vss"), "MF induced gate noise"),
+        NoiseSource("decoupling", ("vdd_buf", "vss"), "damping resistors of the vdd_buf decoupling"),
+    ),
+)
+
+MATCH = Topology(
+    "lna_match",
+    ("rfin", "in"),
+    (
+        Element("cdc", "C", ("rfin", "in"), "Cdc"),
+        Element("c1", "C", ("in", "vss"), "C1"),
+    ),
+)
+
+DECAP = Topology(
+    "lna_decap",
+    ("vdd",),
+    (
+        Element("cdecap", "C", ("vdd", "vss"), "lna_decap, capacitance over the band"),
+        Element("gdecap", "G", ("vdd", "vss"), "lna_decap, damping conductance over the band"),
+    ),
+)
+
+
+@dataclass
+class CellFit:
+    topology: Topology
+    values: dict
+    noise: dict
+    residual: float
+    noise_residual: float
+
+
+def _solve_real(columns, target):
+    """Least squares of real unknowns, each column scaled to unit size first."""
+    design = np.column_stack([np.concatenate([column.real.ravel(), column.imag.ravel()]) for column in columns])
+    goal = np.concatenate([target.real.ravel(), target.imag.ravel()])
+    scale = np.linalg.norm(design, axis=0)
+    if np.any(scale == 0):
+        raise ValueError("an element leaves no trace in the data")
+    solution, *_ = np.linalg.lstsq(design / scale, goal, rcond=None)
+    solution = solution / scale
+    residual = np.linalg.norm(design @ solution - goal) / np.linalg.norm(goal)
+    return solution, residual
+
+
+def fit_cell(topology, frequency, admittance, correlation=None):
+    """Element values and noise densities of a cell from its port data.
+
+    admittance holds the current into each node per volt at a node, the
+    other nodes held, and correlation the one-sided correlation of the
+    short-circuit noise currents. Every value is taken as constant over
+    the frequencies given.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    count = len(topology.nodes)
+    if admittance.shape != (len(frequency), count, count):
+        raise ValueError(f"{topology.name}: admittance data of shape {admittance.shape}, {count} nodes")
+
+    columns = []
+    for element in topology.elements:
+        unit = Circuit(frequency, topology.nodes)
+        place(unit, element, 1.0)
+        columns.append(unit.matrix)
+    solution, residual = _solve_real(columns, admittance)
+    values = {element.name: float(value) for element, value in zip(topology.elements, solution)}
+
+    densities = {}
+    noise_residual = 0.0
+    if topology.noise:
+        if correlation is None:
+            raise ValueError(f"{topology.name}: no noise data")
+        columns = []
+        unit = Circuit(frequency, topology.nodes)
+        for source in topology.noise:
+            unit.noise = {}
+            unit.noise_source(source.name, *source.nodes, 1.0)
+            columns.append(unit.noise[source.name])
+        named = {source.name: source.nodes for source in topology.noise}
+        for first, second in topology.correlations:
+            for part in (1.0, 1j):
+                unit.noise = {}
+                unit.correlation("pair", named[first], named[second], part)
+                columns.append(unit.noise["pair"])
+        solution, noise_residual = _solve_real(columns, correlation)
+        densities = {source.name: float(value) for source, value in zip(topology.noise, solution)}
+        for number, (first, second) in enumerate(topology.correlations):
+            start = len(topology.noise) + 2 * number
+            densities[f"{first}_{second}"] = complex(solution[start], solution[start + 1])
+    return CellFit(topology, values, densities, float(residual), float(noise_residual))
+
+
+def place_cell(circuit, fit, nodes, noise_group=None):
+    """Stamp a fitted cell into a circuit, its nodes renamed through nodes."""
+    for element in fit.topology.elements:
+        place(circuit, element, fit.values[element.name], nodes)
+    named = {source.name: tuple(nodes.get(node, node) for node in source.nodes) for source in fit.topology.noise}
+    for source in fit.topology.noise:
+        group = noise_group(source.name) if noise_group else source.name
+        circuit.noise_source(group, *named[source.name], fit.noise[source.name])
+    for first, second in fit.topology.correlations:
+        group = noise_group(first) if noise_group else first
+        circuit.correlation(group, named[first], named[second], fit.noise[f"{first}_{second}"])
+
+
+# the amplifier
+
+@dataclass
+class Fits:
+    """Fitted cells of one corner and gain mode."""
+
     temperature_celsius: float
-    match: np.ndarray
-    core: np.ndarray
-    core_noise: np.ndarray
-    buffer: np.ndarray
-    buffer_noise: np.ndarray
-    decap: np.ndarray
+    match: CellFit
+    core: CellFit
+    buffer: CellFit
+    decap: CellFit
 
 
 @dataclass
@@ -102,7 +407,11 @@ class Response:
     frequency: np.ndarray
     gain: np.ndarray
     gate_gain: np.ndarray
-    noise_factor: np.ndarray
+    shares: dict
+
+    @property
+    def noise_factor(self):
+        return 1 + sum(self.shares.values())
 
     @property
     def gain_db(self):
@@ -111,14 +420,6 @@ class Response:
     @property
     def nf_db(self):
         return 10 * np.log10(self.noise_factor)
-
-
-def match_capacitances(blocks):
-    """Cdc and C1 of lna_match from its two-port admittance, rfin then in."""
-    omega = 2 * np.pi * blocks.frequency
-    cdc = -blocks.match[:, 0, 1].imag / omega
-    c1 = (blocks.match[:, 1, 1] + blocks.match[:, 0, 1]).imag / omega
-    return cdc, c1
 
 
 def input_network(frequency, cdc, c1, top, rgate=None):
@@ -146,65 +447,6 @@ def thevenin(network, source=SOURCE_RESISTANCE):
     return transfer, impedance
 
 
-class Circuit:
-    """Nodal equations of a small-signal circuit with its noise currents.
-
-    Node names index the matrix and "vss" is the reference. Noise is the
-    one-sided correlation of the current injected at every node, in A^2/Hz.
-    """
-
-    def __init__(self, frequency, nodes):
-        self.frequency = np.asarray(frequency, dtype=float)
-        self.omega = 2 * np.pi * self.frequency
-        self.index = {name: number for number, name in enumerate(nodes)}
-        shape = (len(self.frequency), len(nodes), len(nodes))
-        self.matrix = np.zeros(shape, dtype=complex)
-        self.noise = np.zeros(shape, dtype=complex)
-
-    def _pair(self, first, second):
-        return [self.index[name] if name != "vss" else None for name in (first, second)]
-
-    def _add(self, target, first, second, value):
-        first, second = self._pair(first, second)
-        for node in (first, second):
-            if node is not None:
-                target[:, node, node] += value
-        if first is not None and second is not None:
-            target[:, first, second] -= value
-            target[:, second, first] -= value
-
-    def branch(self, first, second, admittance, kelvin=None):
-        """Two-terminal admittance, with thermal noise 4kT Re(y) when kelvin is given."""
-        admittance = np.broadcast_to(np.asarray(admittance, dtype=complex), self.frequency.shape)
-        self._add(self.matrix, first, second, admittance)
-        if kelvin is not None:
-            self.noise_current(first, second, 4 * BOLTZMANN * kelvin * admittance.real)
-
-    def noise_current(self, first, second, density):
-        density = np.broadcast_to(np.asarray(density, dtype=float), self.frequency.shape)
-        self._add(self.noise, first, second, density.astype(complex))
-
-    def ports(self, nodes, admittance, noise=None):
-        """A block by its port admittances to vss and its short-circuit noise correlation."""
-        index = np.array([self.index[name] for name in nodes])
-        self.matrix[:, index[:, None], index[None, :]] += admittance
-        if noise is not None:
-            self.noise[:, index[:, None], index[None, :]] += noise
-
-    def solve(self, source, drive, source_noise, output):
-        """Output voltage for a current drive at source, and the noise factor.
-
-        source_noise is the density of the drive's own noise current, the
-        one that the noise factor is referred to.
-        """
-        impedances = np.linalg.inv(self.matrix)
-        transfer = impedances[:, self.index[output], self.index[source]]
-        row = impedances[:, self.index[output], :]
-        internal = np.einsum("fi,fij,fj->f", row, self.noise, row.conj()).real
-        reference = np.abs(transfer) ** 2 * source_noise
-        return transfer * drive, (internal + reference) / reference, impedances
-
-
 @dataclass
 class SourceNetwork:
     """A source behind a passive two-port, as a Norton equivalent at its output."""
@@ -230,68 +472,74 @@ def norton_source(network, kelvin, source=SOURCE_RESISTANCE):
     return SourceNetwork(admittance, transfer * admittance, source_noise, network_noise)
 
 
-def respond(blocks, top, rgate=None):
-    """Gain to the mixer input, gate voltage gain and noise factor.
+# without the gate estimate its two nodes are joined by 1 kS
+GATE_SHORT = 1e3
+
+NODES = ("lg_out", "gate", "source", "source_pin", "x", "drain", "vdd_core", "vdd", "rfout", "vdd_buf", "src")
+
+# groups of the noise figure's contributions
+GROUPS = {
+    "m1": "M1 channel", "gate": "Rg and induced gate noise", "m2": "M2 through x", "m3": "M3 through x",
+    "load": "Rq and Ld", "buffer": "buffer", "mixer": "mixer load", "ls": "Ls", "lg": "Lg",
+    "rgate": "gate resistance estimate", "supply": "supply decoupling",
+}
+
+
+def _core_group(name):
+    return {"r2": "supply"}.get(name, name)
+
+
+def _buffer_group(name):
+    return "buffer"
+
+
+def respond(fits, top, frequency, rgate=None):
+    """Gain to the mixer input, gate voltage gain and the noise shares.
 
     Gain is the voltage at rfout over the available source voltage. The
-    source resistor makes noise at 290 K and every other part at the
-    corner temperature.
+    source resistor makes noise at 290 K and every other passive part at
+    the corner temperature.
     """
-    frequency = blocks.frequency
-    kelvin = blocks.temperature_celsius + ZERO_CELSIUS
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    kelvin = fits.temperature_celsius + ZERO_CELSIUS
     circuit = Circuit(frequency, NODES)
     omega = circuit.omega
 
-    # pi match as a Norton source at the gate
-    cdc, c1 = match_capacitances(blocks)
-    source = norton_source(input_network(frequency, cdc, c1, top, rgate), kelvin)
-    circuit.branch("gate", "vss", source.admittance)
-    circuit.noise_current("gate", "vss", source.network_noise)
+    # pi match as a Norton source ahead of the gate estimate
+    cdc, c1 = fits.match.values["cdc"], fits.match.values["c1"]
+    source = norton_source(input_network(frequency, cdc, c1, top, rgate=0.0), kelvin)
+    circuit.branch("lg_out", "vss", source.admittance)
+    circuit.noise_source("lg", "lg_out", "vss", source.network_noise)
+    gate_resistance = top.rgate if rgate is None else rgate
+    if gate_resistance > 0:
+        circuit.conductance("lg_out", "gate", 1 / gate_resistance)
+        circuit.noise_source("rgate", "lg_out", "gate", 4 * BOLTZMANN * kelvin / gate_resistance)
+    else:
+        circuit.admittance("lg_out", "gate", GATE_SHORT)
 
-    # core with Ls and Ld
-    circuit.ports(CORE_PORTS, blocks.core, blocks.core_noise)
+    # core, Ls and the source strap, Ld
+    place_cell(circuit, fits.core, {"vdd": "vdd_core"}, _core_group)
     circuit.branch("source", "source_pin", 1 / (1j * omega * top.lsource))
-    circuit.branch("source_pin", "vss", 1j * omega * top.cw_source)
-    circuit.branch("source_pin", "vss", 1 / (1j * omega * top.ls + coil_resistance(top.ls)), kelvin)
-    circuit.branch("vdd_core", "drain", 1 / (1j * omega * top.ld + coil_resistance(top.ld)), kelvin)
-    circuit.branch("drain", "vss", 1j * omega * top.cw_drain)
+    circuit.capacitor("source_pin", "vss", top.cw_source)
+    circuit.branch("source_pin", "vss", coil(omega, top.ls), kelvin, "ls")
+    circuit.branch("vdd_core", "drain", coil(omega, top.ld), kelvin, "load")
+    circuit.capacitor("drain", "vss", top.cw_drain)
 
-    # supply route, decoupling and feed
+    # supply route, lna_decap and feed
     circuit.branch("vdd_core", "vdd", 1 / (1j * omega * top.lroute))
-    circuit.branch("vdd", "vss", blocks.decap, kelvin)
+    decap = 1j * omega * fits.decap.values["cdecap"] + fits.decap.values["gdecap"]
+    circuit.branch("vdd", "vss", decap, kelvin, "supply")
     circuit.branch("vdd", "vss", 1 / (1j * omega * SUPPLY_FEED))
 
     # follower and mixer
-    circuit.ports(BUFFER_PORTS, blocks.buffer, blocks.buffer_noise)
+    place_cell(circuit, fits.buffer, {}, _buffer_group)
     circuit.branch("vdd_buf", "vss", 1 / (1j * omega * SUPPLY_FEED))
-    circuit.branch("rfout", "vss", 1 / MIXER_RESISTANCE, kelvin)
-    circuit.branch("rfout", "vss", 1j * omega * MIXER_CAPACITANCE)
+    circuit.branch("rfout", "vss", 1 / MIXER_RESISTANCE, kelvin, "mixer")
+    circuit.capacitor("rfout", "vss", MIXER_CAPACITANCE)
 
-    # a 1 V source EMF has 0.5 V available
-    output, factor, impedances = circuit.solve("gate", source.drive, source.source_noise, "rfout")
-    gate = impedances[:, circuit.index["gate"], circuit.index["gate"]] * source.drive
-    return Response(frequency, output / 0.5, gate / 0.5, factor)
-
-
-def without_gate_resistance(top):
-    return replace(top, rgate=0.0)
-
-
-# summary figures of the core
-
-def core_figures(blocks):
-    """Named small-signal figures of lna_core read from its port admittances."""
-    omega = 2 * np.pi * blocks.frequency
-    y = blocks.core
-    transconductance = y[:, 2, 0] + y[:, 3, 0]
-    return {
-        "input_capacitance": y[:, 0, 0].imag / omega,
-        "gate_source_capacitance": -y[:, 0, 1].imag / omega,
-        "transconductance": transconductance,
-        "drain_share": y[:, 2, 0] / transconductance,
-        "drain_conductance": y[:, 2, 2].real,
-        "drain_capacitance": y[:, 2, 2].imag / omega,
-    }
+    output, shares, impedances = circuit.solve("lg_out", source.drive, source.source_noise, "rfout")
+    gate = impedances[:, circuit.index["gate"], circuit.index["lg_out"]] * source.drive
+    return Response(frequency, output / 0.5, gate / 0.5, shares)
 
 
 def intercept_dbm(a1, a3, resistance=SOURCE_RESISTANCE):

@@ -64,7 +64,3 @@ def channel_noise_figure_db(frequency, inoise, temperature_celsius, channels=Non
     clipped = np.clip(channels, frequency[0], frequency[-1])
     density = np.interp(clipped, frequency, np.asarray(inoise, dtype=float) ** 2)
     return noise_figure_db(np.sqrt(density), temperature_celsius)
-
-
-def worst_noise_figure_db(frequency, inoise, temperature_celsius, channels=None):
-    return float(np.max(channel_noise_figure_db(frequency, inoise, temperature_celsius, channels)))

@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -7,27 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from safegain import dcsweep, noise, sparams, tran
+from safegain.report import Parser, UsageError, figure_lines
 from safegain.touchstone import read_touchstone
 from safegain.wrdata import parse_number
-
-
-class UsageError(ValueError):
-    pass
-
-
-def figure_lines(figures, style=".4f"):
-    """'name = value' lines for the sign-off log, refusing a figure that is not finite."""
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite ({value})")
-    return [f"{name} = {value:{style}}" for name, value in figures]
-
-
-class _Parser(argparse.ArgumentParser):
-    # argparse prints the whole usage on a bad option, and the sign-off log
-    # wants a single line
-    def error(self, message):
-        raise UsageError(message)
 
 
 def reduce_sp(folder, modes=("hg", "lg")):
@@ -39,7 +20,8 @@ def reduce_sp(folder, modes=("hg", "lg")):
             least, greatest = sparams.band_extremes(network.f, figure(network))
             figures += [(f"{mode}_{name}", least), (f"{mode}_{name}", greatest)]
     for mode, network in networks.items():
-        figures.append((f"{mode}_mu_min", sparams.mu_min(network)))
+        least, frequency = sparams.least_mu(network)
+        figures += [(f"{mode}_mu_min", least), (f"{mode}_mu_min_ghz", frequency * 1e-9)]
     return figures
 
 
@@ -92,10 +74,10 @@ def reduce_function(folder, options):
         figures.append((f"{mode}_gain_tran_db", tran.gain_db(phasor, options.pin_dbm)))
 
     # the settling span runs from the edge to the end of the low-gain window
-    result = tran.settling(
+    settle_time = tran.settling(
         time, voltage, frequency, edge, options.lg_window_ns[1] * 1e-9, options.final_periods
     )
-    figures.append(("mode_settle_ns", result.settle_time * 1e9))
+    figures.append(("mode_settle_ns", settle_time * 1e9))
     return figures
 
 
@@ -106,7 +88,7 @@ def _count(text):
 
 
 def _parser():
-    parser = _Parser(prog="python3 -m safegain.post")
+    parser = Parser(prog="python3 -m safegain.post")
     benches = parser.add_subparsers(dest="bench", required=True)
 
     sp = benches.add_parser("sp", help="hg.s2p and lg.s2p")

@@ -46,21 +46,23 @@ def _terms(network):
     return s11, s12, s21, s22, s11 * s22 - s12 * s21
 
 
-def delta_magnitude(network):
-    return np.abs(_terms(network)[4])
-
-
-def rollett_k(network):
-    s11, s12, s21, s22, delta = _terms(network)
-    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (
-        2 * np.abs(s12 * s21)
-    )
-
-
 def mu(network):
     """Edwards-Sinsky stability factor seen from the load side."""
     s11, s12, s21, s22, delta = _terms(network)
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def _check_reach(frequency, start, stop):
+    # allow for the rounding of printed frequencies at the edges
+    slack = 1e-9 * stop
+    if len(frequency) == 0:
+        raise BandError(f"no points from {start:g} to {stop:g} Hz")
+    if frequency.min() > start + slack or frequency.max() < stop - slack:
+        raise BandError(
+            f"data from {frequency.min():g} to {frequency.max():g} Hz"
+            f" do not reach both edges of {start:g} to {stop:g} Hz"
+        )
+    return slack
 
 
 def band_extremes(frequency, values, start=BAND[0], stop=BAND[1]):
@@ -71,16 +73,7 @@ def band_extremes(frequency, values, start=BAND[0], stop=BAND[1]):
     """
     frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values, dtype=float)
-
-    # allow for the rounding of printed frequencies at the band edges
-    slack = 1e-9 * stop
-    if len(frequency) == 0:
-        raise BandError(f"no points from {start:g} to {stop:g} Hz")
-    if frequency.min() > start + slack or frequency.max() < stop - slack:
-        raise BandError(
-            f"data from {frequency.min():g} to {frequency.max():g} Hz"
-            f" do not reach both edges of {start:g} to {stop:g} Hz"
-        )
+    slack = _check_reach(frequency, start, stop)
     inside = (frequency >= start - slack) & (frequency <= stop + slack)
     if not np.any(inside):
         raise BandError(f"no points from {start:g} to {stop:g} Hz")
@@ -91,5 +84,16 @@ def band_extremes(frequency, values, start=BAND[0], stop=BAND[1]):
     return float(selected.min()), float(selected.max())
 
 
-def mu_min(network, start=STABILITY_SPAN[0], stop=STABILITY_SPAN[1]):
-    return band_extremes(network.f, mu(network), start, stop)[0]
+def least_mu(network, span=STABILITY_SPAN):
+    """Least mu of a sweep and the frequency where it sits.
+
+    The sweep must cover span, so that a run cut short is not judged on part
+    of it. A wider sweep is judged at all its points.
+    """
+    frequency = np.asarray(network.f, dtype=float)
+    values = mu(network)
+    _check_reach(frequency, *span)
+    if not np.all(np.isfinite(values)):
+        raise BandError(f"non-finite mu from {frequency.min():g} to {frequency.max():g} Hz")
+    index = int(np.argmin(values))
+    return float(values[index]), float(frequency[index])

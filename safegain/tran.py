@@ -1,5 +1,3 @@
-from dataclasses import dataclass
-
 import numpy as np
 
 from safegain.wrdata import read_wrdata
@@ -92,21 +90,13 @@ def gain_db(phasor, power_dbm, resistance=SOURCE_RESISTANCE):
     return float(20 * np.log10(np.abs(phasor) / available_voltage(power_dbm, resistance)))
 
 
-@dataclass
-class Settling:
-    period_ends: np.ndarray
-    amplitudes: np.ndarray
-    final: float
-    settle_time: float
-
-
 def settling(time, voltage, frequency, edge, stop, final_periods, tolerance_db=0.1):
-    """Per-period fundamental amplitude after edge and the time it takes to settle.
+    """Time (s) from edge until the fundamental stays within tolerance_db of its final amplitude.
 
-    Periods are counted from edge up to stop. The final value is the mean
-    amplitude over the last final_periods periods. The settling time is the
-    end of the last period whose amplitude is outside tolerance_db of the
-    final value, measured from edge (zero when none is outside).
+    The amplitude is taken over each period from edge up to stop, and the
+    final amplitude is its mean over the last final_periods periods. The
+    time is the end of the last period outside the tolerance, measured from
+    edge, and zero when none is outside.
     """
     count = int(np.floor((stop - edge) * frequency + 1e-6))
     if final_periods < 1 or count < final_periods + 1:
@@ -123,5 +113,4 @@ def settling(time, voltage, frequency, edge, stop, final_periods, tolerance_db=0
 
     error_db = np.abs(20 * np.log10(amplitudes / final))
     outside = np.flatnonzero(error_db > tolerance_db)
-    settle_time = float(edges[outside[-1] + 1] - edge) if len(outside) else 0.0
-    return Settling(edges[1:], amplitudes, final, settle_time)
+    return float(edges[outside[-1] + 1] - edge) if len(outside) else 0.0

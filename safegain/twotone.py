@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from safegain import tran
-from safegain.post import figure_lines
+from safegain.report import Parser, UsageError, figure_lines
 from safegain.wrdata import parse_number, read_wrdata
 
 WAVEFORM = "two_tone.txt"
@@ -18,16 +17,6 @@ FIGURES = (
     "pin_dbm", "gain_db", "out_low_dbm", "out_high_dbm", "im3_lower_dbm", "im3_upper_dbm",
     "iip3_lower_dbm", "iip3_upper_dbm", "settle_tone_db", "settle_im3_db",
 )
-
-
-class UsageError(ValueError):
-    pass
-
-
-class _Parser(argparse.ArgumentParser):
-    # one line for the sign-off log instead of the whole usage
-    def error(self, message):
-        raise UsageError(message)
 
 
 def intermod_frequencies(low, high):
@@ -141,7 +130,7 @@ def slopes(levels):
 
 
 def _parser():
-    parser = _Parser(prog="python3 -m safegain.twotone")
+    parser = Parser(prog="python3 -m safegain.twotone")
     commands = parser.add_subparsers(dest="command", required=True)
 
     reduce = commands.add_parser("reduce", help="figures of the run in $SIGNOFF_DIR")

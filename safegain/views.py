@@ -1,4 +1,3 @@
-import argparse
 import math
 import os
 import re
@@ -10,7 +9,7 @@ import numpy as np
 import skrf
 
 from safegain import noise
-from safegain.post import figure_lines
+from safegain.report import Parser, UsageError, figure_lines
 from safegain.touchstone import read_touchstone
 from safegain.wrdata import numeric_table, parse_number, read_wrdata
 
@@ -38,10 +37,6 @@ TABLE_COLUMNS = ("frequency_hz", "nfmin_db", "gamma_opt_mag", "gamma_opt_deg", "
 
 
 class ViewsError(ValueError):
-    pass
-
-
-class UsageError(ValueError):
     pass
 
 
@@ -503,13 +498,8 @@ def post_noise(folder):
     return figures
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
-
-
 def _parser():
-    parser = _Parser(prog="python3 -m safegain.views")
+    parser = Parser(prog="python3 -m safegain.views")
     commands = parser.add_subparsers(dest="action", required=True)
     commands.add_parser("sp", help="check hg.s2p and lg.s2p in $SIGNOFF_DIR")
     commands.add_parser("noise", help="fit the noise runs in $SIGNOFF_DIR")

@@ -16,10 +16,10 @@ def matched_load_response(network, kelvin):
     source = model.norton_source(network, kelvin)
     circuit = model.Circuit(FREQUENCY, ["out"])
     circuit.branch("out", "vss", source.admittance)
-    circuit.noise_current("out", "vss", source.network_noise)
+    circuit.noise_source("network", "out", "vss", source.network_noise)
     circuit.branch("out", "vss", 1 / 50)
-    output, factor, _ = circuit.solve("out", source.drive, source.source_noise, "out")
-    return output / 0.5, factor
+    output, shares, _ = circuit.solve("out", source.drive, source.source_noise, "out")
+    return output / 0.5, 1 + sum(shares.values())
 
 
 def test_attenuator_at_290_kelvin_has_its_loss_as_noise_figure():
@@ -45,22 +45,17 @@ def test_thevenin_of_a_series_resistor():
 
 def common_source(gm, gds, cgs, cgd, gamma, kelvin, load):
     """Hybrid-pi stage fed straight from the 50 ohm source."""
-    omega = 2 * np.pi * FREQUENCY
-    admittance = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
-    admittance[:, 0, 0] = 1j * omega * (cgs + cgd)
-    admittance[:, 0, 1] = -1j * omega * cgd
-    admittance[:, 1, 0] = gm - 1j * omega * cgd
-    admittance[:, 1, 1] = gds + 1j * omega * cgd
-    noise = np.zeros_like(admittance)
-    noise[:, 1, 1] = 4 * BOLTZMANN * kelvin * gamma * gm
-
     source = model.norton_source(media().thru(), kelvin)
     circuit = model.Circuit(FREQUENCY, ["gate", "out"])
     circuit.branch("gate", "vss", source.admittance)
-    circuit.ports(["gate", "out"], admittance, noise)
-    circuit.branch("out", "vss", 1 / load, kelvin)
-    output, factor, _ = circuit.solve("gate", source.drive, source.source_noise, "out")
-    return output / 0.5, factor
+    circuit.capacitor("gate", "vss", cgs)
+    circuit.capacitor("gate", "out", cgd)
+    circuit.transconductance("out", "vss", "gate", "vss", gm)
+    circuit.conductance("out", "vss", gds)
+    circuit.noise_source("channel", "out", "vss", 4 * BOLTZMANN * kelvin * gamma * gm)
+    circuit.branch("out", "vss", 1 / load, kelvin, "load")
+    output, shares, _ = circuit.solve("gate", source.drive, source.source_noise, "out")
+    return output / 0.5, 1 + sum(shares.values())
 
 
 def test_common_source_stage_at_low_frequency():
@@ -112,3 +107,63 @@ def test_spice_numbers(text, value):
 def test_spice_number_refuses_garbage(text):
     with pytest.raises(ValueError):
         model.spice_number(text)
+
+
+def synthetic(topology, frequency, seed):
+    """Port data of a cell built from known element values and noise densities."""
+    generator = np.random.default_rng(seed)
+    values = {}
+    circuit = model.Circuit(frequency, topology.nodes)
+    for element in topology.elements:
+        size = {"C": 1e-13, "G": 1e-3, "gm": 2e-2, "cm": 5e-14}[element.kind]
+        values[element.name] = size * generator.uniform(0.5, 2.0)
+        model.place(circuit, element, values[element.name])
+    densities = {}
+    named = {source.name: source.nodes for source in topology.noise}
+    for source in topology.noise:
+        densities[source.name] = 1e-22 * generator.uniform(0.5, 2.0)
+        circuit.noise_source("all", *source.nodes, densities[source.name])
+    for first, second in topology.correlations:
+        value = complex(*generator.uniform(-1e-24, 1e-24, 2))
+        densities[f"{first}_{second}"] = value
+        circuit.correlation("all", named[first], named[second], value)
+    correlation = circuit.noise.get("all")
+    return values, densities, circuit.matrix, correlation
+
+
+@pytest.mark.parametrize("topology", [model.CORE, model.BUFFER, model.MATCH, model.DECAP], ids=lambda t: t.name)
+def test_fit_recovers_known_elements(topology):
+    frequency = np.linspace(2.3e9, 2.6e9, 13)
+    values, densities, admittance, correlation = synthetic(topology, frequency, 7)
+
+    fit = model.fit_cell(topology, frequency, admittance, correlation)
+
+    for name, value in values.items():
+        assert fit.values[name] == pytest.approx(value, rel=1e-6), name
+    for name, value in densities.items():
+        assert fit.noise[name] == pytest.approx(value, rel=1e-6, abs=1e-30), name
+    assert fit.residual < 1e-9
+
+
+def test_fit_refuses_data_of_another_shape():
+    frequency = np.linspace(2.3e9, 2.6e9, 13)
+    _, _, admittance, correlation = synthetic(model.CORE, frequency, 3)
+
+    with pytest.raises(ValueError, match="nodes"):
+        model.fit_cell(model.BUFFER, frequency, admittance, correlation)
+    with pytest.raises(ValueError, match="no noise data"):
+        model.fit_cell(model.CORE, frequency, admittance, None)
+
+
+def test_transconductance_draws_current_from_its_drain():
+    # a 10 mS source from out to vss driven by a held gate gives -10 mS of forward admittance
+    circuit = model.Circuit(FREQUENCY, ["gate", "out"])
+    circuit.transconductance("out", "vss", "gate", "vss", 10e-3)
+    assert circuit.matrix[:, 1, 0] == pytest.approx([10e-3, 10e-3])
+    assert circuit.matrix[:, 0, 1] == pytest.approx([0, 0])
+
+
+def test_model_coils_keep_the_specified_q():
+    omega = 2 * np.pi * model.COIL_Q_FREQUENCY
+    impedance = 1 / model.coil(np.array([omega]), 6e-9)
+    assert impedance.imag / impedance.real == pytest.approx([10.0])

@@ -3,10 +3,10 @@ import shutil
 import numpy as np
 import pytest
 
-from safegain import iip3, modelbench, tran
+from safegain import iip3, modeldecks, modelbench, tran
 from safegain.noise import BOLTZMANN, ZERO_CELSIUS
 
-F0 = modelbench.CENTRE
+F0 = modeldecks.CENTRE
 
 
 def test_noise_correlation_of_a_nonreciprocal_twoport(tmp_path, cases):
@@ -14,9 +14,10 @@ def test_noise_correlation_of_a_nonreciprocal_twoport(tmp_path, cases):
         pytest.fail("ngspice is not on PATH")
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
-    setting = modelbench.Setting(tmp_path, header, cases / "noisy_twoport.spice", 1.8, 27.0, "tt")
-    deck = modelbench.port_deck("two-port", setting, "x1 p1 p2 noisy_twoport", [("p1", 0.0), ("p2", 0.0)], [], "tp", True)
-    (tmp_path / ".spiceinit").write_text(modelbench.SPICEINIT)
+    setting = modeldecks.Setting(tmp_path, header, cases / "noisy_twoport.spice", 1.8, 27.0, "tt")
+    cell = modeldecks.Cell("tp", "x1 p1 p2 noisy_twoport", (("p1", 0.0), ("p2", 0.0)))
+    deck = modeldecks.port_deck("two-port", setting, cell)
+    (tmp_path / ".spiceinit").write_text(modeldecks.SPICEINIT)
     modelbench.run(tmp_path, "tp", deck)
     frequency, admittance, correlation = modelbench.read_ports(tmp_path, "tp", 2, with_noise=True)
 
@@ -35,21 +36,28 @@ def test_noise_correlation_of_a_nonreciprocal_twoport(tmp_path, cases):
 
 
 def write_tone(path, level, a1, a3, fifth=0.0, offset_volts=-300e-6, sensitivity=0.0):
-    """A settled tone with a decaying gate offset that moves the gain, as wrdata writes it."""
-    time = np.arange(0, modelbench.STOP_TIME + 1e-15, 2e-12)
+    """A settled tone with a decaying gate offset that moves the gain, as wrdata writes it.
+
+    Every saved node carries the same tone, the gate node its offset and
+    the bias line none.
+    """
+    time = np.arange(0, modeldecks.STOP_TIME + 1e-15, 2e-12)
     amplitude = tran.available_voltage(level)
     offset = offset_volts * (amplitude / 0.01) ** 2 * np.exp(-time / 60e-9)
     phasor = (a1 * amplitude + 0.75 * a3 * amplitude**3 + 0.625 * fifth * amplitude**5) * (1 + sensitivity * offset)
     output = (phasor * np.exp(2j * np.pi * F0 * time)).real
     gate = 0.7 + offset
     reference = np.full_like(time, 0.7)
-    columns = [time, output, time, gate, time, reference]
+    columns = [time, output, time, gate + output]
+    for _ in modeldecks.TONE_NODES[2:-1]:
+        columns += [time, output]
+    columns += [time, reference]
     np.savetxt(path, np.column_stack(columns), fmt="%.12e")
 
 
 def write_tones(folder, a1, a3, **options):
-    for level in modelbench.LEVELS_DBM:
-        write_tone(folder / f"{modelbench.tone_name(level)}.txt", level, a1, a3, **options)
+    for level in modeldecks.LEVELS_DBM:
+        write_tone(folder / f"{modeldecks.tone_name(level)}.txt", level, a1, a3, **options)
 
 
 def test_fit_recovers_a1_and_a3_through_the_gate_offset(tmp_path):
@@ -66,13 +74,13 @@ def test_fit_recovers_a1_and_a3_through_the_gate_offset(tmp_path):
 def test_unsettled_gate_would_bias_the_fit_without_the_regression(tmp_path):
     a1, a3 = 0.47 - 0.27j, -5.5 + 11.2j
     write_tones(tmp_path, a1, a3, sensitivity=40.0)
-    top = modelbench.LEVELS_DBM[-1]
-    path = tmp_path / f"{modelbench.tone_name(top)}.txt"
-    time, data = modelbench.read_columns(path, 3)
+    top = modeldecks.LEVELS_DBM[-1]
+    path = tmp_path / f"{modeldecks.tone_name(top)}.txt"
+    time, data = modelbench.read_columns(path, len(modeldecks.TONE_NODES))
     period = 1 / F0
-    last = modelbench.STOP_TIME - modelbench.WINDOW_PERIODS * period
-    window = tran.fundamental_phasor(time, data[:, 0].real, F0, last, last + modelbench.WINDOW_PERIODS * period)
-    settled, _ = modelbench.settled_phasor(path)
+    last = modeldecks.STOP_TIME - modeldecks.WINDOW_PERIODS * period
+    window = tran.fundamental_phasor(time, data[:, 0].real, F0, last, last + modeldecks.WINDOW_PERIODS * period)
+    settled = modelbench.settled_phasors(path)[0][0]
     ideal = a1 * tran.available_voltage(top) + 0.75 * a3 * tran.available_voltage(top) ** 3
     assert abs(settled - ideal) < 0.1 * abs(window - ideal)
 
@@ -89,23 +97,27 @@ def test_quadrature_cubic_term_fails_lg_iip3(tmp_path):
     assert intercept < -6
 
     # the magnitudes alone hardly bend, and would pass the limit
-    levels = np.array(modelbench.LEVELS_DBM)
+    levels = np.array(modeldecks.LEVELS_DBM)
     magnitude_fit = iip3.fit_cubic(tran.available_voltage(levels), np.abs(distortion.phasors))
     assert abs(magnitude_fit.a3) < 0.1 * abs(a3)
     assert iip3.iip3_dbm(magnitude_fit) > -6
 
 
-def test_fifth_order_at_the_top_level_is_refused(tmp_path):
+def test_fifth_order_at_the_top_level_moves_the_cubic_term(tmp_path):
     a1, a3 = 0.5, -20.0
     write_tones(tmp_path, a1, a3, fifth=2e5)
 
-    with pytest.raises(modelbench.BenchError, match="less than 10 %"):
-        modelbench.lg_intercept(tmp_path, a1)
+    _, distortion = modelbench.lg_intercept(tmp_path, a1)
+    assert distortion.check.change > 0.10
+
+    write_tones(tmp_path, a1, a3)
+    _, distortion = modelbench.lg_intercept(tmp_path, a1)
+    assert distortion.check.change < 0.01
 
 
 def test_missing_tone_fails(tmp_path):
     write_tones(tmp_path, 0.5, -20.0)
-    (tmp_path / f"{modelbench.tone_name(modelbench.LEVELS_DBM[1])}.txt").unlink()
+    (tmp_path / f"{modeldecks.tone_name(modeldecks.LEVELS_DBM[1])}.txt").unlink()
 
     with pytest.raises(modelbench.BenchError, match="no such file"):
         modelbench.reduce_tones(tmp_path)

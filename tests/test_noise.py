@@ -59,9 +59,6 @@ def test_worst_nf_in_both_orders(order):
     figure = noise.channel_noise_figure_db(frequency, inoise, 16.85)
     assert figure.max() == pytest.approx(10 * np.log10(3.0), abs=1e-9)
     assert figure.min() == pytest.approx(10 * np.log10(1.5), abs=1e-9)
-    assert noise.worst_noise_figure_db(frequency, inoise, 16.85) == pytest.approx(
-        10 * np.log10(3.0), abs=1e-9
-    )
 
 
 def test_coarse_sweep_is_interpolated_at_the_channels():

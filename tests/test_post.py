@@ -79,6 +79,7 @@ def test_sp_figures(tmp_path, write_s2p, monkeypatch, capsys):
     write_mode(write_s2p, tmp_path / "lg.s2p", LG)
     code, out, err = run(["sp"], tmp_path, monkeypatch, capsys)
 
+    # mu is judged at every point of the sweep, 12 GHz in low gain included
     assert code == 0, err
     expected = [
         ("hg_gain_db", 14.0),
@@ -90,7 +91,9 @@ def test_sp_figures(tmp_path, write_s2p, monkeypatch, capsys):
         ("lg_s11_db", -20.0),
         ("lg_s11_db", -10.0),
         ("hg_mu_min", 1.25),
-        ("lg_mu_min", 1.1),
+        ("hg_mu_min_ghz", 6.0),
+        ("lg_mu_min", 0.5),
+        ("lg_mu_min_ghz", 12.0),
     ]
     result = figures(out)
     assert [name for name, _ in result] == [name for name, _ in expected]
@@ -103,7 +106,8 @@ def test_sp_low_gain_alone(tmp_path, write_s2p, monkeypatch, capsys):
 
     assert code == 0, err
     expected = [
-        ("lg_gain_db", -6.0), ("lg_gain_db", -4.0), ("lg_s11_db", -20.0), ("lg_s11_db", -10.0), ("lg_mu_min", 1.1)
+        ("lg_gain_db", -6.0), ("lg_gain_db", -4.0), ("lg_s11_db", -20.0), ("lg_s11_db", -10.0),
+        ("lg_mu_min", 0.5), ("lg_mu_min_ghz", 12.0),
     ]
     result = figures(out)
     assert [name for name, _ in result] == [name for name, _ in expected]

@@ -26,7 +26,7 @@ def test_matched_pad_gain_is_loss_plus_impedance_step(ngspice):
 
     # a matched reciprocal two-port has mu = 1 / |S21|**2
     np.testing.assert_allclose(sparams.mu(network), 100.0, rtol=1e-4)
-    assert sparams.mu_min(network) == pytest.approx(100.0, rel=1e-4)
+    assert sparams.least_mu(network)[0] == pytest.approx(100.0, rel=1e-4)
 
 
 def test_pad_without_renormalization_is_not_matched(ngspice):
@@ -72,22 +72,18 @@ def test_mu_unilateral():
 
 
 def test_mu_matched():
-    # with S11 = S22 = 0, mu = 1 / |S12 S21|, K = (1 + |S12 S21|**2) / (2 |S12 S21|)
+    # with S11 = S22 = 0, mu = 1 / |S12 S21|
     network = two_port([1e9], [[[0, 0.1], [4, 0]]])
     assert sparams.mu(network)[0] == pytest.approx(2.5, abs=1e-12)
-    assert sparams.rollett_k(network)[0] == pytest.approx(1.45, abs=1e-12)
-    assert sparams.delta_magnitude(network)[0] == pytest.approx(0.4, abs=1e-12)
 
 
 @pytest.mark.parametrize("reactance", [0.3, 1.0, -2.5])
 def test_lossless_series_reactance_is_on_the_boundary(reactance):
     # normalized series reactance x: S11 = S22 = jx / (2 + jx), S21 = S12 = 2 / (2 + jx);
-    # a lossless two-port gives K = mu = |Delta| = 1
+    # a lossless two-port gives mu = 1
     x = 1j * reactance
     network = two_port([1e9], [[[x / (2 + x), 2 / (2 + x)], [2 / (2 + x), x / (2 + x)]]])
     assert sparams.mu(network)[0] == pytest.approx(1.0, abs=1e-12)
-    assert sparams.rollett_k(network)[0] == pytest.approx(1.0, abs=1e-12)
-    assert sparams.delta_magnitude(network)[0] == pytest.approx(1.0, abs=1e-12)
 
 
 # band limits
@@ -125,18 +121,36 @@ def test_file_that_stops_mid_band_raises(cases):
         sparams.band_extremes(network.f, sparams.s11_db(network))
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_mu_min_in_both_orders(order):
-    # mu = 1 / |S22| with S12 = 0; the 12 GHz point is outside the span
+@pytest.mark.parametrize("order, where", [(1, 1.2e10), (-1, 1e8)])
+def test_least_mu_in_both_orders(order, where):
+    # mu = 1 / |S22| with S12 = 0, and the 12 GHz point past the span is judged too
     frequency = [1e8, 3e9, 1e10, 1.2e10]
     s22 = [0.25, 0.5, 1 / 3, 0.9][::order]
     s = [[[0.3, 0], [2, value]] for value in s22]
-    expected = min(1 / value for value, f in zip(s22, frequency) if f <= 1e10)
-    assert sparams.mu_min(two_port(frequency, s)) == pytest.approx(expected, rel=1e-12)
+    least, at = sparams.least_mu(two_port(frequency, s))
+    assert least == pytest.approx(1 / 0.9, rel=1e-12)
+    assert at == where
 
 
-def test_mu_min_needs_the_whole_span():
-    frequency = [1e9, 3e9, 5e9]
+def test_least_mu_over_a_given_span():
+    frequency = [1e7, 5e9, 3e10]
+    s = [[[0.3, 0], [2, value]] for value in (0.5, 0.8, 0.25)]
+    assert sparams.least_mu(two_port(frequency, s), span=(1e7, 3e10)) == pytest.approx((1.25, 5e9), rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "frequency, span",
+    [([3e9, 5e9, 1e10], (0.1e9, 10e9)), ([1e8, 3e9, 5e9], (0.1e9, 10e9)), ([1e8, 3e9, 1e10], (1e7, 3e10))],
+)
+def test_least_mu_needs_the_whole_span(frequency, span):
     s = [[[0.3, 0], [2, 0.5]]] * 3
     with pytest.raises(sparams.BandError, match="do not reach"):
-        sparams.mu_min(two_port(frequency, s))
+        sparams.least_mu(two_port(frequency, s), span=span)
+
+
+def test_least_mu_refuses_a_non_finite_point():
+    # the point past the span is judged too, so its NaN fails the sweep
+    frequency = [1e8, 5e9, 1e10, 2e10]
+    s = [[[0.3, 0], [2, 0.5]]] * 3 + [[[np.nan, 0], [2, 0.5]]]
+    with pytest.raises(sparams.BandError, match="non-finite"):
+        sparams.least_mu(two_port(frequency, s))

@@ -84,28 +84,25 @@ def settling_waveform(edge, before, after, overshoot, tau, stop, seed):
 def test_settling_time_in_both_directions(before, after, overshoot):
     edge, tau, stop = 20e-9, 2e-9, 60e-9
     time, voltage = settling_waveform(edge, before, after, overshoot, tau, stop, seed=4)
-    result = tran.settling(time, voltage, F0, edge, stop, final_periods=10)
+    settle_time = tran.settling(time, voltage, F0, edge, stop, final_periods=10)
 
     # the envelope is within 0.1 dB once |overshoot| exp(-x / tau) is below the bound
     bound = 10 ** (0.1 / 20) - 1 if overshoot > 0 else 1 - 10 ** (-0.1 / 20)
     expected = tau * np.log(abs(overshoot) / bound)
-    assert result.final == pytest.approx(after, rel=1e-3)
-    assert abs(result.settle_time - expected) < PERIOD
-    assert result.period_ends[0] == pytest.approx(edge + PERIOD)
+    assert abs(settle_time - expected) < PERIOD
 
 
 def test_settling_is_measured_from_the_edge():
     edge, tau, stop = 35e-9, 1e-9, 60e-9
     time, voltage = settling_waveform(edge, 1.0, 0.5, 1.0, tau, stop, seed=5)
     expected = tau * np.log(1 / (10 ** (0.1 / 20) - 1))
-    result = tran.settling(time, voltage, F0, edge, stop, final_periods=10)
-    assert abs(result.settle_time - expected) < PERIOD
+    settle_time = tran.settling(time, voltage, F0, edge, stop, final_periods=10)
+    assert abs(settle_time - expected) < PERIOD
 
 
 def test_settled_waveform_takes_no_time():
     time = uneven_time(30 * PERIOD, seed=6)
-    result = tran.settling(time, tone(time, 1.0, 0.0), F0, 5 * PERIOD, 30 * PERIOD, 5)
-    assert result.settle_time == 0.0
+    assert tran.settling(time, tone(time, 1.0, 0.0), F0, 5 * PERIOD, 30 * PERIOD, 5) == 0.0
 
 
 def test_settling_needs_enough_periods():

@@ -28,47 +28,52 @@ safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.
   low_gain --> inverter --> Msh gate
                inverter --> inverter --> R3, C3 --> M3 gate
   Rq and Ct from drain to vdd, beside Ld
-  Cv decouples the core's vdd edge, lna_decap (100 pF, half of it damped) abuts it
+  Cv decouples the core's vdd edge, lna_decap (40 pF direct, 60 pF behind 8 ohm) abuts it
   damped MIM decoupling on vdd_buf inside lna_buffer
   (L) is a lumped coil model with Q = 10, outside the drawn core
 ```
 
 ## Results
 
-Every transistor figure below comes from the extracted layout of lna_core (Magic, capacitance only) with the other leaf cells as schematics with estimated wire loads, the hand-written top level with its route estimates and the lumped coils. The run was `signoff sim signoff/safegain.toml sp noise power function pin m1 --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`. The core alone comes from `signoff sim signoff/lna_core.toml core` at the same corners, and the mismatch figures from `signoff sim signoff/safegain.toml sp power --corner tt --samples 20`. The last four rows come from the model, through `signoff sim signoff/safegain.toml model` at the same five corners, whose parameters are block simulations of the same netlists at each corner.
+The table below gives every row of the specification (`signoff/safegain.limits.toml`, the stretch rows included) with its limit, its worst value over the corners or the mismatch samples, and where that value occurs. `doc/figures.py` writes it from the runs of `make figures`, which are listed under it, and fills the datasheet's figures table from the same runs. Transistor figures simulate lna_core from its extracted layout (Magic, capacitance only), the other leaf cells as schematics with estimated wire loads, the hand-written top level with its route estimates and the lumped coils. Model figures come from the model bench, whose parameters are block simulations of the same netlists at each corner.
 
-| Figure | Specification | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low | Unit |
-|---|---|---|---|---|---|---|---|
-| Gain, high gain, band | at least 12 | 20.9 to 21.4 | 21.1 to 21.9 | 19.4 to 20.2 | 21.7 to 21.9 | 19.2 to 19.3 | dB |
-| Noise figure, high gain, band | at most 4.5 (3.5 at tt, stretch) | 3.17 to 3.22 | 2.51 to 2.57 | 4.03 to 4.12 | 2.32 to 2.35 | 4.07 to 4.10 | dB |
-| S11, high gain, band | at most -8 (-10 stretch) | -21.8 | -22.9 | -21.4 | -19.4 | -17.4 | dB |
-| S11, low gain, band | at most -8 (-10 stretch) | -13.5 | -15.0 | -13.1 | -14.2 | -11.6 | dB |
-| Gain, low gain, band | -8 to -2 | -5.4 to -5.3 | -3.9 to -3.8 | -5.4 to -5.2 | -5.2 to -5.1 | -6.5 | dB |
-| Least mu, 0.1 to 10 GHz, high gain | above 1 | 1.108 | 1.104 | 1.101 | 1.113 | 1.100 | |
-| Least mu, 0.1 to 10 GHz, low gain | above 1 | 1.111 | 1.106 | 1.103 | 1.116 | 1.103 | |
-| Power, high gain | at most 17 at tt | 6.87 | 5.94 | 6.07 | 7.69 | 6.07 | mW |
-| Core current, greater of the two modes | at most 3 | 2.53 | 2.38 | 2.45 | 2.62 | 2.44 | mA |
-| Core alone, extracted, greater of the two modes | at most 3 | 2.53 | 2.38 | 2.45 | 2.62 | 2.45 | mA |
-| Buffer current | at most 1.5 | 1.21 | 1.20 | 1.22 | 1.18 | 1.22 | mA |
-| Bias current | at most 0.2 | 0.15 | 0.15 | 0.15 | 0.15 | 0.15 | mA |
-| Transient gain, high gain, -40 dBm tone | at least 12 | 21.2 | 21.6 | 19.8 | 21.8 | 19.3 | dB |
-| Transient gain, low gain | -8 to -2 | -5.3 | -3.8 | -5.2 | -5.1 | -6.5 | dB |
-| Low-gain settling after the mode edge | at most 150 | 65 | 80 | 80 | 53 | 57 | ns |
-| Gate voltage over available source voltage | at most 2.5 (2.3 at tt) | 2.14 | 2.13 | 2.22 | 2.05 | 2.25 | |
-| Gate-referred intercept of M1 in its cell | at least 0.5 | 0.73 | 0.62 | 0.63 | 0.87 | 0.63 | V |
-| Low-gain shift, pin at the other supply end | at most 0.2 | 0.002 | 0.002 | 0.002 | 0.001 | 0.003 | dB |
-| Low-gain IIP3 (model) | at least -6 | -1.70 | -2.14 | -1.80 | -1.21 | -1.86 | dBm |
-| High gain at 2.44 GHz, model against transistors | at most 0.5 at tt | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0002 | dB |
-| Noise figure at 2.44 GHz, high gain (model) | | 3.19 | 2.53 | 4.07 | 2.33 | 4.08 | dB |
-| The same without the 0.8 ohm gate estimate (model) | | 3.10 | 2.46 | 3.97 | 2.26 | 3.99 | dB |
+<!-- results table, written by doc/figures.py from the runs of make figures -->
 
-mu is the load-side Edwards-Sinsky factor with 50 ohm at rfin and 500 ohm at rfout. The noise figure includes an estimate of 0.8 ohm for M1's gate resistance (one poly contact at each end of 134 fingers, as drawn), because the kit's nfet model has none. Over 20 mismatch samples at tt the core current stays from 2.28 to 2.70 mA and the low-gain gain from -5.9 to -4.7 dB. The noise figure at tt meets the stretch row, and S11 meets the stretch row of -10 dB in both modes at every corner.
+| Figure | Limit | Worst | Where | Unit | Source | Run |
+|---|---|---|---|---|---|---|
+| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at least 12 | 19.2 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at most 4.5 | 4.12 | ss_hot | dB | transistors, lna_core extracted | corners |
+| High-gain noise figure at the typical corner (stretch) | at most 3.5 (stretch), tt only | 3.22 | tt | dB | transistors, lna_core extracted | corners |
+| Input reflection in high gain, 2.405 to 2.480 GHz | at most -8 | -17.4 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Input reflection in low gain, 2.405 to 2.480 GHz | at most -8 | -11.6 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Input reflection in high gain at the worst corner (stretch) | at most -10 (stretch) | -17.4 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Input reflection in low gain at the worst corner (stretch) | at most -10 (stretch) | -11.6 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | at least -8, at most -2 | -6.54 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | at least -6 | -2.09 | ss_cold | dBm | model, lna_core extracted | corners |
+| Stability factor mu in high gain, least value from 0.1 to 10 GHz | at least 1 | 1.10 | ss_hot_rc_low |  | transistors, lna_core extracted | corners |
+| Stability factor mu in low gain, least value from 0.1 to 10 GHz | at least 1 | 1.10 | ss_hot |  | transistors, lna_core extracted | corners |
+| Power in high gain, all supplies and the reference current (transistors) | at most 17, tt only | 6.87 | tt | mW | transistors, lna_core extracted | corners |
+| Supply current of the amplifier core in high gain | at most 3 | 2.62 | ff_cold | mA | transistors, lna_core extracted | corners |
+| Supply current of the output buffer in high gain | at most 1.5 | 1.22 | ss_hot_rc_low | mA | transistors, lna_core extracted | corners |
+| Current of the bias, reference included | at most 0.2 | 0.150 | tt | mA | transistors, lna_core extracted | corners |
+| Supply current of the amplifier core over 20 mismatch samples | at most 3 | 2.70 | tt sample 4 | mA | transistors, lna_core extracted | mismatch |
+| Low-gain voltage gain over 20 mismatch samples | at least -8, at most -2 | -5.91 | tt sample 19 | dB | transistors, lna_core extracted | mismatch |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | at most 0.5, tt only | 0.0279 | tt | dB | model, lna_core extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | at least 12, tt only | 21.2 | tt | dB | transistors, lna_core extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | at least 12 | 19.3 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
 
-The model agrees with the transistors to within 0.0002 dB of high gain and 0.0003 dB of noise figure at 2.44 GHz at every corner, because it takes lna_core and lna_buffer as their simulated port admittances and noise correlations at the corner and composes the rest from the same element values. The low-gain IIP3 takes its cubic coefficient from single-tone transients of the whole circuit at -45 to -36 dBm, and dropping the top level moves that coefficient by 7.7 % at most (ss_cold). The 0.8 ohm gate estimate costs 0.07 to 0.09 dB of noise figure. Two tones 1 MHz apart at -40 dBm per tone (`make two-tone`, doc/records/two_tone.txt) give intercepts of -1.80 dBm at tt and -1.24 dBm at ff_cold, against -1.70 and -1.21 dBm from the model.
+Runs:
 
-The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. With the core extracted, the worst figures there are a high-gain noise figure of 3.83 dB at ff, 1.62 V, 85 C, a low-gain S11 of -11.0 dB with 0.3 pF of pad at ss_hot, and a low-gain gain from -7.00 dB (ss_hot_rc_low, 20 samples) to -3.31 dB (ff, 1.98 V, -40 C, passives high, half the decoupling, 20 samples), which puts the low-gain window's centre within 0.2 dB of its middle. No crossing misses a binding row. The stretch noise-figure row of 3.5 dB, which the specification sets at tt only, reads 3.71 and 3.83 dB at the two ff crossings at 85 C.
+- corners: `signoff sim signoff/safegain.toml sp noise power function pin m1 model --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`
+- mismatch: `signoff sim signoff/safegain.toml sp power --corner tt --samples 20`
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, every figure with its least, typical and greatest value and its source (written by `make figures`), the model and the integration notes. `make views` writes Touchstone and noise files of both modes for system simulation into build/views/, and `make two-tone` records a two-tone intercept in low gain (doc/records/two_tone.txt). The review of the plan and its cases are in [doc/design_review.rst](doc/design_review.rst), and the failures met during design are in [doc/design_notes.md](doc/design_notes.md).
+<!-- end of the results table -->
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins and the operating conditions, every figure with its least, typical and greatest value and its source, the gain step between the modes, the model with its own figures against the transistors, and the integration notes. It also defines the stability factor and the gate-resistance estimate that the noise figure includes.
+
+`make two-tone` runs two tones through the whole circuit in low gain and records the intercept beside the model's in doc/records/two_tone.txt. The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. No crossing misses a binding row. The stretch noise-figure row, which the specification sets at tt only, is missed at the two ff crossings at 85 C.
+
+`make views` writes Touchstone and noise files of both modes for system simulation into build/views/. The review of the plan and its cases are in [doc/design_review.rst](doc/design_review.rst), and the failures met during design are in [doc/design_notes.md](doc/design_notes.md).
 
 ## Use
 
@@ -94,7 +99,7 @@ safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD
 | xschem/ | Leaf schematics and symbols (lna_match, lna_core, lna_decap, lna_buffer) |
 | spice/ | `safegain.spice` (hand-written top level with the route estimates) and `coil.spice` |
 | layout/ | `lna_core.tcl`, the Magic script of the drawn core, and `render.py`, which draws its PNG |
-| benches/ | Plain ngspice decks sharing `harness.spice`: sp, noise, power, function, pin, m1_dc, core, the crossing decks pad and lg_half, and the record decks views_sp, views_noise and two_tone. The model bench writes its own decks from the same harness |
+| benches/ | Plain ngspice decks sharing `harness.spice`: sp, noise, power, function, pin, m1_dc, core, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
 | crossings/ | Configuration of the crossings run by `make crossings`, outside CI |
 | records/ | Configurations of `make views` and `make two-tone`, outside CI |
 | safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data, the model (`model.py`) and its bench (`modelbench.py`), the view writer and the two-tone reduction |

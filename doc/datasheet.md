@@ -50,15 +50,15 @@ Every figure is untrimmed, because the IP has no trim. This includes the step be
 
 | Figure | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, core extracted once drawn) | 19.2 | 20.9 to 21.4 | 21.9 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, core extracted once drawn) | 2.32 | 3.17 to 3.22 | 4.12 | at most 4.5 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 19.2 | 20.9 to 21.4 | 21.9 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 2.32 | 3.17 to 3.22 | 4.12 | at most 4.5 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | High-gain noise figure at the typical corner (stretch) | 3.17 | 3.17 to 3.22 | 3.22 | at most 3.5 (stretch), tt only | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Input reflection in high gain, 2.405 to 2.480 GHz | -27.1 | -23.6 to -21.8 | -17.4 | at most -8 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Input reflection in low gain, 2.405 to 2.480 GHz | -18.8 | -16.6 to -13.5 | -11.6 | at most -8 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Input reflection in high gain at the worst corner (stretch) | -27.1 | -23.6 to -21.8 | -17.4 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Input reflection in low gain at the worst corner (stretch) | -18.8 | -16.6 to -13.5 | -11.6 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | -6.54 | -5.41 to -5.29 | -3.78 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | -2.14 | -1.70 | -1.21 | at least -6 | dBm | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | -2.09 | -1.69 | -1.19 | at least -6 | dBm | model, from block runs of the extracted core and the schematic cells at each corner | corners |
 | Stability factor mu in high gain, least value from 0.1 to 10 GHz | 1.10 | 1.11 | 1.11 | at least 1 |  | transistors, lna_core extracted, other cells schematic | corners |
 | Stability factor mu in low gain, least value from 0.1 to 10 GHz | 1.10 | 1.11 | 1.12 | at least 1 |  | transistors, lna_core extracted, other cells schematic | corners |
 | Power in high gain, all supplies and the reference current (transistors) | 6.87 | 6.87 | 6.87 | at most 17, tt only | mW | transistors, lna_core extracted, other cells schematic | corners |
@@ -67,13 +67,14 @@ Every figure is untrimmed, because the IP has no trim. This includes the step be
 | Current of the bias, reference included | 0.150 | 0.150 | 0.150 | at most 0.2 | mA | transistors, lna_core extracted, other cells schematic | corners |
 | Supply current of the amplifier core over 20 mismatch samples | 2.28 |  | 2.70 | at most 3 | mA | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
 | Low-gain voltage gain over 20 mismatch samples | -5.91 |  | -4.70 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0001 | 0.0001 | 0.0001 | at most 0.5, tt only | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0279 | 0.0279 | 0.0279 | at most 0.5, tt only | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
 | Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | 21.2 | 21.2 | 21.2 | at least 12, tt only | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Transient gain of a 2.44 GHz tone through the whole circuit in high gain | 19.3 | 21.2 | 21.8 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Transient gain in low gain, judged after the mode pin has risen | -6.45 | -5.30 | -3.80 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Settling of the low-gain output to 0.1 dB after the mode pin rises | 53.3 | 65.2 | 80.3 | at most 150 | ns | transistors, lna_core extracted, other cells schematic | corners |
 | Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.14 | 2.14 | 2.14 | at most 2.3, tt only |  | transistors, lna_core extracted, other cells schematic | corners |
 | Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.05 | 2.14 | 2.25 | at most 2.5 |  | transistors, lna_core extracted, other cells schematic | corners |
+| Relative change of the low-gain cubic coefficient when the highest tone level is left out of the fit | 0.0131 | 0.0255 | 0.0587 | at most 0.1 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
 | Shift of the low-gain gain with the mode pin driven from the other end of the supply range | 0.0006 | 0.0012 to 0.0016 | 0.0025 | at most 0.2 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Gate-referred third-order intercept of M1 in its cell under the cascode, least from 2.2 to 2.9 mA of bias | 0.618 | 0.729 | 0.872 | at least 0.5 | V | transistors, lna_core extracted, other cells schematic | corners |
 | Supply current of the drawn amplifier core alone, extracted, greater of the two gain modes | 2.31 | 2.46 to 2.53 | 2.62 | at most 3 | mA | transistors, lna_core extracted, alone | core |
@@ -107,11 +108,13 @@ The step is the high-gain gain less the low-gain gain at each point of the band,
 
 ## Model
 
-The model (`safegain/model.py`) computes gain, noise figure and the gate voltage of both modes from the nodal equations of the whole amplifier. The pi network (Cdc, C1, Lg at Q = 10, the 20 fF of gate route and the 0.8 ohm gate estimate) is a cascade of scikit-rf two-ports whose Norton equivalent drives M1's gate, and its noise is 4kT times the real part of its output impedance, less the source's own part, which is referred to 290 K. lna_core enters as its admittances between gate, source, drain and vdd and the correlation of its short-circuit noise currents. Ls with the 20 pH source strap, Ld, the drain wire, the 0.2 nH route to lna_decap, lna_decap itself, both supply feeds, the follower with its sink and the mixer load complete the equations. Coil and route values are read from `spice/safegain.spice`.
+The model (`safegain/model.py`) describes the amplifier by the elements of its design and solves their nodal equations for the gain to the mixer input, the gate voltage and the noise figure of both modes. Each element has a name and a value, and each noise source its density, so the model tells which element sets a figure.
 
-The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) takes every parameter from simulations at the corner it runs. An operating point of the whole circuit in each mode sets the port voltages, and ac and noise runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages give the admittances and noise correlations from 2.3 to 2.6 GHz. No figure is typed in from an earlier run. The bench also runs the whole circuit in ac and noise to compare the model with the transistors.
+The pi network (Cdc, C1, Lg and the 20 fF of gate route) is a cascade of scikit-rf two-ports whose Norton equivalent feeds the 0.8 ohm gate estimate and then M1's gate. Its noise is 4kT times the real part of its output impedance, less the source's own part, which is referred to 290 K. lna_core and lna_buffer enter by the elements and noise sources of the element table below. M1 and MF are each a transconductance, a body transconductance, an output conductance and three transcapacitances besides their capacitances, because the kit's charge model is not reciprocal. With one transcapacitance each, the model read the high gain at tt 0.15 dB above the transistors. M2 and M3 are seen from node x, and in low gain Rq includes Rsh with Msh. Ls with the 20 pH source strap, Ld, the drain route, the 0.2 nH route to lna_decap, lna_decap, both 1 nH supply feeds and the mixer load complete the circuit. Coil and route values are read from `spice/safegain.spice`, and every coil has the specification's Q of 10 at 2.44 GHz whatever the coil model of the netlist computes.
 
-The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -45, -42, -39 and -36 dBm, 60 ns each with a fixed 2 ps step. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and each window's phasor is regressed on the mean voltage across the 28 kohm gate bias resistor, so that the part of the onset's shift that has not decayed yet is removed. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The fit is refused when dropping the top level moves a3 by 10 % or more. The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz.
+The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs. An operating point of the whole circuit in each mode gives the node voltages, and ac and noise runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with node x of the core and the follower's source held as ports too, give the cells' admittances and noise correlations at 13 points from 2.3 to 2.6 GHz. Linear least squares then fit each element as one constant over those points, a conductance or a capacitance, and each noise density likewise. A supply's damped decoupling is fitted as a conductance and a capacitance over the band. The fitted core leaves less than 0.1 % of its admittance data unexplained and the buffer about 0.4 %. The bench runs its decks one after another, so one sign-off job is one ngspice thread, and it takes about 7 minutes of CPU at a corner with lna_core extracted, most of it in the five tones. It also runs the whole circuit in ac and noise to compare the model with the transistors.
+
+The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 2 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and each window's phasor is regressed on the mean voltage across the 28 kohm gate bias resistor, so that the part of the onset's shift that has not decayed yet is removed. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz.
 
 The table below holds the figures that the model bench printed in the corners run of the figures table.
 
@@ -119,16 +122,104 @@ The table below holds the figures that the model bench printed in the corners ru
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low | Unit |
 |---|---|---|---|---|---|---|
-| Low-gain IIP3 | -1.70 | -2.14 | -1.80 | -1.21 | -1.86 | dBm |
+| Low-gain IIP3 | -1.69 | -2.09 | -1.81 | -1.19 | -1.85 | dBm |
 | High gain at 2.44 GHz | 21.2 | 21.6 | 19.9 | 21.8 | 19.3 | dB |
-| High gain, model against transistors | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0002 | dB |
-| Low gain at 2.44 GHz | -5.34 | -3.84 | -5.28 | -5.17 | -6.48 | dB |
-| High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate | 3.19 | 2.53 | 4.07 | 2.33 | 4.08 | dB |
+| High gain, model against transistors | 0.0279 | 0.0285 | 0.0255 | 0.0287 | 0.0258 | dB |
+| Low gain at 2.44 GHz | -5.32 | -3.82 | -5.27 | -5.16 | -6.47 | dB |
+| High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate | 3.18 | 2.53 | 4.06 | 2.33 | 4.08 | dB |
 | High-gain NF at 2.44 GHz, without it | 3.10 | 2.46 | 3.97 | 2.26 | 3.99 | dB |
-| High-gain NF, model against transistors | 0.0001 | 0.0001 | 0.0001 | 0.0002 | 0.0002 | dB |
-| Change of a3 without the top level | 0.0330 | 0.0774 | 0.0468 | 0.0086 | 0.0435 |  |
+| High-gain NF, model against transistors | 0.0019 | 0.0020 | 0.0033 | 0.0011 | 0.0026 | dB |
+| Change of a3 without the top level | 0.0255 | 0.0587 | 0.0230 | 0.0131 | 0.0312 |  |
+| Low-gain IIP3 from the tones alone | -1.70 | -2.11 | -1.82 | -1.20 | -1.86 | dBm |
+| High gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0503 | 0.0456 | 0.0458 | 0.0498 | 0.0554 | dB |
+| Low gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0216 | 0.0329 | 0.0222 | 0.0193 | 0.0157 | dB |
 
 <!-- end of the model table -->
+
+The high-gain noise figure's excess (F - 1) at 2.44 GHz divides among the model's noise sources as below, from the same runs.
+
+<!-- noise table, written by doc/figures.py from the runs of make figures -->
+
+| Source | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| M1 channel | 41.4 % | 39.4 % | 40.7 % | 39.9 % | 41.1 % |
+| Lg | 28.8 % | 31.4 % | 24.6 % | 33.4 % | 23.4 % |
+| M2 through node x | 11.0 % | 11.3 % | 13.5 % | 9.0 % | 13.3 % |
+| buffer (MF, MS and the vdd_buf damping) | 7.8 % | 7.2 % | 10.6 % | 6.3 % | 10.5 % |
+| Rq and Ld | 6.6 % | 6.1 % | 6.7 % | 6.5 % | 7.9 % |
+| 0.8 ohm gate estimate | 2.0 % | 2.2 % | 1.7 % | 2.3 % | 1.6 % |
+| Ls | 1.0 % | 1.1 % | 0.9 % | 1.2 % | 0.9 % |
+| Rg and M1's induced gate noise | 1.0 % | 1.0 % | 0.8 % | 1.3 % | 0.9 % |
+| mixer's 500 ohm | 0.3 % | 0.3 % | 0.5 % | 0.2 % | 0.5 % |
+| lna_decap's damping | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+
+<!-- end of the noise table -->
+
+The fitted elements of both modes at tt and ss_hot, from the same runs, are listed below. Noise densities are one-sided short-circuit current densities, and the drain-noise factor is the channel density over 4kT gm.
+
+<!-- element table, written by doc/figures.py from the runs of make figures -->
+
+| Cell | Element | What | tt hg | tt lg | ss_hot hg | ss_hot lg | Unit |
+|---|---|---|---|---|---|---|---|
+| lna_match | cdc | Cdc | 4.05 | 4.05 | 4.55 | 4.55 | pF |
+| lna_match | c1 | C1 | 459 | 459 | 518 | 518 | fF |
+| lna_core | cgs | M1 gate to source, with Cex and the gate bus | 452 | 452 | 454 | 454 | fF |
+| lna_core | cgd | M1 gate to drain | 63.0 | 62.9 | 57.9 | 57.6 | fF |
+| lna_core | cg | gate to vss | 118 | 118 | 119 | 119 | fF |
+| lna_core | rg | Rg to the bias line | 0.0446 | 0.0446 | 0.0414 | 0.0414 | mS |
+| lna_core | m1_gm | M1 transconductance | 30.6 | 31.1 | 26.5 | 27.1 | mS |
+| lna_core | m1_gmb | M1 body transconductance | 7.12 | 7.25 | 6.10 | 6.24 | mS |
+| lna_core | m1_gds | M1 output conductance | 0.484 | 0.460 | 0.496 | 0.447 | mS |
+| lna_core | m1_cm | M1 transcapacitance, Cdg less Cgd | -132 | -132 | -132 | -132 | fF |
+| lna_core | m1_cmb | M1 body transcapacitance | -20.0 | -20.0 | -16.9 | -16.9 | fF |
+| lna_core | m1_cgx | M1 gate charge set by the drain | -13.5 | -13.6 | -16.6 | -16.7 | fF |
+| lna_core | cs | source to vss | 186 | 186 | 204 | 204 | fF |
+| lna_core | cxs | node x to the source | 61.8 | 61.8 | 61.6 | 61.7 | fF |
+| lna_core | cx | node x to vss | 312 | 414 | 358 | 459 | fF |
+| lna_core | cxd | node x to the drain | 23.1 | 23.5 | 23.0 | 23.3 | fF |
+| lna_core | cxv | node x to vdd | 55.6 | 43.5 | 55.3 | 47.7 | fF |
+| lna_core | m2_gm | M2 transconductance from its source, body included | 19.8 | 7.51 | 17.4 | 6.70 | mS |
+| lna_core | m2_gds | M2 output conductance | 1.48 | 0.676 | 1.07 | 0.510 | mS |
+| lna_core | m2_cm | M2 transcapacitance | -17.4 | -13.8 | -17.5 | -13.9 | fF |
+| lna_core | m2_vdd | M2 driven from vdd through R2 and C2 | -7.51 | -1.90 | -5.00 | -1.33 | fF |
+| lna_core | m3_gm | M3 transconductance from its source, body included | -0.0239 | 28.4 | -0.0169 | 25.5 | mS |
+| lna_core | m3_gds | M3 output conductance | 0.0285 | 2.78 | 0.0211 | 2.10 | mS |
+| lna_core | m3_cm | M3 transcapacitance | 0.0268 | -37.2 | -0.0002 | -42.9 | fF |
+| lna_core | cd | drain to vss | 66.7 | 63.2 | 71.5 | 66.2 | fF |
+| lna_core | ct | Ct and the drain's capacitance to vdd | 547 | 457 | 606 | 516 | fF |
+| lna_core | rq | Rq, with Rsh and Msh in low gain | 2.54 | 19.9 | 2.23 | 16.7 | mS |
+| lna_core | cv | Cv and the core's own capacitance on vdd | 3.99 | 4.01 | 4.45 | 4.46 | pF |
+| lna_core | r2 | R2 into C2, M2's gate filter | 0.168 | 1.33 | 0.145 | 0.983 | mS |
+| lna_core | noise m1 | M1 channel, noise current density | 1016 | 1034 | 1099 | 1126 | pA^2/Hz |
+| lna_core | noise gate | Rg and M1's induced gate noise, noise current density | 0.657 | 0.657 | 0.722 | 0.722 | pA^2/Hz |
+| lna_core | noise m2 | M2 channel, noise current density | 465 | 154 | 496 | 178 | pA^2/Hz |
+| lna_core | noise m3 | M3 channel, noise current density | 0.0463 | 619 | 0.0419 | 715 | pA^2/Hz |
+| lna_core | noise load | Rq, with Rsh and Msh in low gain, noise current density | 42.3 | 314 | 44.2 | 314 | pA^2/Hz |
+| lna_core | noise r2 | R2, noise current density | 3.01 | 17.5 | 3.04 | 16.1 | pA^2/Hz |
+| lna_buffer | mf_cgs | MF gate to source | 59.9 | 60.0 | 59.5 | 59.6 | fF |
+| lna_buffer | mf_cgd | MF gate to drain | 21.2 | 21.2 | 20.1 | 20.1 | fF |
+| lna_buffer | cin | MF gate to vss | 33.8 | 33.8 | 33.9 | 33.8 | fF |
+| lna_buffer | mf_gm | MF transconductance | 14.4 | 14.4 | 12.8 | 12.9 | mS |
+| lna_buffer | mf_gmb | MF body transconductance | 1.18 | 1.17 | 1.41 | 1.40 | mS |
+| lna_buffer | mf_gds | MF output conductance | 0.894 | 0.906 | 0.680 | 0.687 | mS |
+| lna_buffer | mf_cm | MF transcapacitance | -17.0 | -17.0 | -17.2 | -17.2 | fF |
+| lna_buffer | mf_cmb | MF body transcapacitance | -5.11 | -5.07 | -5.57 | -5.52 | fF |
+| lna_buffer | mf_cgx | MF gate charge set by its drain | 1.93 | 1.91 | 1.34 | 1.33 | fF |
+| lna_buffer | cout | Cout | 5.05 | 5.05 | 5.67 | 5.67 | pF |
+| lna_buffer | csrc | MF source to vss, the sink's drain included | 114 | 113 | 128 | 128 | fF |
+| lna_buffer | ms_gds | MS output conductance | 1.27 | 1.27 | 1.10 | 1.10 | mS |
+| lna_buffer | cdec | vdd_buf decoupling, capacitance over the band | 10.9 | 10.9 | 11.9 | 11.9 | pF |
+| lna_buffer | gdec | vdd_buf decoupling, damping conductance over the band | 59.4 | 59.4 | 52.4 | 52.4 | mS |
+| lna_buffer | noise mf | MF channel, noise current density | 324 | 325 | 381 | 382 | pA^2/Hz |
+| lna_buffer | noise ms | MS channel and its gate filter, noise current density | 501 | 502 | 558 | 559 | pA^2/Hz |
+| lna_buffer | noise mf_gate | MF induced gate noise, noise current density | 0.0339 | 0.0338 | 0.0369 | 0.0368 | pA^2/Hz |
+| lna_buffer | noise decoupling | damping resistors of the vdd_buf decoupling, noise current density | 985 | 985 | 1037 | 1037 | pA^2/Hz |
+| lna_decap | cdecap | lna_decap, capacitance over the band | 41.1 | 41.1 | 45.6 | 45.6 | pF |
+| lna_decap | gdecap | lna_decap, damping conductance over the band | 121 | 121 | 106 | 106 | mS |
+| lna_core | m1_gamma | M1 drain-noise factor, density over 4kT gm | 2.01 | 2.00 | 2.10 | 2.10 |  |
+| lna_core | m2_gamma | M2 drain-noise factor, density over 4kT gm | 1.41 | 1.24 | 1.44 | 1.35 |  |
+
+<!-- end of the element table -->
 
 ## Curves
 

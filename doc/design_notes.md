@@ -1,34 +1,34 @@
 # Design notes
 
-Failures met during design, each with its cause and fix. The figures come from ngspice runs of the circuit at the corner named, on the schematic up to the notes on the extracted core.
+Failures met during design, each with its cause and fix, in the order they were met. The figures come from ngspice runs of the circuit at the corner named, on the schematic up to the notes on the extracted core. Where a note gives a value as it stands today, it says so.
 
 ## Noise figure of 4.5 to 5.3 dB with M1 at L = 0.5 um
 
-The plan asks for a gm/Id of at most 12 at -40 C, and MB must be at least 15 um wide with M1 about 17 times wider. With W = 268 um that needs L = 0.5 um, and Cgs alone then exceeds the input capacitance that the match needs. The noise figure at tt was 4.5 to 5.3 dB. M1 and MB now use L = 0.25 um (3.2 dB at tt). A DC sweep of M1 in its cell shows that its gate-referred intercept stays at 0.60 V or more at every corner, above the 0.27 to 0.5 V that the rule was meant to secure. With the device alone at L = 0.15 um the intercept fell to 0.26 V at ff_cold, which is why the length was not shortened further.
+The plan asks for a gm/Id of at most 12 at -40 C, and MB must be at least 15 um wide with M1 about 17 times wider. With W = 268 um that needs L = 0.5 um, and Cgs alone then exceeds the input capacitance that the match needs. The noise figure at tt was 4.5 to 5.3 dB. M1 and MB were shortened to L = 0.25 um (3.2 dB at tt), and later lengthened to today's 0.26 um so that every gate finger is contacted at both ends. A DC sweep of M1 in its cell showed its gate-referred intercept at 0.60 V or more at every corner, above the 0.27 to 0.5 V that the rule was meant to secure. With the device alone at L = 0.15 um the intercept fell to 0.26 V at ff_cold, which is why the length was not shortened further.
 
 ## Drain tank tuned to 3.2 GHz
 
-The first cut put 0.3 pF in Ct and assumed 0.2 pF of device capacitance at the drain. The tank peaked at 3.2 GHz and the gain at 2.44 GHz was 12 dB. Ct was swept with Lg, and 0.5 pF now centres the tank in the band.
+The first cut put 0.3 pF in Ct and assumed 0.2 pF of device capacitance at the drain. The tank peaked at 3.2 GHz and the gain at 2.44 GHz was 12 dB. Ct was swept with Lg, and 0.5 pF centred the tank in the band. The floorplan's wire loads later brought it down to today's 0.4 pF.
 
 ## Negative mu at 0.75 GHz with a 1 nH supply feed
 
-With 1 nH in series with vdd and 40 pF of decoupling, vdd resonated near 0.8 GHz. M2's gate was tied to vdd, so the cascode was no longer grounded at that frequency, and mu fell to -1.1 at ss_cold with 30 dB of gain at 0.75 GHz. M2's gate is now fed from vdd through R2 and held by C2 to vss, M3's gate filter returns to vss, and a second 60 pF bank in series with 6 ohm of res_high_po damps the resonance. mu is now at least 1.10 from 0.1 to 10 GHz.
+With 1 nH in series with vdd and 40 pF of decoupling, vdd resonated near 0.8 GHz. M2's gate was tied to vdd, so the cascode was no longer grounded at that frequency, and mu fell to -1.1 at ss_cold with 30 dB of gain at 0.75 GHz. M2's gate was then fed from vdd through R2 and held by C2 to vss, M3's gate filter was returned to vss, and a second 60 pF bank in series with 6 ohm of res_high_po damped the resonance, which brought mu to 1.10 or more from 0.1 to 10 GHz. The damping resistor is 8 ohm today, see the note on lna_decap's damping resistor.
 
 ## In-band gain ripple at ff_cold
 
-The first buffer decoupling (5 pF) resonated with the 1 nH feed of vdd_buf at 2.37 GHz, and the high-gain gain jumped by 8 dB inside the band at ff_cold. vdd_buf now has 10 pF direct and 20 pF through 6 ohm, which moves the resonance near 0.9 GHz and damps it.
+The first buffer decoupling (5 pF) resonated with the 1 nH feed of vdd_buf at 2.37 GHz, and the high-gain gain jumped by 8 dB inside the band at ff_cold. vdd_buf was given 10 pF direct and 20 pF through 6 ohm, which moved the resonance near 0.9 GHz and damped it. Today the 20 pF sit behind eight res_high_po units of 5.73 by 1 um in parallel, about 16 ohm.
 
 ## Low-gain step of 18 dB
 
-With M3 three times M2, two 120 ohm shunt resistors and an 80 um switch, the step was 18 dB and the low-gain gain near +0.7 dB. The switch's on resistance (34 ohm) and the resistor heads of res_high_po (59 ohm at 5.73 um) set a floor on the shunt. M3 is now four times M2, the shunt uses four resistors in parallel and Msh is 160 um wide, and the step is 25 to 26.5 dB over the corners.
+With M3 three times M2, two 120 ohm shunt resistors and an 80 um switch, the step was 18 dB and the low-gain gain near +0.7 dB. The switch's on resistance (34 ohm) and the resistor heads of res_high_po (59 ohm at 5.73 um) set a floor on the shunt. M3 was made four times M2, the shunt four resistors in parallel and Msh 160 um wide, which gave a step of 25 to 26.5 dB over the four corners of the time on the schematic. The step as it stands today is in the datasheet's gain-step table.
 
 ## Low-gain gain raised by the supply feed
 
-Before the decoupling went into the IP, a 1 nH feed on vdd put the low-gain gain at tt at +0.8 dB, against -5.7 dB with an ideal supply, because the whole signal current returns through vdd and the load is referred to vdd. The decoupling banks of the previous notes fix it, and every bench keeps the 1 nH feed.
+Before the decoupling went into the IP, a 1 nH feed on vdd put the low-gain gain at tt at +0.8 dB, against -5.7 dB with an ideal supply, because the whole signal current returns through vdd and the load is referred to vdd. The decoupling banks of the previous notes fixed it, and every bench keeps the 1 nH feed.
 
 ## M3 gate filter slower than planned
 
-R3 of 5 kohm with 1.8 pF was meant to give 9 ns, but the 2 um pfet of the second inverter added its own resistance and the gate rose with about 17 ns at tt, close to the 20 ns limit. The inverter's pfet is now 4 um and R3 is 2.8 kohm, and the low-gain output settles to 0.1 dB within 48 to 75 ns over the corners. The last part of the settling is M1's gate bias, which a step of node x disturbs through Cgd and which recovers through Rg.
+R3 of 5 kohm with 1.8 pF was meant to give 9 ns, but the 2 um pfet of the second inverter added its own resistance and the gate rose with about 17 ns at tt, close to the 20 ns limit. The inverter's pfet was widened to 4 um and R3 cut to 2.8 kohm, after which the low-gain output settled to 0.1 dB within 48 to 75 ns over the corners on the schematic. The last part of the settling is M1's gate bias, which a step of node x disturbs through Cgd and which recovers through Rg. Today's settling times are in the datasheet.
 
 ## Too few band points in the sp bench
 
@@ -53,7 +53,7 @@ A res_high_po unit of 5.73 by 1 um measures 129 ohm at tt, of which about 72 ohm
 ## Oscillation near 18 GHz with the extracted core
 
 The first extracted core oscillated at 17.9 GHz in high gain. The function bench read 5.3 to 14.4 dB of transient gain over the five corners while the sp bench read 19 to 22 dB and a least mu of 1.10 up to 10 GHz, because the loop closes inside the amplifier and never shows at its ports. The core's vdd swung by 1.7 V. The 0.2 nH route estimate between the core and lna_decap resonated with the core's own vdd capacitance, and the loop closed through the extracted 53 fF from vdd to node x (M3's drain strips beside the x strips), M2 as a common-gate stage and Ct from the drain back to vdd. With the route shorted the oscillation stopped. A local decoupling MIM, Cv, of two 30 um units (3.6 pF) on the core's vdd edge now holds that node. In runs with an ideal capacitor there, 1 pF still let a ring of 14 mV through, 1.8 pF held the oscillation off, and with 3.6 pF a route of 0.4 nH left 1.4 mV at the core's vdd. The transient and sp gains now agree within 0.3 dB at every corner.
-Cv and the route resonate near 5.5 to 6.1 GHz over the corners. mu shows it as a narrow rise, and stays at 1.14 or more on either side of it.
+Cv and the route resonate near 5.5 to 6.1 GHz over the corners. An earlier version of this note read mu as 1.14 or more on either side of that resonance, which was wrong. From 0.1 to 10 GHz the least mu sits at the 10 GHz end of the span at every corner (1.100 to 1.116). A sweep from 10 MHz to 30 GHz in both modes at the five corners (`make records`, doc/records/mu_wide.txt, core extracted) finds mu falling toward 1 at both ends, where the ports become reactive: the least over that span is 1.004 to 1.008 at 10 MHz, and the same runs' Touchstone files read from 10 to 30 GHz give a least of 1.020 to 1.025 at 30 GHz. mu never reaches 1 in either mode.
 
 ## Gate bias walking in the single-tone transients
 
@@ -61,7 +61,9 @@ The first single-tone runs of the model bench in low gain used ngspice's default
 
 ## Levels of the cubic fit
 
-With the gate bias settled, the fit over -39 to -30 dBm still moved by 27 % at ss_cold and 13 % at ss_hot_rc_low when the top level was dropped, and the same runs with reltol 1e-6, vntol 1e-10 and abstol 1e-15 gave the same phasors within 1e-6, so the bend is the circuit's and not the integration's. In low gain M2 carries a fifth of M1's current and sits near weak inversion, and at -30 dBm node x swings by about 20 mV, which is not small beside nkT/q at -40 C. The quadrature part of the fundamental then rises in steps rather than with the square of the level, so higher orders reach into the fit. The model bench therefore fits -45, -42, -39 and -36 dBm, where dropping the top level moved the coefficient by 7.7 % at ss_cold and 4.3 % at ss_hot_rc_low, and the intercept moved from -2.9 to -2.1 dBm at ss_cold.
+With the gate bias settled, the fit over -39 to -30 dBm still moved by 27 % at ss_cold and 13 % at ss_hot_rc_low when the top level was dropped, and the same runs with reltol 1e-6, vntol 1e-10 and abstol 1e-15 gave the same phasors within 1e-6, so the bend is the circuit's and not the integration's. In low gain M2 carries a fifth of M1's current and sits near weak inversion, and at -30 dBm node x swings by about 20 mV, which is not small beside nkT/q at -40 C. The quadrature part of the fundamental then rises in steps rather than with the square of the level, so higher orders reach into the fit. The model bench then fitted -45, -42, -39 and -36 dBm, where dropping the top level moved the coefficient by 7.7 % at ss_cold and 4.3 % at ss_hot_rc_low, and the intercept moved from -2.9 to -2.1 dBm at ss_cold.
+
+The bench still refused a fit whose coefficient moved by 10 % or more, so a design near that edge, or a slip that bent the response, left the bench with no figure at all. The three strong slips of a review run (Ls typed 0.04n, M2 with 16 fingers, MB with 16 fingers) and the schematic core at ss_cold (19.8 %) all ended that way. A fifth level at -48 dBm was added, the change is printed as a3_top_change, and row a3_fit holds it to 0.10 at every corner, so a bent fit now fails a named row. With the five levels the change is 1.3 % (ff_cold) to 5.9 % (ss_cold) on the extracted core (`make figures`, model bench).
 
 ## Search for a circuit fault that the model must catch
 
@@ -77,4 +79,14 @@ The model follows every leaf netlist that the bench simulates, so its agreement 
 | MF drawn at L = 1.5 um | tt, ss_cold | -1.53 dBm at ss_cold |
 | Cf taken from the sink's gate to src in place of vss | tt, ss_cold | -2.03 dBm at ss_cold |
 
-The low-gain distortion comes from M2 and M3 at node x, with the follower second once it is starved, and neither the match cells nor the follower's size move it far. None of these slips passes the limit, so the model fault stays open in signoff/pending.
+None of these slips passed the limit. An earlier version of this note put the low-gain distortion at M2 and M3 at node x, which the runs below do not bear out.
+
+The model's agreement row can catch a slip outside the leaf cells. In the planted fault coil_q the coil model's series resistance is typed with 2.44e6 in place of 2.44e9, so every coil runs at a Q near 10000 while the model keeps the specification's Q of 10, and model_gain reads 4.25 dB at tt against 0.5 dB (model bench on a patched copy, core extracted). The search for a slip inside a leaf cell that takes lg_iip3 below -6 dBm goes on. MB drawn with twice its fingers (M1 at half its current) reached -7.25 dBm at ss_cold on the schematic core in a review run, and needs the core's schematic and layout changed together so that LVS still matches.
+
+## Where the low-gain cubic term comes from
+
+The model bench keeps the fundamental at the gate, node x, the drain and rfout in each tone and fits each node's cubic term relative to its linear one, referred to the available source voltage. At rfout the term is 17.6 to 21.7 per V^2 at 171 to 183 degrees from the linear term at four corners and 150 degrees at ss_cold, an in-phase compression. The gate node alone carries 6.6 to 8.0 per V^2, about a third of it, and the drain 15.6 to 21.3 per V^2, close to the whole, with the follower adding the rest. Node x carries a larger term (27 to 35 per V^2 at -110 to -124 degrees) that does not reach the drain, because M2 and M3 share their source and gate voltages and so divide M1's current in a fixed ratio. The small-signal cubic term is therefore set by M1 and its gate swing. M2 near weak inversion shows only at the top level, where leaving out -36 dBm moves the coefficient most at ss_cold (5.9 %). The figures come from the model bench at the five corners of `make figures`, core extracted.
+
+## Model gain 0.15 dB high with reciprocal device capacitances
+
+The first element model of lna_core gave M1 one transcapacitance (Cdg less Cgd) and M2 and M3 none, and read the high gain at tt 0.15 dB above the transistors at 2.44 GHz. The fit left an antisymmetric part of 3 to 9 fF between the gate, node x and the source, because the kit's charge model is not reciprocal and a four-terminal device with its body on vss has three independent transcapacitances. M1 and MF now carry three each (the drain current set by the gate and by the body, and the gate charge set by the drain), M2 and M3 one each, and M2 a term driven from vdd through R2 and C2. The core's fit then leaves about 0.03 % of its data unexplained and the model agrees with the transistors within 0.03 dB at 2.44 GHz (runs of the model bench at tt on the extracted core).
