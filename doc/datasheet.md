@@ -233,7 +233,7 @@ The curves come from the sp, noise and model benches at tt with the core extract
 
 ## Views and records
 
-`make views` writes Touchstone files of each mode at tt with the core extracted into build/views/: S-parameters from 0.1 to 10 GHz at 50 ohm on both ports with the mixer's 150 fF included and its 500 ohm left out, and noise parameters from 2.3 to 2.6 GHz fitted to noise runs from eight source admittances, with the figures at 50 ohm in a file of their own. `make two-tone` runs two tones 1 MHz apart (2.4400 and 2.4410 GHz) in low gain at tt and ff_cold, 1.8 us each with the first 600 ns left to settle, and writes doc/records/two_tone.txt with the model bench's intercept at the same corners beside it. The two-tone intercepts are -1.80 dBm at tt and -1.24 dBm at ff_cold at -40 dBm per tone, and -1.62 and -0.93 dBm at -30 dBm per tone, against -1.70 and -1.21 dBm from the model (lna_core extracted in both). `make crossings` runs the crossings of the specification's ranges and writes doc/records/crossings_extracted.txt.
+`make views` writes Touchstone files of each mode at tt with the core extracted into build/views/: S-parameters from 0.1 to 10 GHz at 50 ohm on both ports with the mixer's 150 fF included and its 500 ohm left out, and noise parameters from 2.3 to 2.6 GHz fitted to noise runs from eight source admittances, with the figures at 50 ohm in a file of their own. `make two-tone` runs two tones 1 MHz apart (2.4400 and 2.4410 GHz) in low gain at tt and ff_cold, 1.8 us each with the first 600 ns left to settle, and writes doc/records/two_tone.txt with the model bench's intercept at the same corners beside it. The two-tone intercepts in that record (-1.80 dBm at tt and -1.24 dBm at ff_cold at -40 dBm per tone, lna_core extracted) were run beside the model bench of the time, before the model was fitted by elements, and the record has not been run again since. The model's intercept of today is in the model table above. `make crossings` runs the crossings of the specification's ranges and writes doc/records/crossings_extracted.txt.
 
 ## Integration
 

@@ -67,7 +67,7 @@ The bench still refused a fit whose coefficient moved by 10 % or more, so a desi
 
 ## Search for a circuit fault that the model must catch
 
-The model follows every leaf netlist that the bench simulates, so its agreement row cannot catch a circuit slip, and the slip must take lg_iip3 below -6 dBm at some corner. lna_core is simulated from its layout, so a slip in its schematic alone moves no figure, which leaves lna_match, lna_buffer and lna_decap. Each slip below was patched into a copy of the project and run through the model bench (low-gain intercept, least over the corners run, against -2.14 dBm at ss_cold and -1.70 dBm at tt for the design).
+The model of the time followed every leaf netlist that the bench simulated, so its agreement row could not catch a circuit slip, and the slip had to take lg_iip3 below -6 dBm at some corner. lna_core is simulated from its layout, so a slip in its schematic alone moves no figure, which leaves lna_match, lna_buffer and lna_decap. Each slip below was patched into a copy of the project and run through the model bench (low-gain intercept, least over the corners run, against -2.14 dBm at ss_cold and -1.70 dBm at tt for the design).
 
 | Slip | Corners run | Least intercept |
 |---|---|---|
