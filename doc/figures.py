@@ -8,7 +8,8 @@ import tomllib
 
 import numpy as np
 
-from safegain import sparams
+from safegain import model, sparams
+from safegain.noise import BOLTZMANN, ZERO_CELSIUS
 from safegain.touchstone import read_touchstone
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -51,8 +52,6 @@ NOISE_SHARES = (
 
 # corners of the element table
 ELEMENT_CORNERS = ("tt", "ss_hot")
-BOLTZMANN = 1.380649e-23
-CORNER_TEMPERATURES = {"tt": 27.0, "ss_cold": -40.0, "ss_hot": 85.0, "ff_cold": -40.0, "ss_hot_rc_low": 85.0}
 COMMANDS = {
     "corners": f"signoff sim signoff/safegain.toml sp noise power function pin m1 model --corner {CORNERS} --samples 0",
     "mismatch": "signoff sim signoff/safegain.toml sp power --corner tt --samples 20",
@@ -166,8 +165,7 @@ def step_table(runs):
     return "\n".join(lines)
 
 
-def model_table(runs):
-    printed = {corner: model_printed(runs, corner) for corner in CORNER_NAMES}
+def model_table(printed):
     lines = ["| Figure | " + " | ".join(CORNER_NAMES) + " | Unit |", "|---" * (len(CORNER_NAMES) + 2) + "|"]
     for name, label, unit in MODEL_FIGURES:
         cells = []
@@ -179,6 +177,14 @@ def model_table(runs):
     return "\n".join(lines)
 
 
+def corner_temperature(name):
+    """Temperature of a corner of the locked limits, in C."""
+    for corner in tomllib.loads((ROOT / LIMITS).read_text()).get("corner", []):
+        if corner["name"] == name:
+            return float(corner["temp"])
+    raise SystemExit(f"{LIMITS} has no corner {name}")
+
+
 def model_printed(runs, corner):
     log = runs / "corners" / "spec" / "model" / corner / "command.log"
     if not log.exists():
@@ -186,8 +192,7 @@ def model_printed(runs, corner):
     return dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE))
 
 
-def noise_table(runs):
-    printed = {corner: model_printed(runs, corner) for corner in CORNER_NAMES}
+def noise_table(printed):
     lines = ["| Source | " + " | ".join(CORNER_NAMES) + " |", "|---" * (len(CORNER_NAMES) + 1) + "|"]
     for name, label in NOISE_SHARES:
         cells = []
@@ -220,8 +225,6 @@ ELEMENT_UNITS = {"C": ("fF", 1e15), "cm": ("fF", 1e15), "G": ("mS", 1e3), "gm": 
 
 def element_table(runs):
     """Fitted element values of both modes at the element corners."""
-    from safegain import model
-
     found = {corner: read_elements(runs / "corners" / "spec" / "model" / corner / "model_elements.txt")
              for corner in ELEMENT_CORNERS}
     columns = [(corner, mode) for corner in ELEMENT_CORNERS for mode in ("hg", "lg")]
@@ -251,7 +254,7 @@ def element_table(runs):
     for device in ("m1", "m2"):
         cells = []
         for corner, mode in columns:
-            kelvin = CORNER_TEMPERATURES[corner] + 273.15
+            kelvin = corner_temperature(corner) + ZERO_CELSIUS
             density = value(corner, mode, "lna_core", f"noise_{device}").real
             transconductance = value(corner, mode, "lna_core", f"{device}_gm")
             cells.append(number(density / (4 * BOLTZMANN * kelvin * transconductance)))
@@ -375,11 +378,12 @@ def replace(path, text, name, body):
 
 def main(runs=RUNS, datasheet=DATASHEET, readme=README):
     measured = Runs(runs)
+    printed = {corner: model_printed(measured.folder, corner) for corner in CORNER_NAMES}
     tables = {
         "figures table": figures_table(measured),
         "step table": step_table(measured.folder),
-        "model table": model_table(measured.folder),
-        "noise table": noise_table(measured.folder),
+        "model table": model_table(printed),
+        "noise table": noise_table(printed),
         "element table": element_table(measured.folder),
     }
     results = results_table(measured)

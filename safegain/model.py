@@ -219,6 +219,22 @@ def place(circuit, element, value, nodes=None):
         raise ValueError(f"element {element.name} of unknown kind {element.kind}")
 
 
+def transistor(prefix, label, drain, gate, source):
+    """A device with its body on vss, by its conductances and its three transcapacitances.
+
+    The kit's charge model is not reciprocal, and a four-terminal device
+    with a fixed body has three independent transcapacitances.
+    """
+    return (
+        Element(f"{prefix}_gm", "gm", (drain, source, gate, source), f"{label} transconductance"),
+        Element(f"{prefix}_gmb", "gm", (drain, source, "vss", source), f"{label} body transconductance"),
+        Element(f"{prefix}_gds", "G", (drain, source), f"{label} output conductance"),
+        Element(f"{prefix}_cm", "cm", (drain, source, gate, source), f"{label} transcapacitance, Cdg less Cgd"),
+        Element(f"{prefix}_cmb", "cm", (drain, source, "vss", source), f"{label} body transcapacitance"),
+        Element(f"{prefix}_cgx", "cm", (gate, "vss", drain, "vss"), f"{label} gate charge set by its drain"),
+    )
+
+
 CORE = Topology(
     "lna_core",
     ("gate", "source", "x", "drain", "vdd"),
@@ -227,12 +243,7 @@ CORE = Topology(
         Element("cgd", "C", ("gate", "x"), "M1 gate to drain"),
         Element("cg", "C", ("gate", "vss"), "gate to vss"),
         Element("rg", "G", ("gate", "vss"), "Rg to the bias line"),
-        Element("m1_gm", "gm", ("x", "source", "gate", "source"), "M1 transconductance"),
-        Element("m1_gmb", "gm", ("x", "source", "vss", "source"), "M1 body transconductance"),
-        Element("m1_gds", "G", ("x", "source"), "M1 output conductance"),
-        Element("m1_cm", "cm", ("x", "source", "gate", "source"), "M1 transcapacitance, Cdg less Cgd"),
-        Element("m1_cmb", "cm", ("x", "source", "vss", "source"), "M1 body transcapacitance"),
-        Element("m1_cgx", "cm", ("gate", "vss", "x", "vss"), "M1 gate charge set by the drain"),
+        *transistor("m1", "M1", "x", "gate", "source"),
         Element("cs", "C", ("source", "vss"), "source to vss"),
         Element("cxs", "C", ("x", "source"), "node x to the source"),
         Element("cx", "C", ("x", "vss"), "node x to vss"),
@@ -269,12 +280,7 @@ BUFFER = Topology(
         Element("mf_cgs", "C", ("drain", "src"), "MF gate to source"),
         Element("mf_cgd", "C", ("drain", "vdd_buf"), "MF gate to drain"),
         Element("cin", "C", ("drain", "vss"), "MF gate to vss"),
-        Element("mf_gm", "gm", ("vdd_buf", "src", "drain", "src"), "MF transconductance"),
-        Element("mf_gmb", "gm", ("vdd_buf", "src", "vss", "src"), "MF body transconductance"),
-        Element("mf_gds", "G", ("vdd_buf", "src"), "MF output conductance"),
-        Element("mf_cm", "cm", ("vdd_buf", "src", "drain", "src"), "MF transcapacitance"),
-        Element("mf_cmb", "cm", ("vdd_buf", "src", "vss", "src"), "MF body transcapacitance"),
-        Element("mf_cgx", "cm", ("drain", "vss", "vdd_buf", "vss"), "MF gate charge set by its drain"),
+        *transistor("mf", "MF", "vdd_buf", "drain", "src"),
         Element("cout", "C", ("src", "rfout"), "Cout"),
         Element("csrc", "C", ("src", "vss"), "MF source to vss, the sink's drain included"),
         Element("ms_gds", "G", ("src", "vss"), "MS output conductance"),
@@ -422,20 +428,16 @@ class Response:
         return 10 * np.log10(self.noise_factor)
 
 
-def input_network(frequency, cdc, c1, top, rgate=None):
-    """The pi match up to the gate: Cdc, C1, Lg at Q = 10, the gate wire and Rg."""
+def input_network(frequency, cdc, c1, top):
+    """The pi match up to the gate estimate: Cdc, C1, Lg at Q = 10 and the gate wire."""
     media = skrf.media.DefinedGammaZ0(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), z0=SOURCE_RESISTANCE)
-    gate_resistance = top.rgate if rgate is None else rgate
-    network = (
+    return (
         media.capacitor(cdc)
         ** media.shunt_capacitor(c1)
         ** media.inductor(top.lg)
         ** media.resistor(coil_resistance(top.lg))
         ** media.shunt_capacitor(top.cw_gate)
     )
-    if gate_resistance > 0:
-        network = network ** media.resistor(gate_resistance)
-    return network
 
 
 def thevenin(network, source=SOURCE_RESISTANCE):
@@ -477,14 +479,6 @@ GATE_SHORT = 1e3
 
 NODES = ("lg_out", "gate", "source", "source_pin", "x", "drain", "vdd_core", "vdd", "rfout", "vdd_buf", "src")
 
-# groups of the noise figure's contributions
-GROUPS = {
-    "m1": "M1 channel", "gate": "Rg and induced gate noise", "m2": "M2 through x", "m3": "M3 through x",
-    "load": "Rq and Ld", "buffer": "buffer", "mixer": "mixer load", "ls": "Ls", "lg": "Lg",
-    "rgate": "gate resistance estimate", "supply": "supply decoupling",
-}
-
-
 def _core_group(name):
     return {"r2": "supply"}.get(name, name)
 
@@ -493,7 +487,7 @@ def _buffer_group(name):
     return "buffer"
 
 
-def respond(fits, top, frequency, rgate=None):
+def respond(fits, top, frequency):
     """Gain to the mixer input, gate voltage gain and the noise shares.
 
     Gain is the voltage at rfout over the available source voltage. The
@@ -507,13 +501,11 @@ def respond(fits, top, frequency, rgate=None):
 
     # pi match as a Norton source ahead of the gate estimate
     cdc, c1 = fits.match.values["cdc"], fits.match.values["c1"]
-    source = norton_source(input_network(frequency, cdc, c1, top, rgate=0.0), kelvin)
+    source = norton_source(input_network(frequency, cdc, c1, top), kelvin)
     circuit.branch("lg_out", "vss", source.admittance)
     circuit.noise_source("lg", "lg_out", "vss", source.network_noise)
-    gate_resistance = top.rgate if rgate is None else rgate
-    if gate_resistance > 0:
-        circuit.conductance("lg_out", "gate", 1 / gate_resistance)
-        circuit.noise_source("rgate", "lg_out", "gate", 4 * BOLTZMANN * kelvin / gate_resistance)
+    if top.rgate > 0:
+        circuit.branch("lg_out", "gate", 1 / top.rgate, kelvin, "rgate")
     else:
         circuit.admittance("lg_out", "gate", GATE_SHORT)
 

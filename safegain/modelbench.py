@@ -114,6 +114,11 @@ def read_operating_points(log):
     return points
 
 
+def same_frequencies(scale, frequency, path, against):
+    if len(scale) != len(frequency) or not np.allclose(scale, frequency):
+        raise BenchError(f"{path}: frequencies differ from {against}")
+
+
 def read_ports(folder, prefix, count, with_noise):
     frequency = None
     admittance = None
@@ -122,8 +127,8 @@ def read_ports(folder, prefix, count, with_noise):
         if admittance is None:
             frequency = scale
             admittance = np.zeros((len(scale), count, count), dtype=complex)
-        elif len(scale) != len(frequency) or not np.allclose(scale, frequency):
-            raise BenchError(f"{prefix}_y{index}.txt: frequencies differ from {prefix}_y1.txt")
+        else:
+            same_frequencies(scale, frequency, f"{prefix}_y{index}.txt", f"{prefix}_y1.txt")
         # the sources read the current leaving the cell
         admittance[:, :, index - 1] = -currents
 
@@ -132,8 +137,7 @@ def read_ports(folder, prefix, count, with_noise):
 
     def density(name):
         scale, values = read_columns(folder / f"{prefix}_{name}.txt", 1)
-        if len(scale) != len(frequency) or not np.allclose(scale, frequency):
-            raise BenchError(f"{prefix}_{name}.txt: frequencies differ from the ac runs")
+        same_frequencies(scale, frequency, f"{prefix}_{name}.txt", "the ac runs")
         return np.abs(values[:, 0]) ** 2
 
     rotation = 2 * np.pi * frequency * ROTATION_INDUCTANCE
@@ -240,24 +244,25 @@ def figures(folder, temperature, levels=LEVELS_DBM):
     report = []
     curves = {}
     fits = {}
+    centre_gain = {}
 
     for mode in MODES:
         fits[mode] = fit_cells(folder, mode, temperature)
         frequency, transistors, _ = transistor_response(folder, mode)
         response = model.respond(fits[mode], top, frequency)
         centre = model.at_frequency(response, CENTRE)
-        error = response.gain_db[centre] - 20 * np.log10(abs(transistors[centre]))
-        results[f"{mode}_gain_error_db"] = abs(error)
+        centre_gain[mode] = response.gain[centre]
+        transistors_db = 20 * np.log10(np.abs(transistors))
+        results[f"{mode}_gain_error_db"] = abs(response.gain_db[centre] - transistors_db[centre])
         results[f"{mode}_gain_db"] = response.gain_db[centre]
-        results[f"{mode}_band_error_db"] = float(np.max(np.abs(response.gain_db - 20 * np.log10(np.abs(transistors)))))
+        results[f"{mode}_band_error_db"] = float(np.max(np.abs(response.gain_db - transistors_db)))
         curves["frequency_hz"] = frequency
         curves[f"{mode}_gain_model_db"] = response.gain_db
-        curves[f"{mode}_gain_transistors_db"] = 20 * np.log10(np.abs(transistors))
+        curves[f"{mode}_gain_transistors_db"] = transistors_db
         curves[f"{mode}_nf_model_db"] = response.nf_db
         if mode == "hg":
             scale, inoise = read_columns(folder / "circuit_hg_noise.txt", 1)
-            if len(scale) != len(frequency) or not np.allclose(scale, frequency):
-                raise BenchError("circuit_hg_noise.txt: frequencies differ from the ac runs")
+            same_frequencies(scale, frequency, "circuit_hg_noise.txt", "the ac runs")
             measured = noise.noise_figure_db(np.abs(inoise[:, 0]), temperature)
             results["hg_nf_db"] = response.nf_db[centre]
             results["hg_nf_error_db"] = abs(response.nf_db[centre] - measured[centre])
@@ -279,8 +284,7 @@ def figures(folder, temperature, levels=LEVELS_DBM):
             report.append(f"{mode} {cell.topology.name} fit: admittance residual {cell.residual:.2e},"
                           f" noise residual {cell.noise_residual:.2e}")
 
-    lg = model.respond(fits["lg"], top, np.array([CENTRE]))
-    results["lg_iip3_dbm"], distortion = lg_intercept(folder, lg.gain[0], levels)
+    results["lg_iip3_dbm"], distortion = lg_intercept(folder, centre_gain["lg"], levels)
     results["lg_iip3_tran_dbm"] = iip3.iip3_dbm(distortion.fit)
     results["a3_top_change"] = distortion.check.change
     report.append(
