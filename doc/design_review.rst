@@ -120,13 +120,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R17
      - The model composed lna_core and lna_buffer from their simulated port admittances and noise correlations and solved the same network as the transistor benches, so it agreed to 0.0002 dB by construction, no slip inside a leaf cell could move model_gain, and it could not say which element sets a figure.
      - blocks the model's purpose and the model fault
-     - The model describes the amplifier by named elements (M1, M2, M3, MF and the sink by their transconductances, conductances, capacitances and transcapacitances, the drain tank, the match, the coils at the specification's Q of 10, the routes, lna_decap, the feeds and the mixer load), each fitted as a constant from block runs at the corner, with node x and the follower's source held as ports. The fault coil_q (the coil model typed with Q near 10000) is caught by model_gain at 4.25 dB at tt.
-     - Row model_gain at tt (0.028 dB) and the fault coil_q. The model table of the datasheet gives the agreement over the band at every corner, and tests/test_model.py fits cells built from known elements.
+     - The model describes the amplifier by named elements (M1, M2, M3, MF and the sink by their transconductances, conductances, capacitances and transcapacitances, the drain tank, the match, the coils at the specification's Q of 10, the routes, lna_decap, the feeds and the mixer load), each fitted as a constant from block runs at the corner, with node x and the follower's source held as ports. The fault coil_q (the coil model typed with Q near 10000) is caught by model_gain (design notes).
+     - Row model_gain at tt (README results table) and the fault coil_q. The model table of the datasheet gives the agreement over the band at every corner, and tests/test_model.py fits cells built from known elements.
    * - R18
      - The bench exited with no figure when dropping the top level moved a3 by 10 % or more. Three strong slips (Ls typed 0.04n, M2 with 16 fingers, MB with 16 fingers) and the schematic core at ss_cold (19.8 %) voided the run, so a fault read as not measured and a design near the edge as a crash.
      - test gap
      - A fifth level at -48 dBm, the change printed as model.a3_top_change and held to 0.10 at every corner by the project row a3_fit.
-     - Row a3_fit at every corner (1.3 to 5.9 %, core extracted), and tests/test_modelbench.py, where a fifth-order term at the top level moves the change above 0.10.
+     - Row a3_fit at every corner (datasheet, model table), and tests/test_modelbench.py, where a fifth-order term at the top level moves the change above 0.10.
    * - R19
      - The design notes put the low-gain distortion at M2 and M3 at node x, while a decomposition found an in-phase compression set by M1 and its gate swing.
      - wrong record
@@ -141,7 +141,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The design notes read the least mu as 1.14 or more on either side of the Cv resonance, while from 0.1 to 10 GHz the least sits at the 10 GHz end at every corner and mu falls toward 1 beyond it.
      - wrong record
      - The note was corrected. ``make records`` runs the sp bench from 10 MHz to 30 GHz in both modes at the five corners and records the least mu and where it sits, with the same failure check as the other record targets.
-     - doc/records/mu_wide.txt (least 1.004 to 1.008 at 10 MHz, core extracted).
+     - doc/records/mu_wide.txt, core extracted.
    * - R27
      - Figures were typed in several places (README, datasheet, notes), and the design notes gave superseded values as current.
      - wrong record

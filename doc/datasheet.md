@@ -110,9 +110,9 @@ The step is the high-gain gain less the low-gain gain at each point of the band,
 
 The model (`safegain/model.py`) describes the amplifier by the elements of its design and solves their nodal equations for the gain to the mixer input, the gate voltage and the noise figure of both modes. Each element has a name and a value, and each noise source its density, so the model tells which element sets a figure.
 
-The pi network (Cdc, C1, Lg and the 20 fF of gate route) is a cascade of scikit-rf two-ports whose Norton equivalent feeds the 0.8 ohm gate estimate and then M1's gate. Its noise is 4kT times the real part of its output impedance, less the source's own part, which is referred to 290 K. lna_core and lna_buffer enter by the elements and noise sources of the element table below. M1 and MF are each a transconductance, a body transconductance, an output conductance and three transcapacitances besides their capacitances, because the kit's charge model is not reciprocal. With one transcapacitance each, the model read the high gain at tt 0.15 dB above the transistors. M2 and M3 are seen from node x, and in low gain Rq includes Rsh with Msh. Ls with the 20 pH source strap, Ld, the drain route, the 0.2 nH route to lna_decap, lna_decap, both 1 nH supply feeds and the mixer load complete the circuit. Coil and route values are read from `spice/safegain.spice`, and every coil has the specification's Q of 10 at 2.44 GHz whatever the coil model of the netlist computes.
+The pi network (Cdc, C1, Lg and the 20 fF of gate route) is a cascade of scikit-rf two-ports whose Norton equivalent feeds the 0.8 ohm gate estimate and then M1's gate. Its noise is 4kT times the real part of its output impedance, less the source's own part, which is referred to 290 K. lna_core and lna_buffer enter by the elements and noise sources of the element table below. M1 and MF are each a transconductance, a body transconductance, an output conductance and three transcapacitances besides their capacitances, because the kit's charge model is not reciprocal. With one transcapacitance each, the model read the high gain at tt 0.15 dB above the transistors (model bench at tt, core extracted, see the design notes). M2 and M3 are seen from node x, and in low gain Rq includes Rsh with Msh. Ls with the 20 pH source strap, Ld, the drain route, the 0.2 nH route to lna_decap, lna_decap, both 1 nH supply feeds and the mixer load complete the circuit. Coil and route values are read from `spice/safegain.spice`, and every coil has the specification's Q of 10 at 2.44 GHz whatever the coil model of the netlist computes.
 
-The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs. An operating point of the whole circuit in each mode gives the node voltages, and ac and noise runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with node x of the core and the follower's source held as ports too, give the cells' admittances and noise correlations at 13 points from 2.3 to 2.6 GHz. Linear least squares then fit each element as one constant over those points, a conductance or a capacitance, and each noise density likewise. A supply's damped decoupling is fitted as a conductance and a capacitance over the band. The fitted core leaves less than 0.1 % of its admittance data unexplained and the buffer about 0.4 %. The bench runs its decks one after another, so one sign-off job is one ngspice thread, and it takes about 7 minutes of CPU at a corner with lna_core extracted, most of it in the five tones. It also runs the whole circuit in ac and noise to compare the model with the transistors.
+The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs. An operating point of the whole circuit in each mode gives the node voltages, and ac and noise runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with node x of the core and the follower's source held as ports too, give the cells' admittances and noise correlations at 13 points from 2.3 to 2.6 GHz. Linear least squares then fit each element as one constant over those points, a conductance or a capacitance, and each noise density likewise. A supply's damped decoupling is fitted as a conductance and a capacitance over the band. In the corners run of the figures table the fitted core left less than 0.1 % of its admittance data unexplained and the buffer about 0.4 % (model.txt of each model run). The bench runs its decks one after another, so one sign-off job is one ngspice thread, and it takes about 7 minutes of CPU at a corner with lna_core extracted, most of it in the five tones. It also runs the whole circuit in ac and noise to compare the model with the transistors.
 
 The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 2 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and each window's phasor is regressed on the mean voltage across the 28 kohm gate bias resistor, so that the part of the onset's shift that has not decayed yet is removed. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz.
 
@@ -172,7 +172,7 @@ The fitted elements of both modes at tt and ss_hot, from the same runs, are list
 | lna_core | m1_gds | M1 output conductance | 0.484 | 0.460 | 0.496 | 0.447 | mS |
 | lna_core | m1_cm | M1 transcapacitance, Cdg less Cgd | -132 | -132 | -132 | -132 | fF |
 | lna_core | m1_cmb | M1 body transcapacitance | -20.0 | -20.0 | -16.9 | -16.9 | fF |
-| lna_core | m1_cgx | M1 gate charge set by the drain | -13.5 | -13.6 | -16.6 | -16.7 | fF |
+| lna_core | m1_cgx | M1 gate charge set by its drain | -13.5 | -13.6 | -16.6 | -16.7 | fF |
 | lna_core | cs | source to vss | 186 | 186 | 204 | 204 | fF |
 | lna_core | cxs | node x to the source | 61.8 | 61.8 | 61.6 | 61.7 | fF |
 | lna_core | cx | node x to vss | 312 | 414 | 358 | 459 | fF |
@@ -202,7 +202,7 @@ The fitted elements of both modes at tt and ss_hot, from the same runs, are list
 | lna_buffer | mf_gm | MF transconductance | 14.4 | 14.4 | 12.8 | 12.9 | mS |
 | lna_buffer | mf_gmb | MF body transconductance | 1.18 | 1.17 | 1.41 | 1.40 | mS |
 | lna_buffer | mf_gds | MF output conductance | 0.894 | 0.906 | 0.680 | 0.687 | mS |
-| lna_buffer | mf_cm | MF transcapacitance | -17.0 | -17.0 | -17.2 | -17.2 | fF |
+| lna_buffer | mf_cm | MF transcapacitance, Cdg less Cgd | -17.0 | -17.0 | -17.2 | -17.2 | fF |
 | lna_buffer | mf_cmb | MF body transcapacitance | -5.11 | -5.07 | -5.57 | -5.52 | fF |
 | lna_buffer | mf_cgx | MF gate charge set by its drain | 1.93 | 1.91 | 1.34 | 1.33 | fF |
 | lna_buffer | cout | Cout | 5.05 | 5.05 | 5.67 | 5.67 | pF |
