@@ -1,24 +1,18 @@
 import argparse
 import os
-import re
-import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from safegain import iip3, model, noise, tran
+from safegain import iip3, model, noise
+from safegain.benchrun import BenchError, read_columns, run
 from safegain.modeldecks import (
-    CENTRE, LEVELS_DBM, MODES, PROBES, ROOT, ROTATION_INDUCTANCE, SETTLED_TIME, SPICEINIT, STOP_TIME,
-    TONE_NODES, WINDOW_PERIODS, Setting, cells, circuit_deck, passive_cells, port_deck, tone_deck, tone_name,
+    CENTRE, LEVELS_DBM, MODES, PROBES, ROOT, ROTATION_INDUCTANCE, SPICEINIT, Setting, cells, circuit_deck,
+    passive_cells, port_deck, tone_deck, tone_name,
 )
 from safegain.report import figure_lines
-from safegain.wrdata import numeric_table
-
-
-class BenchError(RuntimeError):
-    pass
+from safegain.tones import lg_intercept
 
 
 def setting_from_environment():
@@ -40,25 +34,6 @@ def setting_from_environment():
     return setting
 
 
-# running ngspice
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:", re.IGNORECASE)
-
-
-def run(folder, name, text):
-    """One ngspice run, waited for, so that a bench job is one thread."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if ERROR_LINE.search(line)]
-    if status != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit status {status}"
-        raise BenchError(f"ngspice run {name} failed: {detail}; see {folder / (name + '.log')}")
-    return text
-
-
 def simulate(setting, levels=LEVELS_DBM):
     folder = setting.folder
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -76,27 +51,6 @@ def simulate(setting, levels=LEVELS_DBM):
 
 
 # reading results
-
-def read_columns(path, vectors):
-    """Complex or real vectors of a wrdata file, each written as scale and value columns."""
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"{path}: no such file")
-    rows = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
-    if not rows:
-        raise BenchError(f"{path}: no data")
-    width = len(rows[0][1])
-    values = numeric_table(path, rows, width, BenchError)
-    if width == 3 * vectors:
-        scale = values[:, 0]
-        data = np.stack([values[:, 3 * k + 1] + 1j * values[:, 3 * k + 2] for k in range(vectors)], axis=1)
-    elif width == 2 * vectors:
-        scale = values[:, 0]
-        data = np.stack([values[:, 2 * k + 1] for k in range(vectors)], axis=1)
-    else:
-        raise BenchError(f"{path}: {width} columns for {vectors} vectors")
-    return scale, data
-
 
 def read_operating_points(log):
     points = {mode: {} for mode in MODES}
@@ -165,67 +119,6 @@ def fit_cells(folder, mode, temperature):
         frequency, admittance, correlation = read_ports(folder, prefix, len(topology.nodes), with_noise)
         fitted[topology.name] = model.fit_cell(topology, frequency, admittance, correlation)
     return model.Fits(temperature, fitted["lna_match"], fitted["lna_core"], fitted["lna_buffer"], fitted["lna_decap"])
-
-
-# single tones
-
-def window_mean(time, voltage, start, stop):
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    return float(np.trapezoid(np.interp(grid, time, voltage), grid) / (stop - start))
-
-
-def settled_phasors(path):
-    """Fundamentals of the saved nodes once the gate bias has settled.
-
-    The gate is fed through the 28 kohm bias resistor with about 5 pF
-    around it, so the small shift that the tone's onset leaves on its bias
-    takes longer than the run to decay. Every window's phasor is regressed
-    on the mean voltage across that resistor, and the phasor at zero
-    voltage, where the gate bias is back at rest, is kept.
-    """
-    time, data = read_columns(path, len(TONE_NODES))
-    gate, reference = data[:, 1].real, data[:, -1].real
-    period = 1 / CENTRE
-    starts = SETTLED_TIME + period * WINDOW_PERIODS * np.arange(int((STOP_TIME - SETTLED_TIME) * CENTRE / WINDOW_PERIODS))
-    if len(starts) < 3:
-        raise BenchError(f"{path}: fewer than three windows after {SETTLED_TIME:g} s")
-    offsets = np.array([window_mean(time, gate - reference, s, s + WINDOW_PERIODS * period) for s in starts])
-    design = np.column_stack([np.ones(len(starts)), offsets]).astype(complex)
-    phasors = []
-    for column in range(len(TONE_NODES) - 1):
-        windows = np.array([
-            tran.fundamental_phasor(time, data[:, column].real, CENTRE, s, s + WINDOW_PERIODS * period) for s in starts
-        ])
-        (at_rest, _), *_ = np.linalg.lstsq(design, windows, rcond=None)
-        phasors.append(complex(at_rest))
-    return np.array(phasors), offsets
-
-
-@dataclass
-class Distortion:
-    levels_dbm: np.ndarray
-    phasors: np.ndarray
-    fit: iip3.CubicFit
-    check: iip3.TopLevelCheck
-    nodes: dict
-
-
-def reduce_tones(folder, levels=LEVELS_DBM):
-    """Cubic fit of rfout over the levels, and of every saved node for the record."""
-    levels = np.asarray(levels, dtype=float)
-    phasors = np.array([settled_phasors(folder / f"{tone_name(level)}.txt")[0] for level in levels])
-    amplitudes = tran.available_voltage(levels)
-    fit = iip3.fit_cubic(amplitudes, phasors[:, 0])
-    check = iip3.top_level_check(amplitudes, phasors[:, 0])
-    nodes = {name: iip3.fit_cubic(amplitudes, phasors[:, column]) for column, name in enumerate(TONE_NODES[:-1])}
-    return Distortion(levels, phasors[:, 0], fit, check, nodes)
-
-
-def lg_intercept(folder, a1, levels=LEVELS_DBM):
-    """Low-gain intercept from the model's linear gain and the tones' cubic term."""
-    distortion = reduce_tones(folder, levels)
-    return model.intercept_dbm(a1, distortion.fit.a3), distortion
 
 
 # figures

@@ -186,7 +186,7 @@ def port_deck(title, setting, cell):
     return prelude(title, setting) + "\n".join(body + control) + "\n"
 
 
-def tone_deck(setting, level_dbm):
+def tone_deck(setting, level_dbm, stop_time=STOP_TIME):
     amplitude = 2 * tran.available_voltage(level_dbm)
     saved = " ".join(f"v({node})" for node in TONE_NODES)
     body = [
@@ -201,7 +201,7 @@ def tone_deck(setting, level_dbm):
         ".control",
         "set num_threads=1",
         f"save {saved}",
-        f"tran {TIME_STEP:g} {STOP_TIME:g} 0 {TIME_STEP:g}",
+        f"tran {TIME_STEP:g} {stop_time:g} 0 {TIME_STEP:g}",
         f"wrdata {tone_name(level_dbm)}.txt {saved}",
         ".endc",
         ".end",

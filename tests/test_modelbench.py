@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from safegain import iip3, modeldecks, modelbench, tran
+from safegain import iip3, modeldecks, modelbench, tones, tran
 from safegain.noise import BOLTZMANN, ZERO_CELSIUS
 
 F0 = modeldecks.CENTRE
@@ -64,7 +64,7 @@ def test_fit_recovers_a1_and_a3_through_the_gate_offset(tmp_path):
     a1, a3 = 0.47 - 0.27j, -5.5 + 11.2j
     write_tones(tmp_path, a1, a3, sensitivity=40.0)
 
-    distortion = modelbench.reduce_tones(tmp_path)
+    distortion = tones.reduce_tones(tmp_path)
     # linear interpolation between 2 ps samples reads (w h)^2 / 12 low
     assert distortion.fit.a1 == pytest.approx(a1, rel=2e-4)
     assert distortion.fit.a3 == pytest.approx(a3, rel=1e-3)
@@ -80,7 +80,7 @@ def test_unsettled_gate_would_bias_the_fit_without_the_regression(tmp_path):
     period = 1 / F0
     last = modeldecks.STOP_TIME - modeldecks.WINDOW_PERIODS * period
     window = tran.fundamental_phasor(time, data[:, 0].real, F0, last, last + modeldecks.WINDOW_PERIODS * period)
-    settled = modelbench.settled_phasors(path)[0][0]
+    settled = tones.settled_phasors(path)[0][0]
     ideal = a1 * tran.available_voltage(top) + 0.75 * a3 * tran.available_voltage(top) ** 3
     assert abs(settled - ideal) < 0.1 * abs(window - ideal)
 
@@ -92,7 +92,7 @@ def test_quadrature_cubic_term_fails_lg_iip3(tmp_path):
     a3 = 1j * 4 / 3 * a1 / amplitude**2
     write_tones(tmp_path, a1, a3)
 
-    intercept, distortion = modelbench.lg_intercept(tmp_path, a1)
+    intercept, distortion = tones.lg_intercept(tmp_path, a1)
     assert intercept == pytest.approx(-8.0, abs=0.05)
     assert intercept < -6
 
@@ -107,11 +107,11 @@ def test_fifth_order_at_the_top_level_moves_the_cubic_term(tmp_path):
     a1, a3 = 0.5, -20.0
     write_tones(tmp_path, a1, a3, fifth=2e5)
 
-    _, distortion = modelbench.lg_intercept(tmp_path, a1)
+    _, distortion = tones.lg_intercept(tmp_path, a1)
     assert distortion.check.change > 0.10
 
     write_tones(tmp_path, a1, a3)
-    _, distortion = modelbench.lg_intercept(tmp_path, a1)
+    _, distortion = tones.lg_intercept(tmp_path, a1)
     assert distortion.check.change < 0.01
 
 
@@ -120,7 +120,7 @@ def test_missing_tone_fails(tmp_path):
     (tmp_path / f"{modeldecks.tone_name(modeldecks.LEVELS_DBM[1])}.txt").unlink()
 
     with pytest.raises(modelbench.BenchError, match="no such file"):
-        modelbench.reduce_tones(tmp_path)
+        tones.reduce_tones(tmp_path)
 
 
 def test_bench_without_its_environment_fails(monkeypatch, capsys):
