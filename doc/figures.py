@@ -24,16 +24,27 @@ CORNERS = ",".join(CORNER_NAMES)
 # figures printed by the model bench, in the order of the datasheet's model table
 MODEL_FIGURES = (
     ("lg_iip3_dbm", "Low-gain IIP3", "dBm"),
+    ("lg_iip3_tran_dbm", "Low-gain IIP3 from the tones alone", "dBm"),
+    ("a3_top_change", "Change of a3 without the top level", ""),
+    ("lg_a1_error_db", "Low-gain gain, model against the tones' linear term", "dB"),
     ("hg_gain_db", "High gain at 2.44 GHz", "dB"),
     ("hg_gain_error_db", "High gain, model against transistors", "dB"),
+    ("hg_band_error_db", "High gain, model against transistors, worst over 2.3 to 2.6 GHz", "dB"),
+    ("hg_span_error_db", "High gain, model against transistors, worst over 0.1 to 10 GHz", "dB"),
+    ("hg_span_error_ghz", "Where that worst high-gain difference lies", "GHz"),
     ("lg_gain_db", "Low gain at 2.44 GHz", "dB"),
+    ("lg_gain_error_db", "Low gain, model against transistors", "dB"),
+    ("lg_band_error_db", "Low gain, model against transistors, worst over 2.3 to 2.6 GHz", "dB"),
+    ("lg_span_error_db", "Low gain, model against transistors, worst over 0.1 to 10 GHz", "dB"),
+    ("lg_span_error_ghz", "Where that worst low-gain difference lies", "GHz"),
     ("hg_nf_db", "High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate", "dB"),
     ("hg_nf_without_rgate_db", "High-gain NF at 2.44 GHz, without it", "dB"),
     ("hg_nf_error_db", "High-gain NF, model against transistors", "dB"),
-    ("a3_top_change", "Change of a3 without the top level", ""),
-    ("lg_iip3_tran_dbm", "Low-gain IIP3 from the tones alone", "dBm"),
-    ("hg_band_error_db", "High gain, model against transistors, worst over 2.3 to 2.6 GHz", "dB"),
-    ("lg_band_error_db", "Low gain, model against transistors, worst over 2.3 to 2.6 GHz", "dB"),
+    ("hg_drain_peak_ghz", "Peak of the drain node's impedance in high gain", "GHz"),
+    ("core_residual", "lna_core admittance data left unexplained by its elements", ""),
+    ("buffer_residual", "lna_buffer admittance data left unexplained by its elements", ""),
+    ("match_residual", "lna_match admittance data left unexplained by its elements", ""),
+    ("decap_residual", "lna_decap admittance data left unexplained by its elements", ""),
 )
 
 # shares of the high-gain excess noise at 2.44 GHz, printed by the model bench as hg_noise_NAME
@@ -47,13 +58,15 @@ NOISE_SHARES = (
     ("ls", "Ls"),
     ("gate", "Rg and M1's induced gate noise"),
     ("mixer", "mixer's 500 ohm"),
+    ("cascode_gates", "R2 and R3, the cascode gate feeds"),
     ("supply", "lna_decap's damping"),
 )
 
 # corners of the element table
 ELEMENT_CORNERS = ("tt", "ss_hot")
 COMMANDS = {
-    "corners": f"signoff sim signoff/safegain.toml sp noise power function pin m1 model --corner {CORNERS} --samples 0",
+    "corners": f"signoff sim signoff/safegain.toml sp noise power function pin m1 model model_fit --corner {CORNERS}"
+    " --samples 0",
     "mismatch": "signoff sim signoff/safegain.toml sp power --corner tt --samples 20",
     "core": f"signoff sim signoff/lna_core.toml core --corner {CORNERS} --samples 0",
 }
@@ -137,7 +150,7 @@ class Runs:
         bench = spec["figure"].split(".")[0]
         if config == "core":
             kind = "core"
-        elif bench == "model":
+        elif bench in ("model", "model_fit"):
             kind = "model"
         else:
             kind = "circuit"
@@ -223,11 +236,21 @@ def read_elements(path):
 ELEMENT_UNITS = {"C": ("fF", 1e15), "cm": ("fF", 1e15), "G": ("mS", 1e3), "gm": ("mS", 1e3)}
 
 
+# wiring couplings below this size are left out of the element table, not out of the model
+WIRING_SHOWN = 2e-15
+
+
 def element_table(runs):
-    """Fitted element values of both modes at the element corners."""
+    """Fitted element values of both modes at the element corners, blank where a mode has no such element."""
     found = {corner: read_elements(runs / "corners" / "spec" / "model" / corner / "model_elements.txt")
              for corner in ELEMENT_CORNERS}
     columns = [(corner, mode) for corner in ELEMENT_CORNERS for mode in ("hg", "lg")]
+    cells = (
+        ("lna_match", {"hg": model.MATCH, "lg": model.MATCH}),
+        ("lna_core", model.CORES),
+        ("lna_buffer", {"hg": model.BUFFER, "lg": model.BUFFER}),
+        ("lna_decap", {"hg": model.DECAP, "lg": model.DECAP}),
+    )
 
     def value(corner, mode, cell, name):
         key = (mode, cell, name)
@@ -235,31 +258,49 @@ def element_table(runs):
             raise SystemExit(f"no {cell} {name} in {mode} at {corner}")
         return found[corner][key]
 
+    def row(cell, topologies, name, about, scale):
+        entries = []
+        for corner, mode in columns:
+            present = name in {element.name for element in topologies[mode].elements} | {
+                f"noise_{source.name}" for source in topologies[mode].noise}
+            entries.append(number(scale * value(corner, mode, cell, name).real) if present else "")
+        return f"| {cell} | {about[0]} | {about[1]} | " + " | ".join(entries) + f" | {about[2]} |"
+
     header = "| Cell | Element | What | " + " | ".join(f"{corner} {mode}" for corner, mode in columns) + " | Unit |"
     lines = [header, "|---" * (len(columns) + 4) + "|"]
-    for topology in (model.MATCH, model.CORE, model.BUFFER, model.DECAP):
-        for element in topology.elements:
+    for cell, topologies in cells:
+        elements = {}
+        sources = {}
+        for mode in ("hg", "lg"):
+            elements.update({element.name: element for element in topologies[mode].elements})
+            sources.update({source.name: source for source in topologies[mode].noise})
+        for element in elements.values():
+            if element.name.startswith("w_") and all(
+                abs(value(corner, mode, cell, element.name)) < WIRING_SHOWN for corner, mode in columns
+                if element in topologies[mode].elements
+            ):
+                continue
             unit, scale = ELEMENT_UNITS[element.kind]
-            if element.kind == "C" and abs(value("tt", "hg", topology.name, element.name)) > 1e-12:
+            sizes = [abs(value(corner, mode, cell, element.name)) for corner, mode in columns
+                     if element in topologies[mode].elements]
+            if element.kind == "C" and max(sizes) > 1e-12:
                 unit, scale = "pF", 1e12
-            cells = [number(scale * value(corner, mode, topology.name, element.name)) for corner, mode in columns]
-            lines.append(f"| {topology.name} | {element.name} | {element.about} | " + " | ".join(cells) + f" | {unit} |")
-        for source in topology.noise:
-            cells = [number(1e24 * value(corner, mode, topology.name, f"noise_{source.name}").real)
-                     for corner, mode in columns]
-            lines.append(f"| {topology.name} | noise {source.name} | {source.about}, noise current density | "
-                         + " | ".join(cells) + " | pA^2/Hz |")
+            lines.append(row(cell, topologies, element.name, (element.name, element.about, unit), scale))
+        for source in sources.values():
+            lines.append(row(cell, topologies, f"noise_{source.name}",
+                             (f"noise {source.name}", f"{source.about}, noise current density", "pA^2/Hz"), 1e24))
 
     # drain-noise factors, the channel density over 4kT gm
     for device in ("m1", "m2"):
-        cells = []
+        entries = []
         for corner, mode in columns:
             kelvin = corner_temperature(corner) + ZERO_CELSIUS
             density = value(corner, mode, "lna_core", f"noise_{device}").real
             transconductance = value(corner, mode, "lna_core", f"{device}_gm")
-            cells.append(number(density / (4 * BOLTZMANN * kelvin * transconductance)))
+            entries.append(number(density / (4 * BOLTZMANN * kelvin * transconductance)))
         lines.append(f"| lna_core | {device}_gamma | {device.upper()} drain-noise factor, density over 4kT gm | "
-                     + " | ".join(cells) + " |  |")
+                     + " | ".join(entries) + " |  |")
+    lines.append(f"\nWiring couplings under {WIRING_SHOWN * 1e15:g} fF in every column are left out of this table.")
     return "\n".join(lines)
 
 

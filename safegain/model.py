@@ -30,7 +30,7 @@ def coil(omega, inductance):
 
 # top level
 
-@dataclass
+@dataclass(frozen=True)
 class TopLevel:
     lg: float
     ls: float
@@ -41,6 +41,29 @@ class TopLevel:
     cw_gate: float
     cw_source: float
     cw_drain: float
+
+
+def gate_resistance(fingers, width, length, contact=152.0, sheet=48.2):
+    """Gate resistance of fingers with one poly contact at each end.
+
+    Each finger gives half a contact and a twelfth of its strip, since the
+    current enters from both ends and spreads along it.
+    """
+    return (contact / 2 + sheet * width / (12 * length)) / fingers
+
+
+# the top level as designed, which the netlist under test is compared with
+DESIGN = TopLevel(
+    lg=7.2e-9,
+    ls=0.4e-9,
+    ld=6e-9,
+    rgate=gate_resistance(fingers=134, width=2.0, length=0.26),
+    lsource=20e-12,
+    lroute=0.2e-9,
+    cw_gate=20e-15,
+    cw_source=20e-15,
+    cw_drain=30e-15,
+)
 
 
 _SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -54,7 +77,7 @@ def spice_number(text):
 
 
 def read_top_level(path):
-    """Coils, gate resistance and route parts of safegain_amp in the top-level netlist."""
+    """Coils, gate resistance and route parts of safegain_amp in a netlist, by name."""
     values = {}
     inside = False
     for line in Path(path).read_text().splitlines():
@@ -74,11 +97,24 @@ def read_top_level(path):
             values[name[1:]] = spice_number(words[-1].split("=", 1)[1])
         elif name[0] in "rlc" and len(words) == 4:
             values[name] = spice_number(words[3])
+    return values
 
-    missing = [name for name in TopLevel.__dataclass_fields__ if name not in values]
-    if missing:
-        raise ValueError(f"{path}: safegain_amp has no {', '.join(missing)}")
-    return TopLevel(**{name: values[name] for name in TopLevel.__dataclass_fields__})
+
+def top_level_changes(path, design=DESIGN):
+    """Relative difference of each top-level value in the netlist from the design, and the names it lacks.
+
+    A difference is a figure, never an error, so that a slipped netlist
+    still gives a model and fails a row.
+    """
+    found = read_top_level(path)
+    changes = {}
+    missing = []
+    for name in TopLevel.__dataclass_fields__:
+        if name in found:
+            changes[name] = found[name] / getattr(design, name) - 1
+        else:
+            missing.append(name)
+    return changes, missing
 
 
 def without_gate_resistance(top):
@@ -197,11 +233,18 @@ class NoiseSource:
 
 @dataclass(frozen=True)
 class Topology:
+    """A cell's nodes, elements and noise sources.
+
+    thermal names the conductances whose noise is 4kT G at the cell's
+    temperature, for passive cells that have no noise runs of their own.
+    """
+
     name: str
     nodes: tuple
     elements: tuple
     noise: tuple = ()
     correlations: tuple = ()
+    thermal: tuple = ()
 
 
 def place(circuit, element, value, nodes=None):
@@ -223,59 +266,132 @@ def transistor(prefix, label, drain, gate, source):
     """A device with its body on vss, by its conductances and its three transcapacitances.
 
     The kit's charge model is not reciprocal, and a four-terminal device
-    with a fixed body has three independent transcapacitances.
+    with a fixed body has three independent transcapacitances. The first
+    carries its current from source to drain, so that its value is Cdg less
+    Cgd with the sign that the charge model gives it.
     """
     return (
         Element(f"{prefix}_gm", "gm", (drain, source, gate, source), f"{label} transconductance"),
         Element(f"{prefix}_gmb", "gm", (drain, source, "vss", source), f"{label} body transconductance"),
         Element(f"{prefix}_gds", "G", (drain, source), f"{label} output conductance"),
-        Element(f"{prefix}_cm", "cm", (drain, source, gate, source), f"{label} transcapacitance, Cdg less Cgd"),
+        Element(f"{prefix}_cm", "cm", (source, drain, gate, source), f"{label} transcapacitance, Cdg less Cgd"),
         Element(f"{prefix}_cmb", "cm", (drain, source, "vss", source), f"{label} body transcapacitance"),
         Element(f"{prefix}_cgx", "cm", (gate, "vss", drain, "vss"), f"{label} gate charge set by its drain"),
     )
 
 
-CORE = Topology(
-    "lna_core",
-    ("gate", "source", "x", "drain", "vdd"),
-    (
-        Element("cgs", "C", ("gate", "source"), "M1 gate to source, with Cex and the gate bus"),
-        Element("cgd", "C", ("gate", "x"), "M1 gate to drain"),
-        Element("cg", "C", ("gate", "vss"), "gate to vss"),
-        Element("rg", "G", ("gate", "vss"), "Rg to the bias line"),
-        *transistor("m1", "M1", "x", "gate", "source"),
-        Element("cs", "C", ("source", "vss"), "source to vss"),
-        Element("cxs", "C", ("x", "source"), "node x to the source"),
-        Element("cx", "C", ("x", "vss"), "node x to vss"),
-        Element("cxd", "C", ("x", "drain"), "node x to the drain"),
-        Element("cxv", "C", ("x", "vdd"), "node x to vdd"),
-        Element("m2_gm", "gm", ("drain", "x", "vss", "x"), "M2 transconductance from its source, body included"),
-        Element("m2_gds", "G", ("drain", "x"), "M2 output conductance"),
-        Element("m2_cm", "cm", ("drain", "x", "vss", "x"), "M2 transcapacitance"),
-        Element("m2_vdd", "cm", ("drain", "x", "vdd", "vss"), "M2 driven from vdd through R2 and C2"),
-        Element("m3_gm", "gm", ("vdd", "x", "vss", "x"), "M3 transconductance from its source, body included"),
-        Element("m3_gds", "G", ("vdd", "x"), "M3 output conductance"),
-        Element("m3_cm", "cm", ("vdd", "x", "vss", "x"), "M3 transcapacitance"),
-        Element("cd", "C", ("drain", "vss"), "drain to vss"),
-        Element("ct", "C", ("drain", "vdd"), "Ct and the drain's capacitance to vdd"),
-        Element("rq", "G", ("drain", "vdd"), "Rq, with Rsh and Msh in low gain"),
-        Element("cv", "C", ("vdd", "vss"), "Cv and the core's own capacitance on vdd"),
-        Element("r2", "G", ("vdd", "vss"), "R2 into C2, M2's gate filter"),
-    ),
-    (
-        NoiseSource("m1", ("x", "source"), "M1 channel"),
-        NoiseSource("gate", ("gate", "vss"), "Rg and M1's induced gate noise"),
-        NoiseSource("m2", ("drain", "x"), "M2 channel"),
-        NoiseSource("m3", ("vdd", "x"), "M3 channel"),
-        NoiseSource("load", ("drain", "vdd"), "Rq, with Rsh and Msh in low gain"),
-        NoiseSource("r2", ("vdd", "vss"), "R2"),
-    ),
-    (("m1", "gate"),),
-)
+def core_topology(mode):
+    """lna_core in one gain mode, with the gates of M2, M3 and Msh as nodes.
 
-BUFFER = Topology(
+    In low gain the first mode inverter holds Msh's gate (nlg) to vss and the
+    second holds R3's far end (lgb) to vdd, in high gain the reverse. M3 and
+    Msh are off in high gain, where only their capacitances stay.
+    """
+    low = mode == "lg"
+    first_rail, second_rail = ("vss", "vdd") if low else ("vdd", "vss")
+    steering = (
+        *transistor("m3", "M3", "vdd", "g3", "x"),
+        Element("msh_gm", "gm", ("vdd", "shd", "vdd", "nlg"), "Msh transconductance"),
+        Element("msh", "G", ("shd", "vdd"), "Msh channel"),
+        Element("msh_cm", "cm", ("vdd", "shd", "nlg", "vdd"), "Msh transcapacitance, Cdg less Cgd"),
+        Element("msh_cgx", "cm", ("nlg", "vdd", "shd", "vdd"), "Msh gate charge set by its drain"),
+    ) if low else ()
+    return Topology(
+        "lna_core",
+        ("gate", "source", "x", "drain", "vdd", "g2", "g3", "shd", "nlg", "lgb", "iref"),
+        (
+            # bias
+            Element("mb", "G", ("iref", "vss"), "MB, the mirror diode"),
+            Element("cb", "C", ("iref", "vss"), "Cb and MB's gate"),
+            Element("rg", "G", ("gate", "iref"), "Rg, from the bias line to the gate"),
+            Element("cgb", "C", ("gate", "iref"), "across Rg"),
+            Element("gg", "G", ("gate", "vss"), "Rg's loss to the substrate, seen at the gate"),
+
+            # input device
+            Element("cgs", "C", ("gate", "source"), "M1 gate to source, with Cex and the gate bus"),
+            Element("cgd", "C", ("gate", "x"), "M1 gate to drain"),
+            Element("cg", "C", ("gate", "vss"), "gate to vss"),
+            *transistor("m1", "M1", "x", "gate", "source"),
+            Element("cs", "C", ("source", "vss"), "source to vss"),
+            Element("cxs", "C", ("x", "source"), "node x to the source"),
+
+            # cascodes and their gates
+            Element("cx", "C", ("x", "vss"), "node x to vss"),
+            Element("cxd", "C", ("x", "drain"), "node x to the drain"),
+            Element("cxv", "C", ("x", "vdd"), "node x to vdd"),
+            *transistor("m2", "M2", "drain", "g2", "x"),
+            Element("c2s", "C", ("g2", "x"), "M2 gate to source"),
+            Element("c2d", "C", ("g2", "drain"), "M2 gate to drain"),
+            Element("c2v", "C", ("g2", "vdd"), "M2 gate wiring to vdd"),
+            Element("r2", "G", ("vdd", "g2"), "R2, M2's gate feed"),
+            Element("c2", "C", ("g2", "vss"), "C2 and M2's gate wiring"),
+            *steering,
+            Element("c3s", "C", ("g3", "x"), "M3 gate to source"),
+            Element("c3d", "C", ("g3", "vdd"), "M3 gate to drain"),
+            Element("c3x", "C", ("g3", "drain"), "M3 gate wiring to the drain"),
+            Element("c23", "C", ("g2", "g3"), "between the cascode gates"),
+            Element("r3", "G", ("g3", "lgb"), "R3, M3's gate feed"),
+            Element("c3", "C", ("g3", "vss"), "C3 and M3's gate wiring"),
+
+            # drain tank and shunt
+            Element("cd", "C", ("drain", "vss"), "drain to vss"),
+            Element("ct", "C", ("drain", "vdd"), "Ct and the drain's capacitance to vdd"),
+            Element("rq", "G", ("drain", "vdd"), "Rq"),
+            Element("rsh", "G", ("drain", "shd"), "Rsh units in parallel"),
+            Element("cshd", "C", ("shd", "vdd"), "Msh drain to its source and well"),
+            Element("cshs", "C", ("shd", "vss"), "Rsh units and their wiring to vss"),
+            Element("csh", "C", ("drain", "shd"), "across the Rsh units"),
+            Element("cnv", "C", ("nlg", "vdd"), "Msh gate to its source and well"),
+            Element("cns", "C", ("nlg", "shd"), "Msh gate to its drain"),
+
+            # mode inverters
+            Element("inv1", "G", ("nlg", first_rail), f"first mode inverter's drive to {first_rail}"),
+            Element("cn", "C", ("nlg", "vss"), "nlg to vss"),
+            Element("inv2", "G", ("lgb", second_rail), f"second mode inverter's drive to {second_rail}"),
+            Element("inv2_gm", "gm", ("lgb", second_rail, "nlg", second_rail), "second mode inverter's gain"),
+            Element("cl", "C", ("lgb", "vss"), "lgb to vss"),
+            Element("clv", "C", ("lgb", "vdd"), "lgb to vdd"),
+            Element("cln", "C", ("lgb", "nlg"), "second mode inverter's input to its output"),
+
+            Element("cv", "C", ("vdd", "vss"), "Cv and the core's own capacitance on vdd"),
+        ),
+        (
+            NoiseSource("m1", ("x", "source"), "M1 channel"),
+            NoiseSource("gate", ("gate", "iref"), "Rg and M1's induced gate noise"),
+            NoiseSource("mirror", ("iref", "vss"), "MB channel"),
+            NoiseSource("m2", ("drain", "x"), "M2 channel"),
+            *((NoiseSource("m3", ("vdd", "x"), "M3 channel"),
+               NoiseSource("switch", ("shd", "vdd"), "Msh channel")) if low else ()),
+            NoiseSource("load", ("drain", "vdd"), "Rq"),
+            NoiseSource("shunt", ("drain", "shd"), "Rsh"),
+            NoiseSource("r2", ("vdd", "g2"), "R2"),
+            NoiseSource("r3", ("g3", "lgb"), "R3"),
+        ),
+        (("m1", "gate"),),
+    )
+
+
+def with_wiring(topology):
+    """The topology with a wiring capacitance between every two of its nodes, and to vss, that no element joins.
+
+    Extraction couples every net with its neighbours, and a few femtofarads
+    on the bias line or the cascode gates reach the output.
+    """
+    joined = {frozenset(element.nodes) for element in topology.elements if element.kind == "C"}
+    extra = []
+    ends = topology.nodes + ("vss",)
+    for index, first in enumerate(topology.nodes):
+        for second in ends[index + 1:]:
+            if frozenset((first, second)) not in joined:
+                extra.append(Element(f"w_{first}_{second}", "C", (first, second), f"wiring from {first} to {second}"))
+    return replace(topology, elements=topology.elements + tuple(extra))
+
+
+CORES = {mode: with_wiring(core_topology(mode)) for mode in ("hg", "lg")}
+
+BUFFER = with_wiring(Topology(
     "lna_buffer",
-    ("drain", "rfout", "vdd_buf", "src"),
+    ("drain", "rfout", "vdd_buf", "src", "dmpb", "iref", "gs"),
     (
         Element("mf_cgs", "C", ("drain", "src"), "MF gate to source"),
         Element("mf_cgd", "C", ("drain", "vdd_buf"), "MF gate to drain"),
@@ -283,35 +399,42 @@ BUFFER = Topology(
         *transistor("mf", "MF", "vdd_buf", "drain", "src"),
         Element("cout", "C", ("src", "rfout"), "Cout"),
         Element("csrc", "C", ("src", "vss"), "MF source to vss, the sink's drain included"),
-        Element("ms_gds", "G", ("src", "vss"), "MS output conductance"),
-        Element("cdec", "C", ("vdd_buf", "vss"), "vdd_buf decoupling, capacitance over the band"),
-        Element("gdec", "G", ("vdd_buf", "vss"), "vdd_buf decoupling, damping conductance over the band"),
+        *(element for element in transistor("ms", "MS", "src", "gs", "vss") if element.name not in ("ms_gmb", "ms_cmb")),
+        Element("ms_cgs", "C", ("gs", "vss"), "Cf and MS's gate to source"),
+        Element("ms_cgd", "C", ("gs", "src"), "MS gate to drain"),
+        Element("rf", "G", ("iref", "gs"), "Rf, from the bias line to MS's gate"),
+        Element("cdecb", "C", ("vdd_buf", "vss"), "Cdecb, the direct vdd_buf decoupling"),
+        Element("cbd", "C", ("vdd_buf", "dmpb"), "Cbd, the damped vdd_buf decoupling"),
+        Element("rbd", "G", ("dmpb", "vss"), "Rbd units in parallel"),
     ),
     (
         NoiseSource("mf", ("vdd_buf", "src"), "MF channel"),
-        NoiseSource("ms", ("src", "vss"), "MS channel and its gate filter"),
+        NoiseSource("ms", ("src", "vss"), "MS channel"),
         NoiseSource("mf_gate", ("drain", "vss"), "MF induced gate noise"),
-        NoiseSource("decoupling", ("vdd_buf", "vss"), "damping resistors of the vdd_buf decoupling"),
+        NoiseSource("rf", ("iref", "gs"), "Rf"),
+        NoiseSource("decoupling", ("dmpb", "vss"), "Rbd, the vdd_buf damping"),
     ),
-)
+))
 
-MATCH = Topology(
+MATCH = with_wiring(Topology(
     "lna_match",
     ("rfin", "in"),
     (
         Element("cdc", "C", ("rfin", "in"), "Cdc"),
         Element("c1", "C", ("in", "vss"), "C1"),
     ),
-)
+))
 
-DECAP = Topology(
+DECAP = with_wiring(Topology(
     "lna_decap",
-    ("vdd",),
+    ("vdd", "dmp"),
     (
-        Element("cdecap", "C", ("vdd", "vss"), "lna_decap, capacitance over the band"),
-        Element("gdecap", "G", ("vdd", "vss"), "lna_decap, damping conductance over the band"),
+        Element("cdd", "C", ("vdd", "vss"), "lna_decap, direct bank"),
+        Element("cdamp", "C", ("vdd", "dmp"), "lna_decap, damped bank"),
+        Element("rdd", "G", ("dmp", "vss"), "Rdd units in parallel"),
     ),
-)
+    thermal=("rdd",),
+))
 
 
 @dataclass
@@ -323,8 +446,16 @@ class CellFit:
     noise_residual: float
 
 
-def _solve_real(columns, target):
-    """Least squares of real unknowns, each column scaled to unit size first."""
+def _solve_real(columns, target, weights=None):
+    """Least squares of real unknowns, each column scaled to unit size first.
+
+    weights scale each frequency's equations, so that a wide sweep does
+    not let its highest frequencies, where admittances are largest, set
+    the fit alone.
+    """
+    if weights is not None:
+        columns = [column * weights[:, None, None] for column in columns]
+        target = target * weights[:, None, None]
     design = np.column_stack([np.concatenate([column.real.ravel(), column.imag.ravel()]) for column in columns])
     goal = np.concatenate([target.real.ravel(), target.imag.ravel()])
     scale = np.linalg.norm(design, axis=0)
@@ -336,13 +467,14 @@ def _solve_real(columns, target):
     return solution, residual
 
 
-def fit_cell(topology, frequency, admittance, correlation=None):
+def fit_cell(topology, frequency, admittance, correlation=None, noise_frequency=None):
     """Element values and noise densities of a cell from its port data.
 
     admittance holds the current into each node per volt at a node, the
     other nodes held, and correlation the one-sided correlation of the
-    short-circuit noise currents. Every value is taken as constant over
-    the frequencies given.
+    short-circuit noise currents at noise_frequency (frequency when not
+    given). Every value is taken as constant over the frequencies given,
+    and every frequency weighs alike.
     """
     frequency = np.asarray(frequency, dtype=float)
     count = len(topology.nodes)
@@ -354,7 +486,8 @@ def fit_cell(topology, frequency, admittance, correlation=None):
         unit = Circuit(frequency, topology.nodes)
         place(unit, element, 1.0)
         columns.append(unit.matrix)
-    solution, residual = _solve_real(columns, admittance)
+    weights = 1 / np.linalg.norm(admittance, axis=(1, 2))
+    solution, residual = _solve_real(columns, admittance, weights)
     values = {element.name: float(value) for element, value in zip(topology.elements, solution)}
 
     densities = {}
@@ -362,8 +495,11 @@ def fit_cell(topology, frequency, admittance, correlation=None):
     if topology.noise:
         if correlation is None:
             raise ValueError(f"{topology.name}: no noise data")
+        noise_frequency = frequency if noise_frequency is None else np.asarray(noise_frequency, dtype=float)
+        if correlation.shape != (len(noise_frequency), count, count):
+            raise ValueError(f"{topology.name}: noise data of shape {correlation.shape}, {count} nodes")
         columns = []
-        unit = Circuit(frequency, topology.nodes)
+        unit = Circuit(noise_frequency, topology.nodes)
         for source in topology.noise:
             unit.noise = {}
             unit.noise_source(source.name, *source.nodes, 1.0)
@@ -382,7 +518,7 @@ def fit_cell(topology, frequency, admittance, correlation=None):
     return CellFit(topology, values, densities, float(residual), float(noise_residual))
 
 
-def place_cell(circuit, fit, nodes, noise_group=None):
+def place_cell(circuit, fit, nodes, noise_group=None, kelvin=None):
     """Stamp a fitted cell into a circuit, its nodes renamed through nodes."""
     for element in fit.topology.elements:
         place(circuit, element, fit.values[element.name], nodes)
@@ -393,19 +529,27 @@ def place_cell(circuit, fit, nodes, noise_group=None):
     for first, second in fit.topology.correlations:
         group = noise_group(first) if noise_group else first
         circuit.correlation(group, named[first], named[second], fit.noise[f"{first}_{second}"])
+    if fit.topology.thermal and kelvin is None:
+        raise ValueError(f"{fit.topology.name}: thermal noise needs a temperature")
+    for element in fit.topology.elements:
+        if element.name in fit.topology.thermal:
+            group = noise_group(element.name) if noise_group else element.name
+            ends = [nodes.get(node, node) for node in element.nodes]
+            circuit.noise_source(group, *ends, 4 * BOLTZMANN * kelvin * fit.values[element.name])
 
 
 # the amplifier
 
 @dataclass
 class Fits:
-    """Fitted cells of one corner and gain mode."""
+    """Fitted cells of one corner and gain mode, and the span of the block runs."""
 
     temperature_celsius: float
     match: CellFit
     core: CellFit
     buffer: CellFit
     decap: CellFit
+    span: tuple
 
 
 @dataclass
@@ -414,6 +558,7 @@ class Response:
     gain: np.ndarray
     gate_gain: np.ndarray
     shares: dict
+    drain_impedance: np.ndarray
 
     @property
     def noise_factor(self):
@@ -428,12 +573,13 @@ class Response:
         return 10 * np.log10(self.noise_factor)
 
 
-def input_network(frequency, cdc, c1, top):
-    """The pi match up to the gate estimate: Cdc, C1, Lg at Q = 10 and the gate wire."""
+def input_network(frequency, match, top):
+    """The pi match up to the gate estimate: lna_match's elements, Lg at Q = 10 and the gate wire."""
     media = skrf.media.DefinedGammaZ0(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), z0=SOURCE_RESISTANCE)
     return (
-        media.capacitor(cdc)
-        ** media.shunt_capacitor(c1)
+        media.shunt_capacitor(match.values["w_rfin_vss"])
+        ** media.capacitor(match.values["cdc"])
+        ** media.shunt_capacitor(match.values["c1"])
         ** media.inductor(top.lg)
         ** media.resistor(coil_resistance(top.lg))
         ** media.shunt_capacitor(top.cw_gate)
@@ -477,10 +623,19 @@ def norton_source(network, kelvin, source=SOURCE_RESISTANCE):
 # without the gate estimate its two nodes are joined by 1 kS
 GATE_SHORT = 1e3
 
-NODES = ("lg_out", "gate", "source", "source_pin", "x", "drain", "vdd_core", "vdd", "rfout", "vdd_buf", "src")
+NODES = (
+    "lg_out", "gate", "source", "source_pin", "x", "drain", "vdd_core", "g2", "g3", "shd", "nlg", "lgb", "iref",
+    "vdd", "dmp", "rfout", "vdd_buf", "src", "dmpb", "gs",
+)
+
+NOISE_GROUPS = {
+    "r2": "cascode_gates", "r3": "cascode_gates", "rdd": "supply", "shunt": "load", "switch": "load",
+    "mirror": "gate",
+}
+
 
 def _core_group(name):
-    return {"r2": "supply"}.get(name, name)
+    return NOISE_GROUPS.get(name, name)
 
 
 def _buffer_group(name):
@@ -492,16 +647,19 @@ def respond(fits, top, frequency):
 
     Gain is the voltage at rfout over the available source voltage. The
     source resistor makes noise at 290 K and every other passive part at
-    the corner temperature.
+    the corner temperature. Frequencies outside the span of the block runs
+    are refused, because the elements were judged only there.
     """
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    low, high = fits.span
+    if np.any(frequency < low * (1 - 1e-9)) or np.any(frequency > high * (1 + 1e-9)):
+        raise ValueError(f"the model holds from {low / 1e9:g} to {high / 1e9:g} GHz only")
     kelvin = fits.temperature_celsius + ZERO_CELSIUS
     circuit = Circuit(frequency, NODES)
     omega = circuit.omega
 
     # pi match as a Norton source ahead of the gate estimate
-    cdc, c1 = fits.match.values["cdc"], fits.match.values["c1"]
-    source = norton_source(input_network(frequency, cdc, c1, top), kelvin)
+    source = norton_source(input_network(frequency, fits.match, top), kelvin)
     circuit.branch("lg_out", "vss", source.admittance)
     circuit.noise_source("lg", "lg_out", "vss", source.network_noise)
     if top.rgate > 0:
@@ -519,8 +677,7 @@ def respond(fits, top, frequency):
 
     # supply route, lna_decap and feed
     circuit.branch("vdd_core", "vdd", 1 / (1j * omega * top.lroute))
-    decap = 1j * omega * fits.decap.values["cdecap"] + fits.decap.values["gdecap"]
-    circuit.branch("vdd", "vss", decap, kelvin, "supply")
+    place_cell(circuit, fits.decap, {}, _core_group, kelvin)
     circuit.branch("vdd", "vss", 1 / (1j * omega * SUPPLY_FEED))
 
     # follower and mixer
@@ -531,7 +688,8 @@ def respond(fits, top, frequency):
 
     output, shares, impedances = circuit.solve("lg_out", source.drive, source.source_noise, "rfout")
     gate = impedances[:, circuit.index["gate"], circuit.index["lg_out"]] * source.drive
-    return Response(frequency, output / 0.5, gate / 0.5, shares)
+    drain = impedances[:, circuit.index["drain"], circuit.index["drain"]]
+    return Response(frequency, output / 0.5, gate / 0.5, shares, drain)
 
 
 def intercept_dbm(a1, a3, resistance=SOURCE_RESISTANCE):

@@ -8,8 +8,12 @@ from safegain import tran
 ROOT = Path(__file__).resolve().parents[1]
 
 CENTRE = 2.44e9
-CIRCUIT_SWEEP = (61, 2.3e9, 2.6e9)
-BLOCK_SWEEP = (13, 2.3e9, 2.6e9)
+CIRCUIT_SWEEP = "lin 61 2.3e9 2.6e9"
+BLOCK_SWEEP = "lin 13 2.3e9 2.6e9"
+
+# the span over which the model is judged, in both the block and the whole-circuit runs
+SPAN = (0.1e9, 10e9)
+SPAN_SWEEP = f"dec 20 {SPAN[0]:g} {SPAN[1]:g}"
 
 # the rotating inductor of the noise decks is j ohm at the centre frequency
 ROTATION_INDUCTANCE = 1 / (2 * np.pi * CENTRE)
@@ -34,6 +38,9 @@ PROBES = {
     "gate": "xdut.xamp.gate", "source": "xdut.xamp.source", "x": "xdut.xamp.xcore.x",
     "drain": "xdut.xamp.drain", "vdd_core": "xdut.xamp.vdd_core", "iref": "iref",
     "vdd_buf": "vdd_buf", "src": "xdut.xamp.xbuf.src", "rfout": "rfout",
+    "g2": "xdut.xamp.xcore.g2", "g3": "xdut.xamp.xcore.g3", "shd": "xdut.xamp.xcore.shd",
+    "nlg": "xdut.xamp.xcore.nlg", "lgb": "xdut.xamp.xcore.lgb",
+    "dmpb": "xdut.xamp.xbuf.dmpb", "gs": "xdut.xamp.xbuf.gs",
 }
 
 # nodes whose fundamental the tones keep, rfout first
@@ -59,11 +66,6 @@ class Cell:
     ports: tuple
     fixed: tuple = ()
     noise: bool = True
-
-
-def sweep(points):
-    count, start, stop = points
-    return f"lin {count} {start:g} {stop:g}"
 
 
 def prelude(title, setting, whole=False):
@@ -94,12 +96,15 @@ def circuit_deck(setting):
         body.append("op")
         for name, node in PROBES.items():
             body += [f"let op_{name} = v({node})", f'echo "op {mode} {name} $&op_{name}"']
-        body.append(f"ac {sweep(CIRCUIT_SWEEP)}")
+        body.append(f"ac {CIRCUIT_SWEEP}")
         body.append(f"wrdata circuit_{mode}.txt v(rfout) v(xdut.xamp.gate)")
+        body.append(f"ac {SPAN_SWEEP}")
+        body.append(f"wrdata circuit_{mode}_span.txt v(rfout)")
         if mode == "hg":
             body += [
-                f"noise v(rfout) vsrc {sweep(CIRCUIT_SWEEP)}",
-                "setplot noise1",
+                f"noise v(rfout) vsrc {CIRCUIT_SWEEP}",
+                "* the spectrum is the plot before the integrated noise, whatever its number",
+                "setplot previous",
                 "wrdata circuit_hg_noise.txt inoise_spectrum",
             ]
     body += [".endc", ".end"]
@@ -114,15 +119,17 @@ def cells(points, mode, vdd):
             f"core_{mode}",
             "xcore gate source drain iref low_gain vdd_core 0 lna_core",
             (("gate", points["gate"]), ("source", points["source"]), ("xcore.x", points["x"]),
-             ("drain", points["drain"]), ("vdd_core", points["vdd_core"])),
-            (f"viref iref 0 dc {points['iref']:.10g}", f"vlg low_gain 0 dc {low_gain:.10g}"),
+             ("drain", points["drain"]), ("vdd_core", points["vdd_core"]), ("xcore.g2", points["g2"]),
+             ("xcore.g3", points["g3"]), ("xcore.shd", points["shd"]), ("xcore.nlg", points["nlg"]),
+             ("xcore.lgb", points["lgb"]), ("iref", points["iref"])),
+            (f"vlg low_gain 0 dc {low_gain:.10g}",),
         ),
         Cell(
             f"buffer_{mode}",
             "xbuf drain iref rfout vdd_buf 0 lna_buffer",
             (("drain", points["drain"]), ("rfout", points["rfout"]), ("vdd_buf", points["vdd_buf"]),
-             ("xbuf.src", points["src"])),
-            (f"viref iref 0 dc {points['iref']:.10g}",),
+             ("xbuf.src", points["src"]), ("xbuf.dmpb", points["dmpb"]), ("iref", points["iref"]),
+             ("xbuf.gs", points["gs"])),
         ),
     ]
 
@@ -130,7 +137,7 @@ def cells(points, mode, vdd):
 def passive_cells(vdd):
     return [
         Cell("match", "xmatch rfin in 0 lna_match", (("rfin", 0.0), ("in", 0.0)), noise=False),
-        Cell("decap", "xdecap vdd 0 lna_decap", (("vdd", vdd),), noise=False),
+        Cell("decap", "xdecap vdd 0 lna_decap", (("vdd", vdd), ("xdecap.dmp", 0.0)), noise=False),
     ]
 
 
@@ -164,13 +171,16 @@ def port_deck(title, setting, cell):
                 ]
         body.append(".options sparse")
 
-    points = sweep(BLOCK_SWEEP)
     currents = " ".join(f"i(vp{index})" for index in range(1, count + 1))
     control = [".control", "set num_threads=1"]
     for index in range(1, count + 1):
         if index > 1:
             control.append(f"alter @vp{index - 1}[acmag]=0")
-        control += [f"alter @vp{index}[acmag]=1", f"ac {points}", f"wrdata {cell.name}_y{index}.txt {currents}"]
+        control += [
+            f"alter @vp{index}[acmag]=1",
+            f"ac {BLOCK_SWEEP}", f"wrdata {cell.name}_y{index}.txt {currents}",
+            f"ac {SPAN_SWEEP}", f"wrdata {cell.name}_y{index}_span.txt {currents}",
+        ]
 
     if cell.noise:
         outputs = [(f"n{index}", f"{cell.name}_n{index}.txt") for index in range(1, count + 1)]
@@ -181,7 +191,7 @@ def port_deck(title, setting, cell):
         control.append(f"alter @vp{count}[acmag]=0")
         control += ["alter @vp1[acmag]=1", "destroy all"]
         for node, name in outputs:
-            control += [f"noise v({node}) vp1 {points}", "setplot noise1", f"wrdata {name} onoise_spectrum", "destroy all"]
+            control += [f"noise v({node}) vp1 {BLOCK_SWEEP}", "setplot noise1", f"wrdata {name} onoise_spectrum", "destroy all"]
     control += [".endc", ".end"]
     return prelude(title, setting) + "\n".join(body + control) + "\n"
 

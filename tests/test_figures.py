@@ -58,7 +58,7 @@ def write_modes(write_s2p, folder):
 def write_elements(path):
     lines = ["mode cell element value"]
     for mode in ("hg", "lg"):
-        for topology in (model.MATCH, model.CORE, model.BUFFER, model.DECAP):
+        for topology in (model.MATCH, model.CORES[mode], model.BUFFER, model.DECAP):
             lines += [f"{mode} {topology.name} {element.name} 1e-3" for element in topology.elements]
             lines += [f"{mode} {topology.name} noise_{source.name} 1e-22 0" for source in topology.noise]
     path.write_text("\n".join(lines) + "\n")

@@ -87,15 +87,28 @@ def test_intercept_from_a1_and_a3():
 
 
 def test_top_level_values_are_read(tmp_path):
-    top = model.read_top_level(model.Path(__file__).resolve().parents[1] / "spice" / "safegain.spice")
-    assert top.lg == pytest.approx(7.2e-9)
-    assert top.rgate == pytest.approx(0.8)
-    assert top.lroute == pytest.approx(0.2e-9)
+    found = model.read_top_level(model.Path(__file__).resolve().parents[1] / "spice" / "safegain.spice")
+    assert found["lg"] == pytest.approx(7.2e-9)
+    assert found["rgate"] == pytest.approx(0.8)
+    assert found["lroute"] == pytest.approx(0.2e-9)
 
+
+def test_top_level_slip_is_a_figure_not_an_error(tmp_path):
     netlist = tmp_path / "top.spice"
-    netlist.write_text(".subckt safegain_amp in rfout\nxlg in lg_out coil l=7.2n\n.ends safegain_amp\n")
-    with pytest.raises(ValueError, match="has no"):
-        model.read_top_level(netlist)
+    netlist.write_text(".subckt safegain_amp in rfout\nxld vdd_core drain coil l=5n\nlroute vdd_core vdd 0.2n\n.ends\n")
+
+    changes, missing = model.top_level_changes(netlist)
+
+    assert changes["ld"] == pytest.approx(-1 / 6)
+    assert changes["lroute"] == pytest.approx(0.0, abs=1e-12)
+    assert "lg" in missing and "ld" not in missing
+
+
+def test_gate_resistance_of_fingers_contacted_at_both_ends():
+    # one finger of 2 x 0.25 um: half of 152 ohm and a twelfth of 8 squares of 48.2 ohm
+    assert model.gate_resistance(1, 2.0, 0.25) == pytest.approx(76 + 48.2 * 8 / 12)
+    assert model.gate_resistance(134, 2.0, 0.25) == pytest.approx(0.807, abs=1e-3)
+    assert model.DESIGN.rgate == pytest.approx(0.8, rel=0.01)
 
 
 @pytest.mark.parametrize("text, value", [("20f", 20e-15), ("0.2n", 0.2e-9), ("7.2N", 7.2e-9), ("1meg", 1e6), ("0.8", 0.8)])
@@ -131,12 +144,17 @@ def synthetic(topology, frequency, seed):
     return values, densities, circuit.matrix, correlation
 
 
-@pytest.mark.parametrize("topology", [model.CORE, model.BUFFER, model.MATCH, model.DECAP], ids=lambda t: t.name)
-def test_fit_recovers_known_elements(topology):
-    frequency = np.linspace(2.3e9, 2.6e9, 13)
-    values, densities, admittance, correlation = synthetic(topology, frequency, 7)
+TOPOLOGIES = [model.CORES["hg"], model.CORES["lg"], model.BUFFER, model.MATCH, model.DECAP]
 
-    fit = model.fit_cell(topology, frequency, admittance, correlation)
+
+@pytest.mark.parametrize("topology", TOPOLOGIES, ids=["core_hg", "core_lg", "buffer", "match", "decap"])
+def test_fit_recovers_known_elements(topology):
+    frequency = np.concatenate([np.geomspace(0.1e9, 10e9, 21), np.linspace(2.3e9, 2.6e9, 13)])
+    band = np.linspace(2.3e9, 2.6e9, 13)
+    values, densities, admittance, _ = synthetic(topology, frequency, 7)
+    _, _, _, correlation = synthetic(topology, band, 7)
+
+    fit = model.fit_cell(topology, frequency, admittance, correlation, band)
 
     for name, value in values.items():
         assert fit.values[name] == pytest.approx(value, rel=1e-6), name
@@ -147,12 +165,54 @@ def test_fit_recovers_known_elements(topology):
 
 def test_fit_refuses_data_of_another_shape():
     frequency = np.linspace(2.3e9, 2.6e9, 13)
-    _, _, admittance, correlation = synthetic(model.CORE, frequency, 3)
+    _, _, admittance, correlation = synthetic(model.CORES["hg"], frequency, 3)
 
     with pytest.raises(ValueError, match="nodes"):
         model.fit_cell(model.BUFFER, frequency, admittance, correlation)
     with pytest.raises(ValueError, match="no noise data"):
-        model.fit_cell(model.CORE, frequency, admittance, None)
+        model.fit_cell(model.CORES["hg"], frequency, admittance, None)
+    with pytest.raises(ValueError, match="noise data of shape"):
+        model.fit_cell(model.CORES["hg"], frequency, admittance, correlation[:5])
+
+
+def test_transcapacitance_takes_the_sign_of_the_charge_model():
+    # a device whose drain charge moves with its gate by 30 fF more than the gate charge with its drain
+    frequency = np.geomspace(0.1e9, 10e9, 11)
+    omega = 2 * np.pi * frequency
+    cgs, cgd, cdg = 100e-15, 20e-15, 50e-15
+    nodes = ("gate", "drain")
+    admittance = np.zeros((len(frequency), 2, 2), dtype=complex)
+    admittance[:, 0, 0] = 1j * omega * (cgs + cgd)
+    admittance[:, 0, 1] = -1j * omega * cgd
+    admittance[:, 1, 0] = 10e-3 - 1j * omega * cdg
+    admittance[:, 1, 1] = 1e-3 + 1j * omega * cdg
+    topology = model.Topology(
+        "device",
+        nodes,
+        (
+            model.Element("cgs", "C", ("gate", "vss"), "gate to source"),
+            model.Element("cgd", "C", ("gate", "drain"), "gate to drain"),
+            model.Element("cds", "C", ("drain", "vss"), "drain to source"),
+            *(element for element in model.transistor("m", "M", "drain", "gate", "vss") if element.name in ("m_gm", "m_gds", "m_cm")),
+        ),
+    )
+
+    fit = model.fit_cell(topology, frequency, admittance)
+
+    assert fit.values["m_cm"] == pytest.approx(cdg - cgd, rel=1e-9)
+    assert fit.values["m_gm"] == pytest.approx(10e-3, rel=1e-9)
+
+
+def test_passive_cell_makes_thermal_noise_at_its_temperature():
+    frequency = np.array([1e9])
+    fit = model.CellFit(model.DECAP, {"cdd": 40e-12, "cdamp": 60e-12, "rdd": 0.125, "w_dmp_vss": 1e-15}, {}, 0.0, 0.0)
+    circuit = model.Circuit(frequency, ("vdd", "dmp"))
+
+    model.place_cell(circuit, fit, {}, kelvin=400.0)
+
+    assert circuit.noise["rdd"][0, 1, 1] == pytest.approx(4 * BOLTZMANN * 400.0 * 0.125)
+    with pytest.raises(ValueError, match="temperature"):
+        model.place_cell(model.Circuit(frequency, ("vdd", "dmp")), fit, {})
 
 
 def test_transconductance_draws_current_from_its_drain():
@@ -167,3 +227,23 @@ def test_model_coils_keep_the_specified_q():
     omega = 2 * np.pi * model.COIL_Q_FREQUENCY
     impedance = 1 / model.coil(np.array([omega]), 6e-9)
     assert impedance.imag / impedance.real == pytest.approx([10.0])
+
+
+def synthetic_fits(span):
+    frequency = np.geomspace(*span, 9)
+    cells = []
+    for topology in (model.MATCH, model.CORES["hg"], model.BUFFER, model.DECAP):
+        values, densities, _, _ = synthetic(topology, frequency, 5)
+        cells.append(model.CellFit(topology, values, densities, 0.0, 0.0))
+    return model.Fits(27.0, *cells, span)
+
+
+def test_model_refuses_frequencies_outside_its_span():
+    fits = synthetic_fits((0.1e9, 10e9))
+
+    response = model.respond(fits, model.DESIGN, [0.1e9, 2.44e9, 10e9])
+    assert np.all(np.isfinite(response.gain))
+    with pytest.raises(ValueError, match="0.1 to 10 GHz"):
+        model.respond(fits, model.DESIGN, [2.44e9, 12e9])
+    with pytest.raises(ValueError, match="only"):
+        model.respond(fits, model.DESIGN, [50e6])

@@ -19,20 +19,27 @@ def test_noise_correlation_of_a_nonreciprocal_twoport(tmp_path, cases):
     deck = modeldecks.port_deck("two-port", setting, cell)
     (tmp_path / ".spiceinit").write_text(modeldecks.SPICEINIT)
     modelbench.run(tmp_path, "tp", deck)
-    frequency, admittance, correlation = modelbench.read_ports(tmp_path, "tp", 2, with_noise=True)
+    data = modelbench.read_ports(tmp_path, "tp", 2, with_noise=True)
 
     # the resistor's noise current at node a reaches the ports through C and through L and g
-    omega = 2 * np.pi * frequency
-    node = 1 / 100 + 1j * omega * 1e-12 + 1 / (1j * omega * 5e-9)
-    transfer = np.stack([1j * omega * 1e-12 / node, (1 / (1j * omega * 5e-9) - 0.01) / node], axis=1)
+    def transfer(frequency):
+        omega = 2 * np.pi * frequency
+        node = 1 / 100 + 1j * omega * 1e-12 + 1 / (1j * omega * 5e-9)
+        return node, omega, np.stack([1j * omega * 1e-12 / node, (1 / (1j * omega * 5e-9) - 0.01) / node], axis=1)
+
+    _, _, band = transfer(data.noise_frequency)
     density = 4 * BOLTZMANN * (27 + ZERO_CELSIUS) / 100
-    expected = density * transfer[:, :, None] * transfer[:, None, :].conj()
-    assert np.max(np.abs(correlation - expected)) < 1e-5 * np.max(np.abs(expected))
+    expected = density * band[:, :, None] * band[:, None, :].conj()
+    assert np.max(np.abs(data.correlation - expected)) < 1e-5 * np.max(np.abs(expected))
     assert np.max(np.abs(expected[:, 0, 1].imag)) > 0.3 * np.max(np.abs(expected[:, 0, 1]))
 
-    # admittances, the other port shorted
+    # admittances over the band and the span, the other port shorted
+    node, omega, _ = transfer(data.frequency)
     y11 = 1j * omega * 1e-12 * (1 - 1j * omega * 1e-12 / node)
-    assert admittance[:, 0, 0] == pytest.approx(y11, rel=1e-6)
+    assert data.admittance[:, 0, 0] == pytest.approx(y11, rel=1e-6)
+    assert data.frequency.min() == pytest.approx(modeldecks.SPAN[0])
+    assert data.frequency.max() == pytest.approx(modeldecks.SPAN[1])
+    assert np.all(np.diff(data.frequency) > 0)
 
 
 def write_tone(path, level, a1, a3, fifth=0.0, offset_volts=-300e-6, sensitivity=0.0):
