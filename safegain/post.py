@@ -61,22 +61,68 @@ def reduce_noise(folder, temperature):
     return [("hg_nf_db", float(figure.min())), ("hg_nf_db", float(figure.max()))]
 
 
+STIMULUS = ("f0", "pin_dbm", "edge_ns", "stop_ns")
+
+
+def read_stimulus(path):
+    """Tone and timing that benches/function.sp printed, as a dict of the STIMULUS names."""
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or name not in STIMULUS:
+            raise ValueError(f"{path}:{number}: not one of {', '.join(STIMULUS)}: {line.strip()!r}")
+        if name in values:
+            raise ValueError(f"{path}:{number}: {name} is given twice")
+        try:
+            value = parse_number(text.strip())
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {name} is not a number: {text.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {name} is not finite")
+        values[name] = value
+
+    missing = [name for name in STIMULUS if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    if not values["f0"] > 0:
+        raise ValueError(f"{path}: f0 must be a positive frequency, not {values['f0']}")
+    if not 0 < values["edge_ns"] < values["stop_ns"]:
+        raise ValueError(f"{path}: edge_ns {values['edge_ns']:g} is not inside the run ({values['stop_ns']:g} ns)")
+    return values
+
+
 def reduce_function(folder, options):
+    stimulus = read_stimulus(folder / "stimulus.txt")
     time, voltage = tran.read_waveform(folder / "tran.txt")
-    frequency = options.f0
-    edge = options.edge_ns * 1e-9
+    frequency = stimulus["f0"]
+    edge = stimulus["edge_ns"] * 1e-9
+    stop = stimulus["stop_ns"] * 1e-9
+
+    # the high-gain window ends at the edge, the low-gain window with the run
+    hg_start = edge - options.hg_window_ns * 1e-9
+    lg_start = stop - options.lg_window_ns * 1e-9
+    if not 0 <= hg_start < edge:
+        raise ValueError(f"a high-gain window of {options.hg_window_ns:g} ns does not fit before the edge")
+    if not edge <= lg_start < stop:
+        raise ValueError(f"a low-gain window of {options.lg_window_ns:g} ns does not fit after the edge")
 
     figures = []
-    for mode, window in (("hg", options.hg_window_ns), ("lg", options.lg_window_ns)):
-        start = window[0] * 1e-9
-        stop = tran.trim_to_periods(start, window[1] * 1e-9, frequency)
-        phasor = tran.fundamental_phasor(time, voltage, frequency, start, stop)
-        figures.append((f"{mode}_gain_tran_db", tran.gain_db(phasor, options.pin_dbm)))
+    for mode, start, end in (("hg", hg_start, edge), ("lg", lg_start, stop)):
+        end = tran.trim_to_periods(start, end, frequency)
+        phasor = tran.fundamental_phasor(time, voltage, frequency, start, end)
+        figures.append((f"{mode}_gain_tran_db", tran.gain_db(phasor, stimulus["pin_dbm"])))
 
-    # the settling span runs from the edge to the end of the low-gain window
-    settle_time = tran.settling(
-        time, voltage, frequency, edge, options.lg_window_ns[1] * 1e-9, options.final_periods
-    )
+    settle_time = tran.settling(time, voltage, frequency, edge, stop, options.final_periods)
     figures.append(("mode_settle_ns", settle_time * 1e9))
     return figures
 
@@ -100,12 +146,9 @@ def _parser():
     noise_parser = benches.add_parser("noise", help="noise.txt")
     noise_parser.add_argument("--temp", type=parse_number, help="corner temperature in C (else SIGNOFF_TEMP)")
 
-    function = benches.add_parser("function", help="tran.txt")
-    function.add_argument("--edge-ns", type=parse_number, required=True, help="gain mode change (ns)")
-    function.add_argument("--hg-window-ns", type=parse_number, nargs=2, required=True, metavar=("START", "STOP"))
-    function.add_argument("--lg-window-ns", type=parse_number, nargs=2, required=True, metavar=("START", "STOP"))
-    function.add_argument("--f0", type=parse_number, required=True, help="tone frequency (Hz)")
-    function.add_argument("--pin-dbm", type=parse_number, required=True, help="available tone power (dBm)")
+    function = benches.add_parser("function", help="stimulus.txt and tran.txt")
+    function.add_argument("--hg-window-ns", type=parse_number, required=True, help="high-gain window, ending at the edge")
+    function.add_argument("--lg-window-ns", type=parse_number, required=True, help="low-gain window, ending with the run")
     function.add_argument(
         "--final-periods", type=_count, required=True, help="periods averaged for the settled amplitude"
     )
@@ -128,8 +171,6 @@ def main(argv=None):
             elif options.bench == "noise":
                 figures = reduce_noise(folder, corner_temperature(options.temp))
             else:
-                if not (options.f0 > 0 and math.isfinite(options.f0)):
-                    raise UsageError(f"--f0 must be a positive frequency, not {options.f0}")
                 figures = reduce_function(folder, options)
         lines = figure_lines(figures)
     except (ValueError, OSError) as error:

@@ -278,10 +278,15 @@ def test_noise_fails_on_missing_file(tmp_path, monkeypatch, capsys):
 
 # function
 
-FUNCTION_OPTIONS = [
-    "function", "--edge-ns", "20", "--hg-window-ns", "8", "20", "--lg-window-ns", "40", "60",
-    "--f0", "2.44e9", "--pin-dbm", "-40", "--final-periods", "20",
-]
+FUNCTION_OPTIONS = ["function", "--hg-window-ns", "12", "--lg-window-ns", "20", "--final-periods", "20"]
+STIMULUS = {"f0": "2.44e9", "pin_dbm": "-40", "edge_ns": "20", "stop_ns": "60"}
+
+
+def write_stimulus(folder, **changes):
+    # as ngspice's print writes it, one "name = value" line each
+    values = dict(STIMULUS, **changes)
+    lines = [f"{name} = {value}" for name, value in values.items() if value is not None]
+    (folder / "stimulus.txt").write_text("\n".join(lines) + "\n")
 
 
 def write_transient(folder, hg_gain, lg_gain, edge, tau, stop, seed=21):
@@ -299,6 +304,7 @@ def write_transient(folder, hg_gain, lg_gain, edge, tau, stop, seed=21):
 
 def test_function_figures(tmp_path, monkeypatch, capsys):
     tau = 1.5e-9
+    write_stimulus(tmp_path)
     write_transient(tmp_path, 5.0, 0.5, 20e-9, tau, 60e-9)
     code, out, err = run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys)
 
@@ -325,31 +331,89 @@ def test_function_on_ngspice_transient(ngspice, monkeypatch, capsys):
     assert abs(result["mode_settle_ns"] - expected) < PERIOD * 1e9
 
 
+def test_function_reads_the_timing_of_the_run(tmp_path, monkeypatch, capsys):
+    # the same waveform judged with its edge moved from 20 to 30 ns
+    write_stimulus(tmp_path, edge_ns="30")
+    write_transient(tmp_path, 5.0, 0.5, 30e-9, 1.5e-9, 60e-9)
+    code, out, err = run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys)
+
+    assert code == 0, err
+    result = dict(figures(out))
+    assert result["hg_gain_tran_db"] == pytest.approx(20 * np.log10(5.0), abs=0.01)
+    expected = 1.5 * np.log(1 / (10 ** (0.1 / 20) - 1))
+    assert abs(result["mode_settle_ns"] - expected) < PERIOD * 1e9
+
+
 def test_function_fails_when_window_is_outside(tmp_path, monkeypatch, capsys):
+    write_stimulus(tmp_path)
     write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 50e-9)
     assert_failed(*run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys))
 
 
+@pytest.mark.parametrize("option, value", [("--hg-window-ns", "25"), ("--lg-window-ns", "45"), ("--hg-window-ns", "0")])
+def test_function_fails_when_window_crosses_the_edge(tmp_path, monkeypatch, capsys, option, value):
+    write_stimulus(tmp_path)
+    write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
+    argv = list(FUNCTION_OPTIONS)
+    argv[argv.index(option) + 1] = value
+    assert_failed(*run(argv, tmp_path, monkeypatch, capsys))
+
+
 def test_function_fails_on_silent_window(tmp_path, monkeypatch, capsys):
     # no tone before the edge gives -inf dB
+    write_stimulus(tmp_path)
     write_transient(tmp_path, 0.0, 0.5, 20e-9, 1.5e-9, 60e-9)
     assert_failed(*run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys))
 
 
 def test_function_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+    write_stimulus(tmp_path)
     assert_failed(*run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys))
 
 
-@pytest.mark.parametrize("dropped", ["--edge-ns", "--f0", "--final-periods"])
+def test_function_fails_without_stimulus_file(tmp_path, monkeypatch, capsys):
+    write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
+    assert_failed(*run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys))
+
+
+@pytest.mark.parametrize("missing", list(STIMULUS))
+def test_function_fails_on_missing_timing(tmp_path, monkeypatch, capsys, missing):
+    write_stimulus(tmp_path, **{missing: None})
+    write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
+    assert_failed(*run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys))
+
+
+@pytest.mark.parametrize(
+    "name, value",
+    [("f0", "2_44e9"), ("f0", "0"), ("pin_dbm", "nan"), ("edge_ns", "60"), ("edge_ns", "-5"), ("stop_ns", "")],
+)
+def test_function_fails_on_bad_timing(tmp_path, monkeypatch, capsys, name, value):
+    write_stimulus(tmp_path, **{name: value})
+    write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
+    assert_failed(*run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys))
+
+
+@pytest.mark.parametrize("extra", ["edge_ns = 20", "period_ns = 0.41", "edge_ns 20"])
+def test_function_fails_on_unknown_or_repeated_line(tmp_path, monkeypatch, capsys, extra):
+    write_stimulus(tmp_path)
+    with (tmp_path / "stimulus.txt").open("a") as handle:
+        handle.write(extra + "\n")
+    write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
+    assert_failed(*run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys))
+
+
+@pytest.mark.parametrize("dropped", ["--hg-window-ns", "--lg-window-ns", "--final-periods"])
 def test_function_needs_every_option(tmp_path, monkeypatch, capsys, dropped):
+    write_stimulus(tmp_path)
     write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
     index = FUNCTION_OPTIONS.index(dropped)
     argv = FUNCTION_OPTIONS[:index] + FUNCTION_OPTIONS[index + 2:]
     assert_failed(*run(argv, tmp_path, monkeypatch, capsys))
 
 
-@pytest.mark.parametrize("option, value", [("--f0", "2_44e9"), ("--pin-dbm", "4_0"), ("--final-periods", "2_0")])
+@pytest.mark.parametrize("option, value", [("--hg-window-ns", "1_2"), ("--lg-window-ns", "2_0"), ("--final-periods", "2_0")])
 def test_function_options_are_plain_numbers(tmp_path, monkeypatch, capsys, option, value):
+    write_stimulus(tmp_path)
     write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
     argv = list(FUNCTION_OPTIONS)
     argv[argv.index(option) + 1] = value
