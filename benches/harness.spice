@@ -1,3 +1,10 @@
+* band and channels, read by safegain.band too
+* .control sees parameters only as the vectors that .csparam makes
+.param band_start_hz=2.405e9 band_stop_hz=2.48e9 channels=16
+.csparam band_start_hz={band_start_hz}
+.csparam band_stop_hz={band_stop_hz}
+.csparam channels={channels}
+
 * top level and coil model
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/safegain.spice

@@ -1,4 +1,4 @@
-safegain noise figure, high gain, 16 channel centres
+safegain noise figure, high gain, channel centres
 .include $ROOT/benches/harness.spice
 
 vsrc src 0 dc 0 ac 1
@@ -14,7 +14,7 @@ xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
 
 .control
 set num_threads=1
-noise v(rfout) vsrc lin 16 2.405e9 2.48e9
+noise v(rfout) vsrc lin $&channels $&band_start_hz $&band_stop_hz
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc

@@ -13,11 +13,11 @@ xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
 .control
 set num_threads=1
 let Rbase=50
-sp lin 16 2.405e9 2.48e9
+sp lin $&channels $&band_start_hz $&band_stop_hz
 wrs2p lg_ref.s2p
 alterparam other=1
 reset
-sp lin 16 2.405e9 2.48e9
+sp lin $&channels $&band_start_hz $&band_stop_hz
 wrs2p lg_pin.s2p
 .endc
 .end

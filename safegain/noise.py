@@ -1,5 +1,6 @@
 import numpy as np
 
+from safegain.band import BAND_START, BAND_STOP, CHANNELS
 from safegain.wrdata import read_wrdata
 
 BOLTZMANN = 1.380649e-23
@@ -9,8 +10,8 @@ SOURCE_RESISTANCE = 50.0
 
 
 def channel_centres():
-    """The 16 channel centres 2405 + 5 (k - 11) MHz, k = 11 to 26, in Hz."""
-    return (2405.0 + 5.0 * np.arange(16)) * 1e6
+    """Channel centres in Hz, evenly spaced from the band's first edge to its last."""
+    return np.linspace(BAND_START, BAND_STOP, CHANNELS)
 
 
 def read_noise(path):

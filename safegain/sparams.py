@@ -1,6 +1,7 @@
 import numpy as np
 
-BAND = (2.405e9, 2.480e9)
+from safegain.band import BAND
+
 STABILITY_SPAN = (0.1e9, 10e9)
 SOURCE_IMPEDANCE = 50.0
 LOAD_IMPEDANCE = 500.0
