@@ -153,7 +153,7 @@ TWO_TONE_MODEL := signoff sim signoff/safegain.toml model --corner tt,ff_cold --
 .PHONY: two-tone-model
 
 two-tone-model: netlists layout setup
-	@echo "Model bench at the same corners, lg_iip3_dbm from single tones at -45 to -36 dBm: $(TWO_TONE_MODEL)" \
+	@echo "Model bench at the same corners, lg_iip3_dbm from its single tones: $(TWO_TONE_MODEL)" \
 		| tee -a $(TWO_TONE_RECORD)
 	@$(call checked_sim,$(TWO_TONE_MODEL) --out build/two_tone/model,$(TWO_TONE_RECORD),model run)
 

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With M3's gate at the filtered pin and M2's gate at vdd, 30 mV between the pin's level and vdd moves the low-gain gain by about 3 dB.
      - risks lg_gain in the chip
      - Two inverters on vdd regenerate the pin and the second drives the M3 gate filter, so both cascode gates sit at vdd in low gain.
-     - The pin bench (row lg_pin_level) runs low gain with the pin at 1.98 V on a 1.62 V supply and the reverse, at every corner. The shift is at most 0.004 dB against 0.2 dB. ``make records`` writes the same runs to doc/records.
+     - The pin bench (row lg_pin_level) runs low gain with the pin at 1.98 V on a 1.62 V supply and the reverse, at every corner. ``make records`` writes the same runs and their shifts to doc/records/mode_pin_level.txt.
    * - R3
      - The step between the modes is a ratio, so the low-gain gain inherits the whole high-gain spread. A 5 dB spread plus the step's own does not fit the 6 dB window.
      - blocks lg_gain
@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R6
      - The function bench changed mode but printed only the high-gain figure, so a broken steering path passed.
      - cosmetic for the locked rows
-     - The M3 gate filter is about 7 ns, the pin is driven from a source apart from vdd, and the bench prints lg_gain_tran_db 140 ns after the edge with the settling time.
+     - The M3 gate filter is about 7 ns, the pin is driven from a source apart from vdd, and the bench prints lg_gain_tran_db from the end of the run, long after the edge, with the settling time.
      - Rows lg_gain_tran and mode_settle at every corner, core extracted.
    * - R7
      - ss at 1.62 V and 85 C with the passives low is the gain and noise worst case, and no locked corner reached it.
