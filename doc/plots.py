@@ -1,5 +1,6 @@
-"""Draws the datasheet curves from the runs of `make main` (typical corner, lna_core extracted)."""
+"""Draws the datasheet curves from the corners run of `make figures` and the model bench of `make main`."""
 import pathlib
+import tomllib
 
 import matplotlib
 
@@ -7,88 +8,171 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from figures import EXTRACTED
 from safegain import iip3, noise, sparams, tran
 from safegain.touchstone import read_touchstone
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build" / "main" / "spec"
+CORNER_RUNS = ROOT / "build" / "figures" / "corners" / "spec"
+MAIN_RUNS = ROOT / "build" / "main" / "spec"
 DOC = ROOT / "doc"
-SOURCE = "signoff sim at tt, lna_core extracted"
+LIMITS = ROOT / "signoff" / "safegain.limits.toml"
 MODES = (("hg", "high gain"), ("lg", "low gain"))
+SHOWN_GHZ = (2.3, 2.6)
+
+# columns that the model bench writes
+CURVE_COLUMNS = ("frequency_hz", "hg_gain_model_db", "lg_gain_model_db", "hg_nf_model_db", "hg_nf_without_rgate_db")
+TONE_COLUMNS = ("level_dbm", "phasor_real", "phasor_imag")
 
 
-def networks():
-    folder = RUNS / "sp" / "tt"
-    return {mode: sparams.renormalize(read_touchstone(folder / f"{mode}.s2p")) for mode in ("hg", "lg")}
+def need(path):
+    if not path.exists():
+        raise SystemExit(f"{path}: no such file, run make main and make figures first")
+    return path
 
 
-def read_table(path):
-    lines = path.read_text().splitlines()
+def source(bench, runs, corners):
+    """Where a bench's runs put lna_core, from the cells.spice that signoff wrote for each."""
+    found = {bool(EXTRACTED.search(need(runs / bench / corner / "cells.spice").read_text())) for corner in corners}
+    if len(found) > 1:
+        raise SystemExit(f"{runs / bench}: lna_core is extracted in some runs and not in others")
+    return "lna_core extracted, other cells schematic" if found.pop() else "every cell schematic"
+
+
+def read_table(path, columns):
+    lines = need(path).read_text().splitlines()
     names = lines[0].split()
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise SystemExit(f"{path}: no column {', '.join(missing)} (it has {', '.join(names)})")
     data = np.loadtxt(lines[1:], ndmin=2)
     if data.shape[1] != len(names):
-        raise ValueError(f"{path}: {len(names)} names for {data.shape[1]} columns")
-    return {name: data[:, index] for index, name in enumerate(names)}
+        raise SystemExit(f"{path}: {len(names)} names for {data.shape[1]} columns")
+    return {name: data[:, names.index(name)] for name in columns}
 
 
-def finish(figure, name):
-    figure.tight_layout()
-    figure.savefig(DOC / name, dpi=90)
-    plt.close(figure)
+class Specification:
+    """Corners and limits of the locked limits file."""
+
+    def __init__(self, path=LIMITS):
+        text = tomllib.loads(path.read_text())
+        self.temperatures = {corner["name"]: float(corner["temp"]) for corner in text.get("corner", [])}
+        self.corners = tuple(self.temperatures)
+        self.rows = {row["name"]: row for row in text.get("spec", [])}
+
+    def bound(self, name, side):
+        row = self.rows.get(name)
+        if row is None or side not in row:
+            raise SystemExit(f"{LIMITS}: no {side} in row {name}")
+        return float(row[side])
+
+    def limit_line(self, axis, name, side, labelled=True, vertical=False):
+        """The row's bound as a line, dotted for a stretch row, labelled with the corners it holds at."""
+        row = self.rows.get(name, {})
+        stretch = row.get("stretch", False)
+        label = "stretch" if stretch else "limit"
+        if "corners" in row:
+            label += ", " + ", ".join(row["corners"]) + " only"
+        draw = axis.axvline if vertical else axis.axhline
+        draw(self.bound(name, side), color="k", linewidth=1.0, linestyle=":" if stretch else "-",
+             label=label if labelled else None)
 
 
-def gain_and_match(modes, curves):
-    figure, axes = plt.subplots(3, 1, figsize=(6, 7.5), sharex=True)
-    gain_axes = {"hg": axes[0], "lg": axes[1]}
-    match_axis = axes[2]
-    model_frequency = curves["frequency_hz"] / 1e9
-    for mode, label in MODES:
-        network = modes[mode]
-        frequency = network.f / 1e9
-        shown = (frequency >= 2.3 - 1e-9) & (frequency <= 2.6 + 1e-9)
-        gain_axes[mode].plot(frequency[shown], sparams.voltage_gain_db(network)[shown], label="sp bench")
-        gain_axes[mode].plot(model_frequency, curves[f"{mode}_gain_model_db"], "--", label="model")
-        gain_axes[mode].set_ylabel(f"gain, {label} (dB)")
-        match_axis.plot(frequency[shown], sparams.s11_db(network)[shown], label=label)
+def colours(corners):
+    return {corner: f"C{index}" for index, corner in enumerate(corners)}
 
-    for axis in axes:
-        axis.axvspan(2.405, 2.480, color="0.9")
+
+def networks(folder):
+    return {mode: sparams.renormalize(read_touchstone(need(folder / f"{mode}.s2p"))) for mode, _ in MODES}
+
+
+def in_view(frequency):
+    return (frequency >= SHOWN_GHZ[0] - 1e-9) & (frequency <= SHOWN_GHZ[1] + 1e-9)
+
+
+def gain_and_match(spec, curves):
+    figure, axes = plt.subplots(2, 2, figsize=(9.5, 6.5), sharex=True)
+    colour = colours(spec.corners)
+    model_ghz = curves["frequency_hz"] / 1e9
+    for corner in spec.corners:
+        modes = networks(CORNER_RUNS / "sp" / corner)
+        for row, (mode, _) in enumerate(MODES):
+            frequency = modes[mode].f / 1e9
+            shown = in_view(frequency)
+            gain = sparams.voltage_gain_db(modes[mode])
+            axes[row, 0].plot(frequency[shown], gain[shown], color=colour[corner], label=corner)
+            axes[row, 1].plot(frequency[shown], sparams.s11_db(modes[mode])[shown], color=colour[corner], label=corner)
+    for row, (mode, _) in enumerate(MODES):
+        axes[row, 0].plot(model_ghz, curves[f"{mode}_gain_model_db"], "--", color="k", label="model, tt")
+
+    spec.limit_line(axes[0, 0], "hg_gain", "min")
+    spec.limit_line(axes[1, 0], "lg_gain", "min")
+    spec.limit_line(axes[1, 0], "lg_gain", "max", labelled=False)
+    for row, (mode, _) in enumerate(MODES):
+        spec.limit_line(axes[row, 1], f"{mode}_s11", "max")
+        spec.limit_line(axes[row, 1], f"{mode}_s11_stretch", "max")
+
+    for row, (_, label) in enumerate(MODES):
+        axes[row, 0].set_ylabel(f"gain, {label} (dB)")
+        axes[row, 1].set_ylabel(f"S11, {label} (dB)")
+    for axis in axes.flat:
+        axis.axvspan(*(edge / 1e9 for edge in sparams.BAND), color="0.9")
         axis.grid(True, color="0.8")
-        axis.legend(fontsize=8)
-    match_axis.set_ylabel("S11 (dB)")
-    match_axis.set_xlabel("frequency (GHz)")
-    axes[0].set_title(f"{SOURCE}; gain is rfout over the available source voltage", fontsize=9)
-    finish(figure, "gain_match_tt.png")
+    for axis in axes[1]:
+        axis.set_xlabel("frequency (GHz)")
+
+    # one legend for the four panels, below them
+    entries = {}
+    for axis in axes.flat:
+        for handle, label in zip(*axis.get_legend_handles_labels()):
+            entries.setdefault(label, handle)
+    figure.legend(entries.values(), entries.keys(), loc="lower center", ncol=len(entries), fontsize=7, frameon=False)
+    figure.suptitle(
+        f"sp bench, corners run of make figures, {source('sp', CORNER_RUNS, spec.corners)}\n"
+        f"model bench at tt from make main, gain from the available source voltage to rfout",
+        fontsize=8,
+    )
+    finish(figure, "gain_match_corners.png", bottom=0.05)
 
 
-def stability_and_noise(modes, curves):
-    figure, (mu_axis, noise_axis) = plt.subplots(2, 1, figsize=(6, 5.5))
+def stability_and_noise(spec, curves):
+    figure, (mu_axis, noise_axis) = plt.subplots(2, 1, figsize=(6.5, 7.2))
+    modes = networks(MAIN_RUNS / "sp" / "tt")
     for mode, label in MODES:
-        network = modes[mode]
-        mu_axis.semilogx(network.f / 1e9, sparams.mu(network), label=label)
-    mu_axis.axhline(1, color="k", linewidth=0.8)
+        mu_axis.semilogx(modes[mode].f / 1e9, sparams.mu(modes[mode]), label=label)
+    spec.limit_line(mu_axis, "hg_stability", "min")
+    spec.limit_line(mu_axis, "lg_stability", "min", labelled=False)
     mu_axis.set_xlabel("frequency (GHz)")
     mu_axis.set_ylabel("mu, 50 ohm in, 500 ohm out")
-    mu_axis.legend(fontsize=8)
+    mu_axis.legend(fontsize=7)
     mu_axis.grid(True, color="0.8")
-    mu_axis.set_title(SOURCE, fontsize=9)
+    mu_axis.set_title(f"sp bench at tt, make main, {source('sp', MAIN_RUNS, ['tt'])}", fontsize=8)
 
-    frequency, inoise = noise.read_noise(RUNS / "noise" / "tt" / "noise.txt")
-    figure_db = noise.channel_noise_figure_db(frequency, inoise, 27.0)
-    noise_axis.plot(noise.channel_centres() / 1e9, figure_db, "o", label="noise bench, channel centres")
-    model_frequency = curves["frequency_hz"] / 1e9
-    noise_axis.plot(model_frequency, curves["hg_nf_model_db"], "--", label="model")
-    noise_axis.plot(model_frequency, curves["hg_nf_without_rgate_db"], ":", label="model without the 0.8 ohm gate estimate")
-    noise_axis.axvspan(2.405, 2.480, color="0.9")
-    noise_axis.set_xlim(2.3, 2.6)
+    colour = colours(spec.corners)
+    for corner in spec.corners:
+        frequency, inoise = noise.read_noise(need(CORNER_RUNS / "noise" / corner / "noise.txt"))
+        figure_db = noise.channel_noise_figure_db(frequency, inoise, spec.temperatures[corner])
+        noise_axis.plot(noise.channel_centres() / 1e9, figure_db, "o-", markersize=3, color=colour[corner], label=corner)
+    model_ghz = curves["frequency_hz"] / 1e9
+    noise_axis.plot(model_ghz, curves["hg_nf_model_db"], "--", color="k", label="model, tt")
+    noise_axis.plot(model_ghz, curves["hg_nf_without_rgate_db"], ":", color="0.4",
+                    label="model, tt, without the 0.8 ohm gate estimate")
+    spec.limit_line(noise_axis, "hg_nf", "max")
+    spec.limit_line(noise_axis, "hg_nf_typical", "max")
+    noise_axis.axvspan(*(edge / 1e9 for edge in sparams.BAND), color="0.9")
+    noise_axis.set_xlim(*SHOWN_GHZ)
     noise_axis.set_xlabel("frequency (GHz)")
     noise_axis.set_ylabel("NF, high gain (dB)")
     noise_axis.grid(True, color="0.8")
-    noise_axis.legend(fontsize=8)
-    finish(figure, "mu_noise_tt.png")
+    noise_axis.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2), frameon=False)
+    noise_axis.set_title(
+        f"noise bench at the channel centres, corners run of make figures, {source('noise', CORNER_RUNS, spec.corners)}",
+        fontsize=8,
+    )
+    finish(figure, "mu_noise.png")
 
 
-def intercept(tones):
+def intercept(spec, tones):
     levels = tones["level_dbm"]
     phasors = tones["phasor_real"] + 1j * tones["phasor_imag"]
     amplitudes = tran.available_voltage(levels)
@@ -101,19 +185,21 @@ def intercept(tones):
     def dbm(volts):
         return 10 * np.log10(np.abs(volts) ** 2 / (2 * 500) / 1e-3)
 
-    sweep = np.linspace(-50, point + 5, 200)
+    least = spec.bound("lg_iip3", "min")
+    sweep = np.linspace(min(levels.min(), least) - 2, point + 5, 200)
     sweep_amplitude = tran.available_voltage(sweep)
     power_axis.plot(sweep, dbm(fit.a1 * sweep_amplitude), label="fundamental, a1")
     power_axis.plot(sweep, dbm(0.75 * fit.a3 * sweep_amplitude**3), label="third order, 3/4 a3 A^3")
     power_axis.plot(levels, dbm(phasors), "o", label="single-tone transients")
-    power_axis.axvline(point, color="k", linewidth=0.8)
+    power_axis.axvline(point, color="0.5", linewidth=0.8)
+    spec.limit_line(power_axis, "lg_iip3", "min", vertical=True)
     power_axis.annotate(f"IIP3 {point:.1f} dBm", (point, dbm(fit.a1 * tran.available_voltage(point))),
                         textcoords="offset points", xytext=(8, -30), fontsize=8)
     power_axis.set_xlabel("available input power (dBm)")
     power_axis.set_ylabel("output power in 500 ohm (dBm)")
-    power_axis.set_title(f"low gain, {SOURCE}, model bench", fontsize=9)
+    power_axis.set_title(f"low gain, model bench at tt, make main, {source('model', MAIN_RUNS, ['tt'])}", fontsize=8)
     power_axis.grid(True, color="0.8")
-    power_axis.legend(fontsize=8)
+    power_axis.legend(fontsize=7)
 
     # the complex bend of the fundamental, which a magnitude fit would miss
     bend = phasors / (fit.a1 * amplitudes) - 1
@@ -126,17 +212,23 @@ def intercept(tones):
     bend_axis.set_xlabel("A^2, available source voltage squared (mV^2)")
     bend_axis.set_ylabel("fundamental / (a1 A) - 1 (x 1e-3)")
     bend_axis.grid(True, color="0.8")
-    bend_axis.legend(fontsize=8)
+    bend_axis.legend(fontsize=7)
     finish(figure, "iip3_fit_tt.png")
 
 
+def finish(figure, name, bottom=0.0):
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    figure.savefig(DOC / name, dpi=80, pil_kwargs={"optimize": True})
+    plt.close(figure)
+
+
 def main():
-    modes = networks()
-    folder = RUNS / "model" / "tt"
-    curves = read_table(folder / "model_curves.txt")
-    gain_and_match(modes, curves)
-    stability_and_noise(modes, curves)
-    intercept(read_table(folder / "model_tones.txt"))
+    spec = Specification()
+    folder = MAIN_RUNS / "model" / "tt"
+    curves = read_table(folder / "model_curves.txt", CURVE_COLUMNS)
+    gain_and_match(spec, curves)
+    stability_and_noise(spec, curves)
+    intercept(spec, read_table(folder / "model_tones.txt", TONE_COLUMNS))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 import argparse
 import os
+import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 # wells, diffusion, poly, resistor marker, li, metals, vias and MIM
@@ -9,6 +11,147 @@ SHOWN = {
     (64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20),
     (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44),
 }
+
+# pin labels, metal 1 to metal 4
+PIN_LAYERS = {(68, 5), (69, 5), (70, 5), (71, 5)}
+
+# Magic writes each instance's name as GDS property 61
+INSTANCE_NAME = 61
+
+# schematic name, the instances of layout/lna_core.tcl that draw it, and whether the label goes below them
+DEVICES = (
+    ("M1", ("m1_a", "m1_b"), False),
+    ("MB", ("mb_left_a", "mb_left_b"), True),
+    ("MB", ("mb_right_a", "mb_right_b"), True),
+    ("M2 and M3", ("cascode",), False),
+    ("Msh", ("msh",), False),
+    ("Rq", ("rq",), False),
+    ("Rsh1", ("rsh1",), False),
+    ("Rsh2", ("rsh2",), False),
+    ("Rsh3", ("rsh3",), False),
+    ("Rsh4", ("rsh4",), False),
+    ("Rg", ("rg_a", "rg_b"), False),
+    ("Cex", ("cex",), False),
+    ("Cb", ("cb",), False),
+    ("C2", ("c2",), False),
+    ("C3", ("c3",), False),
+    ("Ct", ("ct",), False),
+    ("Cv", ("cv_a",), False),
+    ("Cv", ("cv_b",), False),
+)
+
+# Texts are drawn in KLayout's pixel font, which keeps upper and lower case (its scalable font has capitals
+# only). Size 2 of that font measured 11 pixels a character and 20 a line.
+FONT_SIZE = 2
+CHARACTER_PIXELS = 11
+LINE_PIXELS = 20
+
+# room around the cell for the pin names and the view's own scale bar, in um
+MARGIN = db.DBox(-13.0, -9.0, 9.0, 1.5)
+
+LABELS = (1000, 0)
+BACKING = (1001, 0)
+
+
+def instance_boxes(cell):
+    boxes = {}
+    for instance in cell.each_inst():
+        name = instance.property(INSTANCE_NAME)
+        if name is not None:
+            boxes[str(name)] = instance.dbbox()
+    return boxes
+
+
+def pins(cell):
+    layout = cell.layout()
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in PIN_LAYERS:
+            continue
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            found.append((shape.dtext.string, shape.dtext.trans.disp))
+    if not found:
+        raise SystemExit(f"render.py: no pin labels in {cell.name}")
+    return sorted(found, key=lambda pin: (pin[1].x, pin[1].y))
+
+
+class Labels:
+    def __init__(self, cell, um_per_pixel):
+        layout = cell.layout()
+        self.texts = cell.shapes(layout.layer(*LABELS))
+        self.backing = cell.shapes(layout.layer(*BACKING))
+        self.um_per_pixel = um_per_pixel
+
+    def width(self, string):
+        return (len(string) * CHARACTER_PIXELS + 6) * self.um_per_pixel
+
+    def text(self, string, x, y, align="centre"):
+        text = db.DText(string, db.DTrans(db.DVector(x, y)))
+        text.halign = {"left": db.HAlign.HAlignLeft, "centre": db.HAlign.HAlignCenter, "right": db.HAlign.HAlignRight}[align]
+        text.valign = db.VAlign.VAlignCenter
+        self.texts.insert(text)
+
+        # white backing, so the label reads over the layout
+        width = self.width(string)
+        start = {"left": -3 * self.um_per_pixel, "centre": -width / 2, "right": 3 * self.um_per_pixel - width}[align]
+        height = LINE_PIXELS * self.um_per_pixel
+        self.backing.insert(db.DBox(x + start, y - height / 2, x + start + width, y + height / 2))
+
+    def line(self, x0, y0, x1, y1):
+        self.texts.insert(db.DBox(x0, y0, x1, y1))
+
+
+def label_devices(labels, cell):
+    boxes = instance_boxes(cell)
+    for name, instances, below in DEVICES:
+        missing = [instance for instance in instances if instance not in boxes]
+        if missing:
+            raise SystemExit(f"render.py: no instance {', '.join(missing)} in {cell.name}, so {name} can't be labelled")
+        box = db.DBox()
+        for instance in instances:
+            box += boxes[instance]
+        y = box.bottom - LINE_PIXELS * labels.um_per_pixel / 2 if below else box.center().y
+        labels.text(name, box.center().x, y)
+
+
+def label_pins(labels, cell, frame):
+    # Pins on the bottom edge sit closer than their names are wide, so a name that would overlap
+    # the one before it drops to a second row, joined to its pin by a line.
+    gap = 0.8
+    row_pitch = 1.2 * LINE_PIXELS * labels.um_per_pixel
+    last_end = {0: -float("inf"), 1: -float("inf")}
+    for name, point in pins(cell):
+        distances = {
+            "left": point.x - frame.left,
+            "right": frame.right - point.x,
+            "bottom": point.y - frame.bottom,
+            "top": frame.top - point.y,
+        }
+        edge = min(distances, key=distances.get)
+        if edge == "left":
+            labels.text(name, frame.left - gap, point.y, "right")
+        elif edge == "right":
+            labels.text(name, frame.right + gap, point.y, "left")
+        elif edge == "top":
+            labels.text(name, point.x, frame.top + gap)
+        else:
+            half = labels.width(name) / 2
+            row = 0 if point.x - half > last_end[0] else 1
+            last_end[row] = point.x + half
+            y = frame.bottom - gap - (row + 0.5) * row_pitch
+            labels.line(point.x - 0.1, y + row_pitch / 2.4, point.x + 0.1, frame.bottom)
+            labels.text(name, point.x, y)
+
+
+def add_layer(view, layer, colour):
+    node = lay.LayerPropertiesNode()
+    node.source = f"{layer[0]}/{layer[1]}"
+    node.fill_color = colour
+    node.frame_color = colour
+    node.text_color = colour
+    node.dither_pattern = 0
+    view.insert_layer(view.end_layers(), node)
 
 
 def main():
@@ -18,17 +161,42 @@ def main():
     parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args()
 
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        sys.exit("render.py: PDK_ROOT is not set")
+
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
+    view.set_config("text-font", "0")
+    view.set_config("default-font-size", str(FONT_SIZE))
+
+    # the grid stays hidden and only its scale bar is drawn
+    view.set_config("grid-visible", "true")
+    for style in ("grid-style0", "grid-style1", "grid-style2"):
+        view.set_config(style, "invisible")
+    view.set_config("grid-show-ruler", "true")
+
     view.load_layout(args.gds, True)
-    view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.load_layer_props(str(Path(kit) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     for node in view.each_layer():
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
+
+    cell = view.active_cellview().cell
+    frame = cell.dbbox()
+    shown = db.DBox(frame.p1 + MARGIN.p1, frame.p2 + MARGIN.p2)
+    height = round(args.width * shown.height() / shown.width())
+
+    labels = Labels(cell, shown.width() / args.width)
+    label_devices(labels, cell)
+    label_pins(labels, cell, frame)
+
+    # later layers are drawn on top
+    add_layer(view, BACKING, 0xFFFFFF)
+    add_layer(view, LABELS, 0x000000)
+
     view.max_hier()
-    frame = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
-    view.zoom_box(frame)
-    view.save_image(args.out, args.width, round(args.width * frame.height() / frame.width()))
+    view.zoom_box(shown)
+    view.save_image(args.out, args.width, height)
 
 
 if __name__ == "__main__":

@@ -223,11 +223,11 @@ The fitted elements of both modes at tt and ss_hot, from the same runs, are list
 
 ## Curves
 
-The curves come from the sp, noise and model benches at tt with the core extracted (`make main`, then `make plots`, which runs `doc/plots.py`).
+The gain, S11 and noise-figure curves come from the sp and noise benches at the five corners in the corners run of the figures table, and mu from the sp bench at tt in `make main`. lna_core is extracted and the other cells are schematics in all of them. The model curves and the intercept fit come from the model bench at tt in `make main`. Solid lines mark the specification's limits and dotted lines its stretch goals. `make plots` draws the curves with `doc/plots.py`.
 
-![Gain and S11 at tt](gain_match_tt.png)
+![Gain and S11 at the five corners](gain_match_corners.png)
 
-![mu and noise figure at tt](mu_noise_tt.png)
+![mu at tt and noise figure at the five corners](mu_noise.png)
 
 ![Low-gain intercept at tt](iip3_fit_tt.png)
 
