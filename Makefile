@@ -15,7 +15,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 # signoff runs the bench scripts with the python3 it finds on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists layout main test pytest signoff pending records figures plots clean
+.PHONY: all setup kit netlists layout main test pytest signoff pending records figures plots clean
 
 all: netlists main
 
@@ -26,17 +26,25 @@ $(VENV)/ready: requirements.txt
 	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-netlists: $(NETLISTS)
+# xschem and Magic source the kit's own rc files and fail far from the cause without them
+kit:
+	@if [ -z "$(PDK_ROOT)" ]; then \
+		echo "PDK_ROOT is not set. Set it to the folder that holds the SKY130 kit (sky130A)."; exit 1; fi
+	@if [ ! -f "$(MAGIC_RC)" ] || [ ! -f "$(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc" ]; then \
+		echo "No SKY130 kit under PDK_ROOT=$(PDK_ROOT): $(PDK_ROOT)/sky130A/libs.tech is missing or incomplete."; \
+		exit 1; fi
 
-build/xschem/%.spice: xschem/%.sch xschemrc
+netlists: kit $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschemrc | kit
 	@mkdir -p build/xschem build/home
 	HOME=$(CURDIR)/build/home xschem --rcfile xschemrc -n -s -q -x --netlist_path build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 # magic exits 0 when its script fails, so the gds must be fresh
-layout: build/layout/lna_core.gds
+layout: kit build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/lna_core.gds: layout/lna_core.tcl | kit
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl

@@ -77,20 +77,25 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins and the oper
 
 ## Use
 
-Two commands set up the tools and run the main job, which builds the netlists from the schematics and the core's layout, runs every bench at the typical corner and prints the table of results:
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit and the sign-off command `signoff`, all installed on the build machine. `PDK_ROOT` must name the folder that holds the kit's `sky130A`. Every target that runs xschem or Magic checks this first, and stops with a message when `PDK_ROOT` is unset or holds no kit. Three commands set up the tools and run the main job:
 
 ```
+export PDK_ROOT=/opt/pdk
 make setup
 make
 ```
 
-`make test` runs the tests and the sign-off, as CI does through `.ci/run`.
+`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and the core's GDS from its Magic script, runs the seven benches (sp, noise, power, function, pin, m1 and model) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 7.0 minutes of wall time and 9.3 minutes of CPU time (user plus system) on the 8-core build machine, which other jobs were sharing at the time.
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit under `PDK_ROOT` and the sign-off command `signoff`, all installed on the build machine. `make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`.
+The Status column of that table reads "met" for a row whose bench simulated drawn cells only, from their extracted layouts, and "met on the schematic" for a row whose bench simulated at least one cell from its schematic. lna_core is drawn and always simulated from its extracted layout, while lna_match, lna_decap and lna_buffer are not drawn yet and enter as schematics. Every bench but m1, which holds lna_core alone, includes those three cells, so its rows read "met on the schematic", and the job ends with "Not a sign-off". Such a row holds for the circuit as simulated, with the estimated wire loads of the undrawn cells.
+
+`make test` runs the tests and the sign-off, as CI does through `.ci/run`. `make plots` draws the datasheet's curves from the runs of `make main` and `make figures`, and the picture of the drawn core.
 
 ## Sign-off
 
 `signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with lna_core simulated from its extracted layout. `signoff run signoff/lna_core.toml` runs DRC, LVS and extraction of the drawn core and judges the core alone against `signoff/lna_core.limits.toml`. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
+
+At this revision `signoff run signoff/lna_core.toml` ends SIGNOFF PASS. `signoff run signoff/safegain.toml` ends SIGNOFF OPEN with one listed miss, the planted fault sink_mirror_one. That fault draws the buffer sink with MB's 8 fingers, and lg_iip3, the row that should catch it, still passes. Its reason is given in `signoff/pending`.
 
 safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD flow.
 
@@ -99,7 +104,7 @@ safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD
 | xschem/ | Leaf schematics and symbols (lna_match, lna_core, lna_decap, lna_buffer) |
 | spice/ | `safegain.spice` (hand-written top level with the route estimates) and `coil.spice` |
 | layout/ | `lna_core.tcl`, the Magic script of the drawn core, and `render.py`, which draws its PNG |
-| benches/ | Plain ngspice decks sharing `harness.spice`: sp, noise, power, function, pin, m1_dc, core, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
+| benches/ | Plain ngspice decks sharing `harness.spice`, which also sets the band and channel count for the decks and for `safegain.band`: sp, noise, power, function, pin, m1_dc, core, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
 | crossings/ | Configuration of the crossings run by `make crossings`, outside CI |
 | records/ | Configurations of `make views` and `make two-tone`, outside CI |
 | safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data, the model (`model.py`) and its bench (`modelbench.py`), the view writer and the two-tone reduction |
