@@ -1,7 +1,7 @@
 CELLS := lna_match lna_core lna_decap lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise power function pin m1 model
+BENCHES := sp noise power function pin m1 model model_fit
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -130,7 +130,7 @@ views: netlists layout setup
 
 # datasheet figures and the README's results table
 figures: netlists layout setup
-	signoff sim signoff/safegain.toml sp noise power function pin m1 model --corner $(CORNERS) --samples 0 \
+	signoff sim signoff/safegain.toml $(BENCHES) --corner $(CORNERS) --samples 0 \
 		--out build/figures/corners
 	signoff sim signoff/safegain.toml sp power --corner tt --samples 20 --out build/figures/mismatch
 	signoff sim signoff/lna_core.toml core --corner $(CORNERS) --samples 0 --out build/figures/core

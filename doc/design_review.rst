@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), a review of the first cut, made from its netlists, benches and runs, added R9 to R16, and a review of the model and its bench added R17 to R20, R26 and R27. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), a review of the first cut, made from its netlists, benches and runs, added R9 to R16, a review of the model and its bench added R17 to R20, R26 and R27, a review of the element model added R28 to R33, and a review of the plan's changes for the model's reach and sign-off time added P6 to P10. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The model composed lna_core and lna_buffer from their simulated port admittances and noise correlations and solved the same network as the transistor benches, so it agreed to 0.0002 dB by construction, no slip inside a leaf cell could move model_gain, and it could not say which element sets a figure.
      - blocks the model's purpose and the model fault
      - The model describes the amplifier by named elements (M1, M2, M3, MF and the sink by their transconductances, conductances, capacitances and transcapacitances, the drain tank, the match, the coils at the specification's Q of 10, the routes, lna_decap, the feeds and the mixer load), each fitted as a constant from block runs at the corner, with node x and the follower's source held as ports. The fault coil_q (the coil model typed with Q near 10000) is caught by model_gain (design notes).
-     - Row model_gain at tt (README results table) and the fault coil_q. The model table of the datasheet gives the agreement over the band at every corner, and tests/test_model.py fits cells built from known elements.
+     - Row model_gain at tt (README results table) and the fault coil_q, which aims at row hg_model_error since R32. The model table of the datasheet gives the agreement over the band at every corner, and tests/test_model.py fits cells built from known elements.
    * - R18
      - The bench exited with no figure when dropping the top level moved a3 by 10 % or more. Three strong slips (Ls typed 0.04n, M2 with 16 fingers, MB with 16 fingers) and the schematic core at ss_cold (19.8 %) voided the run, so a fault read as not measured and a design near the edge as a crash.
      - test gap
@@ -147,3 +147,48 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - wrong record
      - doc/figures.py writes the datasheet's tables and the README's results table from the same runs of ``make figures``. The notes were rewritten as a history in the past tense.
      - tests/test_figures.py on a run tree built in the test.
+   * - R28
+     - With Ld typed 5n for 6n in the top level every row was met at tt, model_gain at 0.028 dB, because the model read the coils, the gate estimate and the routes from the netlist under test. Only coil_q could part the model from the transistors.
+     - blocks the model's purpose
+     - The model states the top level as designed (the coils at Q = 10, the gate estimate derived from M1's contacts, the source strap, the routes, the feeds and the mixer load) and reads the netlist only to compare, printing each relative difference as a figure and never refusing on one. Each cell's fit residual is printed and held by a project row. Ld is stated rather than derived per corner (design notes).
+     - The fault ld_short (Ld typed 5n), caught by row model_gain at tt. Rows core_fit, buffer_fit, match_fit and decap_fit at every corner. tests/test_model.py reads a slipped netlist as a figure.
+   * - R29
+     - Fitted as constants over 2.3 to 2.6 GHz with the decoupling banks as one conductance and capacitance, the model missed the transistors by 0.65 to 2.14 dB at 0.56 to 0.74 GHz and 1.2 to 1.7 dB at 5.3 to 5.8 GHz, and respond() took any frequency.
+     - risks the blocker gain that an integrator reads
+     - The block runs and the whole-circuit runs cover 0.1 to 10 GHz besides the band, each cell is described by the elements it is drawn with (the banks as C beside R in series with C), and respond() refuses frequencies outside 0.1 to 10 GHz. The worst error over that span is printed for both modes.
+     - Rows hg_model_span and lg_model_span (0.5 dB) at every corner, the datasheet's model table, and tests/test_model.py for the refusal.
+   * - R31
+     - lna_core had no nodes for the gates of M2 and M3, so m2_vdd stood for M2's gate filter, r2 rose eight times in low gain, cxv moved between modes, M3 kept elements while off, the gate noise fitted 11 to 12 % below 4kT of Rg, and m1_cm was labelled Cdg less Cgd at -132 fF.
+     - wrong model, hidden by a good fit
+     - The gates of M2, M3 and Msh, the second inverter's output, the shunt node and the bias line are nodes with R2, C2, R3, C3, Rg, Cb, MB, Rf and the inverters' drives. M3 and Msh's channel are left out in high gain. The first transcapacitance of each device carries its current from source to drain, so that its value is Cdg less Cgd with its physical sign (+132 fF for M1 at tt).
+     - The element table of the datasheet at tt and ss_hot, with R2 and R3 equal in both modes and their noise at 4kT G, and tests/test_model.py, which fits a device of known Cdg and Cgd.
+   * - R32
+     - The model bench took 6 minutes of its 6 minutes 9 seconds at tt in its five tones, sink_mirror_one's rerun of lg_iip3 at five corners took 19 of CI's 28 minutes, and coil_q reran the tones to judge a row that needs seconds.
+     - CI time
+     - The tones run at a 4 ps step, which halved their time and moved the intercept at tt by 0.04 dB. Bench model_fit fits and compares the model without the tones, and holds every agreement row but the locked model_gain, so coil_q aims at its row hg_model_error. The model bench keeps the tones and both locked figures (P6).
+     - The closing note's phase times of .ci/run.
+   * - R33
+     - The README gave no time for ``make`` and no check of PDK_ROOT (Magic then failed with "invalid command name sky130::..."), and did not say what "met on the schematic" means or what the verdict is. Several figures were typed twice (settling time, tone levels, the pin shift, the function bench's timing, the band edges), and the plots showed tt only without limits or a labelled layout.
+     - a new user's path
+     - The README gives the main job's time and cores, what the table's status means and the verdict. A kit check stops every target that runs xschem or Magic with a clear message. Each figure is given once, the function bench's timing and the band edges by the decks, and the plots carry the five corners, the limits and a labelled, scaled layout.
+     - ``make`` on a clean build, ``make plots``, and tests/test_post.py and test_band.py for the timing and band read from the decks.
+   * - P6
+     - Splitting the model bench into benches of their own would have left the locked rows lg_iip3 and model_gain, which read model.lg_iip3_dbm and model.hg_gain_error_db, with no figure.
+     - blocks two locked rows
+     - The bench named model keeps the tones and both locked figures. Only model_fit, whose rows are the project's own, stands apart.
+     - Rows lg_iip3 and model_gain met from the bench named model at every corner of the figures run.
+   * - P7
+     - Five faults on 8 cores get one core each, and a fault on a long transient sets the faults phase.
+     - CI time
+     - Each fault aims at the shortest bench whose row it fails: sink_ratio at the power bench, coil_q at model_fit, ld_short at model_gain as its row requires. sink_mirror_one stays on lg_iip3, since aiming a listed miss at a row that it happens to fail would stop it testing the intercept.
+     - The closing note's phase times of .ci/run.
+   * - P8
+     - With a1 from the design and a3 from the netlist's tones, a low-gain-only slip (the route to lna_decap typed 0.4n) passes model_gain, which is high gain at tt.
+     - test gap
+     - The model bench prints both modes' gain error at its corner and the model's low-gain a1 against the tones' own, held at every corner.
+     - Rows lg_model_error and lg_a1_agreement at every corner. With the route typed 0.4n the low-gain error read 1.97 dB at tt (design notes).
+   * - P10
+     - A comparison that refuses on a difference turns a slip into a crash, a span taken from the run being judged meets 0.5 dB by construction, and a value typed into both the netlist and the model hides a wrong re-centring in both.
+     - test gap
+     - Differences are printed, never refused. The span is fixed at 0.1 to 10 GHz. The gate estimate is derived from its equation, and the drain tank's peak is printed as the check of the stated Ld.
+     - The fault ld_short caught by a failing row, and hg_drain_peak_ghz in the datasheet's model table.

@@ -58,7 +58,7 @@ NOISE_SHARES = (
     ("ls", "Ls"),
     ("gate", "Rg and M1's induced gate noise"),
     ("mixer", "mixer's 500 ohm"),
-    ("cascode_gates", "R2 and R3, the cascode gate feeds"),
+    ("cascode_gates", "R2, R3 and the mode inverters"),
     ("supply", "lna_decap's damping"),
 )
 

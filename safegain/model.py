@@ -366,6 +366,8 @@ def core_topology(mode):
             NoiseSource("shunt", ("drain", "shd"), "Rsh"),
             NoiseSource("r2", ("vdd", "g2"), "R2"),
             NoiseSource("r3", ("g3", "lgb"), "R3"),
+            NoiseSource("inv1", ("nlg", first_rail), "first mode inverter"),
+            NoiseSource("inv2", ("lgb", second_rail), "second mode inverter"),
         ),
         (("m1", "gate"),),
     )
@@ -629,7 +631,8 @@ NODES = (
 )
 
 NOISE_GROUPS = {
-    "r2": "cascode_gates", "r3": "cascode_gates", "rdd": "supply", "shunt": "load", "switch": "load",
+    "r2": "cascode_gates", "r3": "cascode_gates", "inv1": "cascode_gates", "inv2": "cascode_gates",
+    "rdd": "supply", "shunt": "load", "switch": "load",
     "mirror": "gate",
 }
 

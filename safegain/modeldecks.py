@@ -19,7 +19,9 @@ SPAN_SWEEP = f"dec 20 {SPAN[0]:g} {SPAN[1]:g}"
 ROTATION_INDUCTANCE = 1 / (2 * np.pi * CENTRE)
 
 LEVELS_DBM = (-48.0, -45.0, -42.0, -39.0, -36.0)
-TIME_STEP = 2e-12
+# 102 steps a period, and every fault on lg_iip3 reruns the tones at five corners: 2 ps took twice
+# as long and moved the intercept at tt by 0.04 dB
+TIME_STEP = 4e-12
 STOP_TIME = 60e-9
 SETTLED_TIME = 24e-9
 WINDOW_PERIODS = 10

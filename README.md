@@ -77,15 +77,14 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins and the oper
 
 ## Use
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit and the sign-off command `signoff`, all installed on the build machine. `PDK_ROOT` must name the folder that holds the kit's `sky130A`. Every target that runs xschem or Magic checks this first, and stops with a message when `PDK_ROOT` is unset or holds no kit. Three commands set up the tools and run the main job:
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout, the SKY130 kit and the sign-off command `signoff`, all installed on the build machine. `PDK_ROOT` must name the folder that holds the kit's `sky130A` (/opt/pdk on the build machine, where it is set already). Every target that runs xschem or Magic checks this first, and stops with a message when `PDK_ROOT` is unset or holds no kit. Two commands set up the tools and run the main job:
 
 ```
-export PDK_ROOT=/opt/pdk
 make setup
 make
 ```
 
-`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and the core's GDS from its Magic script, runs the seven benches (sp, noise, power, function, pin, m1 and model) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 7.0 minutes of wall time and 9.3 minutes of CPU time (user plus system) on the 8-core build machine, which other jobs were sharing at the time.
+`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and the core's GDS from its Magic script, runs the eight benches (sp, noise, power, function, pin, m1, model and model_fit) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 7.0 minutes of wall time and 9.3 minutes of CPU time (user plus system) on the 8-core build machine, which other jobs were sharing at the time, before model_fit was added (about 25 s more of CPU).
 
 The Status column of that table reads "met" for a row whose bench simulated drawn cells only, from their extracted layouts, and "met on the schematic" for a row whose bench simulated at least one cell from its schematic. lna_core is drawn and always simulated from its extracted layout, while lna_match, lna_decap and lna_buffer are not drawn yet and enter as schematics. Every bench but m1, which holds lna_core alone, includes those three cells, so its rows read "met on the schematic", and the job ends with "Not a sign-off". Such a row holds for the circuit as simulated, with the estimated wire loads of the undrawn cells.
 

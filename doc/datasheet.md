@@ -110,11 +110,21 @@ The step is the high-gain gain less the low-gain gain at each point of the band,
 
 The model (`safegain/model.py`) describes the amplifier by the elements of its design and solves their nodal equations for the gain to the mixer input, the gate voltage and the noise figure of both modes. Each element has a name and a value, and each noise source its density, so the model tells which element sets a figure.
 
-The pi network (Cdc, C1, Lg and the 20 fF of gate route) is a cascade of scikit-rf two-ports whose Norton equivalent feeds the 0.8 ohm gate estimate and then M1's gate. Its noise is 4kT times the real part of its output impedance, less the source's own part, which is referred to 290 K. lna_core and lna_buffer enter by the elements and noise sources of the element table below. M1 and MF are each a transconductance, a body transconductance, an output conductance and three transcapacitances besides their capacitances, because the kit's charge model is not reciprocal. With one transcapacitance each, the model read the high gain at tt 0.15 dB above the transistors (model bench at tt, core extracted, see the design notes). M2 and M3 are seen from node x, and in low gain Rq includes Rsh with Msh. Ls with the 20 pH source strap, Ld, the drain route, the 0.2 nH route to lna_decap, lna_decap, both 1 nH supply feeds and the mixer load complete the circuit. Coil and route values are read from `spice/safegain.spice`, and every coil has the specification's Q of 10 at 2.44 GHz whatever the coil model of the netlist computes.
+The top level enters as designed, not as netlisted. The model holds the coils at the specification's Q of 10, the gate estimate, the source strap, the route to lna_decap, the route capacitances, both 1 nH supply feeds and the mixer load as its own values (`DESIGN` in `safegain/model.py`, the values of the Design section and the operating conditions). The gate estimate is derived from M1's fingers, each with one poly contact at each end, and the kit's contact and sheet resistances of poly (`gate_resistance`). The bench reads `spice/safegain.spice` only to compare it with the design, prints each value's relative difference as `top_NAME_change` and goes on, so a slip in the top level parts the transistors from the model and fails the agreement rows rather than stopping the run. Ld is stated rather than derived from the drain tank's resonance, because the fitted drain capacitance moves with the corner while the coil does not (see the design notes). The bench prints where the drain node's impedance peaks in high gain (`hg_drain_peak_ghz`) as the tank's check.
 
-The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs. An operating point of the whole circuit in each mode gives the node voltages, and ac and noise runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with node x of the core and the follower's source held as ports too, give the cells' admittances and noise correlations at 13 points from 2.3 to 2.6 GHz. Linear least squares then fit each element as one constant over those points, a conductance or a capacitance, and each noise density likewise. A supply's damped decoupling is fitted as a conductance and a capacitance over the band. In the corners run of the figures table the fitted core left less than 0.1 % of its admittance data unexplained and the buffer about 0.4 % (model.txt of each model run). The bench runs its decks one after another, so one sign-off job is one ngspice thread, and it takes about 7 minutes of CPU at a corner with lna_core extracted, most of it in the five tones. It also runs the whole circuit in ac and noise to compare the model with the transistors.
+The pi network (lna_match's elements, Lg and the gate route) is a cascade of scikit-rf two-ports whose Norton equivalent feeds the gate estimate and then M1's gate. Its noise is 4kT times the real part of its output impedance, less the source's own part, which is referred to 290 K. The leaf cells enter by the elements that they are drawn with, listed in the element table below:
 
-The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 2 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and each window's phasor is regressed on the mean voltage across the 28 kohm gate bias resistor, so that the part of the onset's shift that has not decayed yet is removed. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz.
+- M1, M2, M3, MF and MS by their transconductances, output conductances and capacitances, and three transcapacitances each where the body is not the source, because the kit's charge model is not reciprocal. The first transcapacitance is Cdg less Cgd, with the sign that the charge model gives it.
+- The gates of M2 and M3, the gate of Msh, the output of the second mode inverter, the shunt node between Rsh and Msh, and the bias line as nodes, with R2, C2, R3, C3, Rg, Cb, MB, Rf and the drive of each mode inverter between them.
+- M3 and the channel of Msh in low gain only, where they conduct. In high gain only their capacitances remain.
+- lna_decap and the vdd_buf decoupling as a capacitance beside a resistor in series with a capacitance (Cdd, Cdamp and Rdd, and Cdecb, Cbd and Rbd), whose resistors make their thermal noise at the corner's temperature.
+- A wiring capacitance between every two nodes of a cell, and from each to vss, that no drawn element joins, because extraction couples each net with its neighbours.
+
+Ls with the source strap, Ld, the drain route, the route to lna_decap, both supply feeds and the mixer load complete the circuit.
+
+The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs, and bench `model_fit` does the same without the tones. An operating point of the whole circuit in each mode gives the node voltages. ac runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with every inner node of the element list held as a port, give the cells' admittances at 13 points from 2.3 to 2.6 GHz and at 41 points from 0.1 to 10 GHz, and noise runs give their noise correlations at the 13 band points. Linear least squares then fit each element as one constant over all 54 points, each frequency weighing alike, and each noise density over the band. The part of each cell's admittance data that its elements leave unexplained is printed as `core_residual`, `buffer_residual`, `match_residual` and `decap_residual` and held to 1e-3 at every corner by the rows core_fit, buffer_fit, match_fit and decap_fit, so that a cell changed beyond its elements fails a named row. The bench also runs the whole circuit in ac over the band and over 0.1 to 10 GHz, and in noise over the band, to compare the model with the transistors. The gain error of both modes at 2.44 GHz is held to the specification's 0.5 dB at every corner by rows hg_model_error and lg_model_error, and the worst error over 0.1 to 10 GHz by rows hg_model_span and lg_model_span. The model refuses frequencies outside 0.1 to 10 GHz, the span over which it is judged. The bench runs its decks one after another, so one sign-off job is one ngspice thread. It takes about 8 minutes of CPU at a corner with lna_core extracted, most of it in the five tones, and model_fit about 25 seconds (model and model_fit at tt, core extracted).
+
+The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 2 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and each window's phasor is regressed on the mean voltage across the 28 kohm gate bias resistor, so that the part of the onset's shift that has not decayed yet is removed. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz. Because a1 comes from the model and a3 from the tones, the model's low-gain gain is held against the tones' own linear term to 0.5 dB at every corner by row lg_a1_agreement.
 
 The table below holds the figures that the model bench printed in the corners run of the figures table.
 

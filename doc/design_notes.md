@@ -90,3 +90,22 @@ The model bench keeps the fundamental at the gate, node x, the drain and rfout i
 ## Model gain 0.15 dB high with reciprocal device capacitances
 
 The first element model of lna_core gave M1 one transcapacitance (Cdg less Cgd) and M2 and M3 none, and read the high gain at tt 0.15 dB above the transistors at 2.44 GHz. The fit left an antisymmetric part of 3 to 9 fF between the gate, node x and the source, because the kit's charge model is not reciprocal and a four-terminal device with its body on vss has three independent transcapacitances. M1 and MF now carry three each (the drain current set by the gate and by the body, and the gate charge set by the drain), M2 and M3 one each, and M2 a term driven from vdd through R2 and C2. The core's fit then leaves about 0.03 % of its data unexplained and the model agrees with the transistors within 0.03 dB at 2.44 GHz (runs of the model bench at tt on the extracted core).
+
+## Model gain 1.2 dB off near 5.6 GHz with the cells fitted over the band
+
+The element model of the time was fitted over 2.3 to 2.6 GHz, with each damped decoupling bank taken as one conductance and one capacitance and the gates of M2 and M3 folded into elements seen from vdd. Over 0.1 to 10 GHz a review found it 0.65 to 2.14 dB off the transistors at 0.56 to 0.74 GHz and 1.2 to 1.7 dB off at 5.3 to 5.8 GHz. The cells were then fitted over 0.1 to 10 GHz as well as the band, and described step by step by the parts they are drawn with. Each step below was a run of the model bench without its tones at tt, on the extracted core (core residual of the worse gain mode, then the worst high-gain and low-gain error over 0.1 to 10 GHz):
+
+| Cells described by | Core residual | High gain | Low gain |
+|---|---|---|---|
+| the banks as C beside R in series with C, the gates of M2 and M3 as nodes | 4.9e-3 | 1.23 dB at 5.6 GHz | 0.81 dB at 5.6 GHz |
+| with the coupling of the two cascode gates and the node between Rsh and Msh | 2.7e-3 | 0.16 dB | 0.23 dB |
+| with Msh's gate and the second inverter's output as nodes, and their drives | 3.5e-4 | 0.07 dB | 0.23 dB at 0.1 GHz |
+| with the bias line as a node | 3.3e-4 | 0.11 dB | 0.12 dB |
+
+The low-gain error left at 0.1 GHz (0.41 dB at ss_hot_rc_low) came from the bias line. The block runs held it at its voltage, while in the circuit it is fed by the reference current source alone, so the gate's signal reaches it through Rg and then the buffer sink's gate through Rf. In low gain, where the wanted signal is 26 dB down at 0.1 GHz, that path is a few percent of the output. With the bias line a node of both lna_core and lna_buffer, and MB, Cb, Rg, Rf and MS's gate as elements, the error fell to 0.13 dB there. The noise fit then placed R2's and R3's noise at 4kT G once the mode inverters had noise sources of their own, and the gate's noise density 3 % above 4kT G of Rg, where the fit of the time had put it 11 to 12 % below. Cells that gain a part that their elements lack now show it in rows core_fit to decap_fit.
+
+An ngspice trap met on the way: after two `ac` analyses in one control block, the noise spectrum of the next `noise` analysis was the plot noise2, not noise1, and `setplot noise1` failed. The deck now selects it by `setplot previous` after the analysis.
+
+## Ld stated, not derived from the drain tank
+
+The model states the top level's design values, so that a slip in `spice/safegain.spice` parts the transistors from it. Deriving Ld from the drain tank's resonance at 2.44 GHz with the drain capacitance fitted at each corner was tried first, in runs of the model without its tones on the extracted core at the five corners. It gave 5.68 nH at tt, 5.27 nH at ss_hot, 5.30 nH at ss_cold and 6.09 nH at ff_cold and ss_hot_rc_low, and a model with that coil read 0.68 dB above the transistors at 2.44 GHz at ss_hot (1.52 dB at the band's worst point). The coil is one part for every corner, while the drain capacitance moves with the corner's MIM and device spread, so a per-corner derivation models a retuned amplifier. The design's 6 nH also does not centre the tank at tt, where the drain impedance peaks at 2.375 GHz, since Ct, Ld and Rq were swept for gain and noise figure together (see the notes above on the drain tank and the floorplan's wire loads). The model therefore states Ld as designed, and the bench prints the drain node's peak as the tank's check. With Ld typed 5 nH in the netlist (the fault ld_short), the model bench at tt read 0.65 dB of high-gain error at 2.44 GHz against row model_gain's 0.5 dB, and with the route to lna_decap typed 0.4 nH in place of 0.2 nH it read 1.97 dB of low-gain error, which row lg_model_error catches.
