@@ -111,7 +111,8 @@ def top_level_changes(path, design=DESIGN):
     missing = []
     for name in TopLevel.__dataclass_fields__:
         if name in found:
-            changes[name] = found[name] / getattr(design, name) - 1
+            # rounded, so that a value typed as designed reads exactly zero
+            changes[name] = round(found[name] / getattr(design, name) - 1, 9)
         else:
             missing.append(name)
     return changes, missing

@@ -135,10 +135,11 @@ def read_ports(folder, prefix, count, with_noise):
 def fit_cells(folder, mode, temperature):
     fitted = {}
     span = None
-    for prefix, topology in ((f"core_{mode}", model.CORES[mode]), (f"buffer_{mode}", model.BUFFER),
-                             ("match", model.MATCH), ("decap", model.DECAP)):
+    for cell, prefix, topology in (("core", f"core_{mode}", model.CORES[mode]),
+                                   ("buffer", f"buffer_{mode}", model.BUFFER),
+                                   ("match", "match", model.MATCH), ("decap", "decap", model.DECAP)):
         data = read_ports(folder, prefix, len(topology.nodes), bool(topology.noise))
-        fitted[prefix.split("_")[0]] = model.fit_cell(
+        fitted[cell] = model.fit_cell(
             topology, data.frequency, data.admittance, data.correlation, data.noise_frequency
         )
         covered = (data.frequency.min(), data.frequency.max())
