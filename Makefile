@@ -157,6 +157,63 @@ two-tone-model: netlists layout setup
 		| tee -a $(TWO_TONE_RECORD)
 	@$(call checked_sim,$(TWO_TONE_MODEL) --out build/two_tone/model,$(TWO_TONE_RECORD),model run)
 
+# tone reductions of the low-gain intercept against long tones and two tones, outside CI
+TONES_OUT := build/tone_records
+TONES_RECORD := doc/records/tones.txt
+LONG_TONE_SIM := signoff sim records/tones.toml long_tone long_tone_tight --corner tt --at level_dbm=-48,-42,-36 --samples 0 -j 3
+TONES_MODEL_SIM := signoff sim signoff/safegain.toml model --corner tt,ss_cold --samples 0 -j 2
+TONES_TWO_TONE_SIM := signoff sim records/two_tone.toml two_tone --corner ss_cold --at pin_dbm=-40 --samples 0
+FAULT_MODEL_SIM := signoff sim signoff/safegain.toml model --corner ss_cold --samples 0
+FAULT_COPY := $(TONES_OUT)/sink_mirror_one
+TONES_FIT := python3 -m safegain.tones fit
+SETTLED := python3 -m safegain.twotone levels --settle-db 0.1
+
+# $(call model_fit,FOLDER) fits the tones of a model bench run, with a1 from the same run's model
+model_fit = $(TONES_FIT) $(1) --model-log $(1)/command.log
+
+# $(call tones_step,WHAT,COMMAND) appends a reduction and its command to the record, and stops when it fails
+define tones_step
+	echo "$(1): $(2)" >> $(TONES_RECORD); \
+	output=$$($(2) 2>&1); status=$$?; \
+	printf '%s\n' "$$output" | tee -a $(TONES_RECORD); \
+	if [ $$status -ne 0 ]; then echo "$(1) failed" | tee -a $(TONES_RECORD); exit 1; fi
+endef
+
+# $(call tones_sim,WHAT,COMMAND,OUT) runs a sign-off simulation for the record
+define tones_sim
+	echo "$(1): $(2) --out $(3)" >> $(TONES_RECORD)
+	@$(call checked_sim,$(2) --out $(3),$(TONES_RECORD),$(1))
+endef
+
+.PHONY: tone-records
+
+tone-records: netlists layout setup
+	@mkdir -p doc/records
+	@echo "Low-gain single tones reduced to their settled phasors by each reduction, and two tones," \
+		"whole circuit with lna_core extracted" > $(TONES_RECORD)
+	@$(call tones_sim,long tones,$(LONG_TONE_SIM),$(TONES_OUT)/long)
+	@for bench in long_tone long_tone_tight; do \
+		$(call tones_step,$$bench from 700 ns,$(TONES_FIT) --start-ns 700 $(TONES_OUT)/long/spec/$$bench/tt_*); \
+		$(call tones_step,$$bench from 24 to 60 ns,$(TONES_FIT) --stop-ns 60 $(TONES_OUT)/long/spec/$$bench/tt_*); \
+		$(call tones_step,$$bench from 24 ns to the end,$(TONES_FIT) $(TONES_OUT)/long/spec/$$bench/tt_*); \
+	done
+	@$(call tones_sim,model bench,$(TONES_MODEL_SIM),$(TONES_OUT)/model)
+	@for corner in tt ss_cold; do \
+		$(call tones_step,model bench tones at $$corner,$(call model_fit,$(TONES_OUT)/model/spec/model/$$corner)); \
+		$(call tones_step,model bench tones at $$corner$(comma) long-tone levels,$(call model_fit,$(TONES_OUT)/model/spec/model/$$corner) --levels -48 -42 -36); \
+	done
+	@$(call tones_sim,two tones,$(TONES_TWO_TONE_SIM),$(TONES_OUT)/two_tone)
+	@$(call tones_step,two tones settled,$(SETTLED) $(TONES_OUT)/two_tone/spec/two_tone/ss_cold_pin_dbm_-40.0)
+	@echo "Copy of the project with tests/faults/sink_mirror_one.patch applied, in $(FAULT_COPY)" >> $(TONES_RECORD)
+	@rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	@rsync -a --exclude /build --exclude /.git ./ $(FAULT_COPY)/
+	@cd $(FAULT_COPY) && patch -p1 --quiet < tests/faults/sink_mirror_one.patch && $(MAKE) --no-print-directory netlists layout
+	@$(call tones_sim,sink_mirror_one two tones,cd $(FAULT_COPY) && $(TONES_TWO_TONE_SIM),../fault_two_tone)
+	@$(call tones_step,sink_mirror_one two tones settled,$(SETTLED) $(TONES_OUT)/fault_two_tone/spec/two_tone/ss_cold_pin_dbm_-40.0)
+	@$(call tones_sim,sink_mirror_one model bench,cd $(FAULT_COPY) && $(FAULT_MODEL_SIM),../fault_model)
+	@$(call tones_step,sink_mirror_one model bench tones at ss_cold,$(call model_fit,$(TONES_OUT)/fault_model/spec/model/ss_cold))
+	@$(call tones_step,sink_mirror_one model bench tones at ss_cold$(comma) long-tone levels,$(call model_fit,$(TONES_OUT)/fault_model/spec/model/ss_cold) --levels -48 -42 -36)
+
 plots: netlists layout setup
 	PYTHONPATH=$(CURDIR) MPLCONFIGDIR=$(CURDIR)/build/cache/matplotlib python3 doc/plots.py
 	$(KLAYOUT_PYTHON) layout/render.py

@@ -186,7 +186,7 @@ def port_deck(title, setting, cell):
     return prelude(title, setting) + "\n".join(body + control) + "\n"
 
 
-def tone_deck(setting, level_dbm, stop_time=STOP_TIME):
+def tone_deck(setting, level_dbm, stop_time=STOP_TIME, options="reltol=1e-5"):
     amplitude = 2 * tran.available_voltage(level_dbm)
     saved = " ".join(f"v({node})" for node in TONE_NODES)
     body = [
@@ -197,7 +197,7 @@ def tone_deck(setting, level_dbm, stop_time=STOP_TIME):
         "xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain",
         "* at the default reltol of 1e-3 charge leaks onto the gate, which only the bias",
         "* resistor feeds, and walks its bias by hundreds of microvolts within the run",
-        ".options reltol=1e-5",
+        f".options {options}",
         ".control",
         "set num_threads=1",
         f"save {saved}",

@@ -138,7 +138,7 @@ def _parser():
     reduce.add_argument("--window-ns", type=parse_number, nargs=2, required=True, metavar=("START", "STOP"))
     reduce.add_argument("--shift-ns", type=parse_number, required=True, help="offset of the settling window (ns)")
 
-    levels = commands.add_parser("levels", help="slopes between the runs of one corner, from their post.log")
+    levels = commands.add_parser("levels", help="settling of each run and slopes between the runs of one corner, from their post.log")
     levels.add_argument("folders", nargs="+", type=Path)
     levels.add_argument("--settle-db", type=parse_number, required=True, help="largest settle_im3_db allowed")
     return parser
@@ -159,8 +159,6 @@ def _reduce(options):
 
 
 def _levels(options):
-    if len(options.folders) < 2:
-        raise UsageError("two levels or more are needed")
     levels = [(folder.name, read_figures(folder / "post.log")) for folder in options.folders]
 
     unsettled = [name for name, figures in levels if figures["settle_im3_db"] > options.settle_db]

@@ -176,6 +176,12 @@ def test_levels(tmp_path, monkeypatch, capsys):
     assert line.startswith("a to b, dB per dB: out_low_dbm 0.999, im3_lower_dbm 3.00")
 
 
+def test_one_level_is_judged_for_settling_alone(tmp_path, monkeypatch, capsys):
+    folder = reduced_level(tmp_path / "a", 0.01, monkeypatch, capsys)
+    assert twotone.main(["levels", "--settle-db", "0.05", folder]) == 0
+    assert capsys.readouterr().out.splitlines() == ["a: settled, no IM3 product moved more than 0.05 dB between the windows"]
+
+
 def test_levels_judge_settling(tmp_path, monkeypatch, capsys):
     folders = [reduced_level(tmp_path / name, level, monkeypatch, capsys) for name, level in (("a", 0.01), ("b", 0.0316))]
     assert twotone.main(["levels", "--settle-db", "0", *folders]) == 1

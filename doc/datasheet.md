@@ -114,7 +114,9 @@ The pi network (Cdc, C1, Lg and the 20 fF of gate route) is a cascade of scikit-
 
 The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs. An operating point of the whole circuit in each mode gives the node voltages, and ac and noise runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with node x of the core and the follower's source held as ports too, give the cells' admittances and noise correlations at 13 points from 2.3 to 2.6 GHz. Linear least squares then fit each element as one constant over those points, a conductance or a capacitance, and each noise density likewise. A supply's damped decoupling is fitted as a conductance and a capacitance over the band. In the corners run of the figures table the fitted core left less than 0.1 % of its admittance data unexplained and the buffer about 0.4 % (model.txt of each model run). The bench runs its decks one after another, so one sign-off job is one ngspice thread, and it takes about 7 minutes of CPU at a corner with lna_core extracted, most of it in the five tones. It also runs the whole circuit in ac and noise to compare the model with the transistors.
 
-The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 2 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and each window's phasor is regressed on the mean voltage across the 28 kohm gate bias resistor, so that the part of the onset's shift that has not decayed yet is removed. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz.
+The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 2 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and the last whole window (52.7 to 56.8 ns) is kept as the tone's settled phasor. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz.
+
+The intercept is uncertain by about 0.3 dB at tt and by up to 1.5 dB at ss_cold, from the runs of `make tone-records` (doc/records/tones.txt, lna_core extracted, other cells schematic). Long tones of 840 ns at -48, -42 and -36 dBm at tt, run with reltol 1e-6, vntol 1e-10 and abstol 1e-15 so that the gate bias settles, give -1.83 dBm from the tones alone over their last 140 ns. The model bench's own tones at the same three levels give -1.89 dBm from the last window, -1.89 dBm from the mean of the windows and -1.71 dBm from a regression on the voltage across the gate bias resistor. With all five levels and the model's a1 the last window gives -1.93 dBm at tt and -2.26 dBm at ss_cold, and the regression 0.24 dB and 0.17 dB more. The regression was the bench's reduction until these runs, so the intercepts of the model table above come from it. Two tones 1 MHz apart give -1.80 dBm at -40 dBm per tone and -1.62 dBm at -30 dBm per tone at tt (the record of `make two-tone`). At ss_cold they give -3.77 dBm at -40 dBm per tone (`make tone-records`) and -1.99 dBm at -30 dBm per tone (`signoff sim records/two_tone.toml two_tone --corner ss_cold --at pin_dbm=-30 --samples 0`), so the two-tone intercept there depends on the level and lies up to 1.5 dB below the single tones. The -40 dBm run at ss_cold gave the same figure with the deck's tolerances tightened to reltol 1e-6, vntol 1e-10 and abstol 1e-15.
 
 The table below holds the figures that the model bench printed in the corners run of the figures table.
 
