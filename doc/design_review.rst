@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The circuit fault gave MB the wrong finger count in lna_core's schematic and was caught by core_current. With the core drawn, every bench simulates the extracted layout, so that slip no longer moves any figure.
      - test gap
      - The same patch is now planted against signoff/lna_core.toml, where LVS catches the schematic that no longer matches its layout. A second circuit fault, the buffer sink MS drawn with twice its fingers in lna_buffer's schematic, is caught by buffer_current. A layout fault (the M2 and M3 finger pattern off by one group) is caught by LVS. The fault meant to move a model figure through lg_iip3 (MS drawn with MB's 8 fingers) takes it only to -5.91 dBm at ss_cold, so it is planted and listed as a miss (design notes). The model fault is coil_q, see R17.
-     - The faults check of both configurations, with sink_mirror_one in signoff/pending.
+     - The faults check of both configurations. sink_mirror_one was a listed miss until the tones' reduction was settled (R30), under which it fails lg_iip3 at ss_cold by 0.005 dB.
    * - R17
      - The model composed lna_core and lna_buffer from their simulated port admittances and noise correlations and solved the same network as the transistor benches, so it agreed to 0.0002 dB by construction, no slip inside a leaf cell could move model_gain, and it could not say which element sets a figure.
      - blocks the model's purpose and the model fault
@@ -192,3 +192,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - test gap
      - Differences are printed, never refused. The span is fixed at 0.1 to 10 GHz. The gate estimate is derived from its equation, and the drain tank's peak is printed as the check of the stated Ld.
      - The fault ld_short caught by a failing row, and hg_drain_peak_ghz in the datasheet's model table.
+   * - R30
+     - The reduction of the 60 ns tones spread by 0.2 dB: the shipped regression on the gate-bias offset gave -1.82 dBm (ss_hot) and -1.79 dBm (tt), the mean of the windows -2.02 and -2.02, the last window -2.04 and -2.04, and the offset rose by about 0.3 uV a window. sink_mirror_one's -5.91 dBm lay inside the spread.
+     - risks lg_iip3
+     - The three reductions are kept by name and compared with long tones of 840 ns at tt (at the bench's tolerances and at reltol 1e-6) and with two tones at ss_cold with and without sink_mirror_one. The last window agreed best and is the bench's reduction. The remaining spread is stated in the datasheet as the intercept's uncertainty.
+     - ``make tone-records`` (doc/records/tones.txt) and tests/test_tones.py. The known-answer cases of the mean and the last window with the gain tied to an undecayed offset are listed misses in signoff/pending.
+   * - P9
+     - A 400 ns tone is 2.9 time constants of the 140 ns gate feed, near reltol at 0.2 dB of intercept, and two levels fit a1 and a3 exactly, so it cannot decide the reduction.
+     - test gap
+     - Known-answer pytest cases for each reduction (a synthetic cubic with a decaying offset and the drift seen), long tones of 840 ns at three levels as a record, and two tones at ss_cold with and without sink_mirror_one. No reduction was chosen for catching the fault.
+     - tests/test_tones.py and ``make tone-records``.

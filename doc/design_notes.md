@@ -109,3 +109,21 @@ An ngspice trap met on the way: after two `ac` analyses in one control block, th
 ## Ld stated, not derived from the drain tank
 
 The model states the top level's design values, so that a slip in `spice/safegain.spice` parts the transistors from it. Deriving Ld from the drain tank's resonance at 2.44 GHz with the drain capacitance fitted at each corner was tried first, in runs of the model without its tones on the extracted core at the five corners. It gave 5.68 nH at tt, 5.27 nH at ss_hot, 5.30 nH at ss_cold and 6.09 nH at ff_cold and ss_hot_rc_low, and a model with that coil read 0.68 dB above the transistors at 2.44 GHz at ss_hot (1.52 dB at the band's worst point). The coil is one part for every corner, while the drain capacitance moves with the corner's MIM and device spread, so a per-corner derivation models a retuned amplifier. The design's 6 nH also does not centre the tank at tt, where the drain impedance peaks at 2.375 GHz, since Ct, Ld and Rq were swept for gain and noise figure together (see the notes above on the drain tank and the floorplan's wire loads). The model therefore states Ld as designed, and the bench prints the drain node's peak as the tank's check. With Ld typed 5 nH in the netlist (the fault ld_short), the model bench at tt read 0.65 dB of high-gain error at 2.44 GHz against row model_gain's 0.5 dB, and with the route to lna_decap typed 0.4 nH in place of 0.2 nH it read 1.97 dB of low-gain error, which row lg_model_error catches.
+
+## Reduction of the single tones
+
+The model bench regressed each window's phasor on the mean voltage across Rg and kept the phasor at zero voltage, which assumes that the gain follows the gate's offset alone. The mean of the windows and the last window read the intercept about 0.2 dB lower, so long tones and two tones were run to choose between them (`make tone-records`, doc/records/tones.txt, lna_core extracted). Every figure below is the intercept from the tones alone unless the model's a1 is named.
+
+With the bench's reltol of 1e-5 the offset across Rg did not decay. It rose by about 0.3 uV a window through the first 60 ns and settled at 12.9 to 15.2 uV in 840 ns runs at -48, -42 and -36 dBm at tt, although the models give the gate no conduction path and a 90 ns run without a tone, made beside the record, stayed at zero. With reltol 1e-6, vntol 1e-10 and abstol 1e-15 the same tones averaged -0.6 to -2.8 uV over 24 to 60 ns and settled at 0.03 to 0.46 uV, so the walk belongs to the integration. Along a whole run with the bench's tolerances the phasor followed the offset at about 6 ppm per uV.
+
+The tight long tones gave -1.83 dBm over 700 to 840 ns. The first 60 ns of the bench's tones at the same levels gave -1.71 dBm by the regression, -1.89 dBm by the mean and -1.89 dBm by the last window. Against the settled phasors of the tight runs the last window read +3.9, +2.6 and -1.3 ppm at -48, -42 and -36 dBm, the mean -2.4, -4.6 and -8.6 ppm, and the regression -18.0, -18.1 and -9.9 ppm. The regression's step between the levels is what moves a3, and it comes from a walk that moves the gain by more than the offset across Rg explains. The long tones with the bench's tolerances settled at -1.87 dBm, close to the mean and the last window.
+
+Two tones 1 MHz apart at ss_cold gave -3.77 dBm at -40 dBm per tone, and the same within 0.02 dB with reltol 1e-6, vntol 1e-10 and abstol 1e-15, and -1.99 dBm at -30 dBm per tone. The last two runs were made beside the record. The IM3 products rose by 26.4 dB over those 10 dB, so at ss_cold the two-tone intercept depends on the level, unlike tt. With all five levels and the model's a1 the bench's tones give -2.09 dBm (regression), -2.25 dBm (mean) and -2.26 dBm (last) at ss_cold, and -1.69, -1.92 and -1.93 dBm at tt.
+
+The last window agrees best with both sets of records and is now the bench's reduction. The runs of the record were made while the regression was still the default, so the lg_iip3_dbm that the model bench printed there is the regression's. It reads 0.24 dB (tt) and 0.17 dB (ss_cold) lower than the regression. The synthetic tones of the tests tie the gain to the gate's offset, so there only the regression returns the known intercept, and the cases of the mean and the last window are listed misses.
+
+With the planted fault sink_mirror_one at ss_cold the bench's tones give -5.91 dBm by the regression, -6.00 dBm by the mean and -6.01 dBm by the last window with the model's a1, and two tones at -40 dBm per tone give -5.76 dBm. Under the last window the fault therefore takes lg_iip3 below -6 dBm at ss_cold by 0.006 dB. Those runs used the model of the time and tones at 2 ps. With the element model described by its drawn parts and the tones at 4 ps, the model bench on a patched copy read -5.96 dBm at ss_cold by the regression and -6.005 dBm by the last window, with a3_top_change at 0.092, so the fault is caught by a margin of 0.005 dB and its row has left the pending list. The reduction was chosen from the long tones and the two tones before the faulted runs ended.
+
+## Tone step of 4 ps
+
+Every fault on lg_iip3 reruns the model bench's five tones at five corners, and the tones at a fixed 2 ps step took about 6 of the bench's 7 minutes at a corner. The same five tones at tt were rerun by hand at a 4 ps step (102 steps a period), with the regression as the reduction. ngspice took 15009 time points in place of 30008 and about half the time, the intercept from the tones alone moved from -1.698 to -1.741 dBm, a1 by 0.1 % and a3 by 1.1 %, and the change of a3 without the top level from 2.5 to 1.5 %. The bench now steps its tones by 4 ps. The records of `make tone-records` were made at 2 ps.
