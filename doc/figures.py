@@ -56,7 +56,7 @@ NOISE_SHARES = (
     ("load", "Rq and Ld"),
     ("rgate", "0.8 ohm gate estimate"),
     ("ls", "Ls"),
-    ("gate", "Rg and M1's induced gate noise"),
+    ("gate", "Rg, MB and M1's induced gate noise"),
     ("mixer", "mixer's 500 ohm"),
     ("cascode_gates", "R2, R3 and the mode inverters"),
     ("supply", "lna_decap's damping"),
@@ -309,6 +309,9 @@ def number(value):
         return ""
     if value == 0:
         return "0"
+    # three significant figures, and a power of ten below 1e-3, where four decimals would read 0.0000
+    if abs(value) < 1e-3:
+        return f"{value:.2e}"
     digits = max(0, 3 - int(math.floor(math.log10(abs(value)))) - 1)
     return f"{value:.{min(digits, 4)}f}"
 

@@ -350,13 +350,17 @@ def test_function_fails_when_window_is_outside(tmp_path, monkeypatch, capsys):
     assert_failed(*run(FUNCTION_OPTIONS, tmp_path, monkeypatch, capsys))
 
 
-@pytest.mark.parametrize("option, value", [("--hg-window-ns", "25"), ("--lg-window-ns", "45"), ("--hg-window-ns", "0")])
-def test_function_fails_when_window_crosses_the_edge(tmp_path, monkeypatch, capsys, option, value):
+def assert_option_fails(tmp_path, monkeypatch, capsys, option, value):
     write_stimulus(tmp_path)
     write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
     argv = list(FUNCTION_OPTIONS)
     argv[argv.index(option) + 1] = value
     assert_failed(*run(argv, tmp_path, monkeypatch, capsys))
+
+
+@pytest.mark.parametrize("option, value", [("--hg-window-ns", "25"), ("--lg-window-ns", "45"), ("--hg-window-ns", "0")])
+def test_function_fails_when_window_crosses_the_edge(tmp_path, monkeypatch, capsys, option, value):
+    assert_option_fails(tmp_path, monkeypatch, capsys, option, value)
 
 
 def test_function_fails_on_silent_window(tmp_path, monkeypatch, capsys):
@@ -413,11 +417,7 @@ def test_function_needs_every_option(tmp_path, monkeypatch, capsys, dropped):
 
 @pytest.mark.parametrize("option, value", [("--hg-window-ns", "1_2"), ("--lg-window-ns", "2_0"), ("--final-periods", "2_0")])
 def test_function_options_are_plain_numbers(tmp_path, monkeypatch, capsys, option, value):
-    write_stimulus(tmp_path)
-    write_transient(tmp_path, 5.0, 0.5, 20e-9, 1.5e-9, 60e-9)
-    argv = list(FUNCTION_OPTIONS)
-    argv[argv.index(option) + 1] = value
-    assert_failed(*run(argv, tmp_path, monkeypatch, capsys))
+    assert_option_fails(tmp_path, monkeypatch, capsys, option, value)
 
 
 def test_unknown_bench(tmp_path, monkeypatch, capsys):

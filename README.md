@@ -49,29 +49,29 @@ The table below gives every row of the specification (`signoff/safegain.limits.t
 | Input reflection in high gain at the worst corner (stretch) | at most -10 (stretch) | -17.4 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
 | Input reflection in low gain at the worst corner (stretch) | at most -10 (stretch) | -11.6 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
 | Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | at least -8, at most -2 | -6.54 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | at least -6 | -2.09 | ss_cold | dBm | model, lna_core extracted | corners |
+| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | at least -6 | -2.21 | ss_cold | dBm | model, lna_core extracted | corners |
 | Stability factor mu in high gain, least value from 0.1 to 10 GHz | at least 1 | 1.10 | ss_hot_rc_low |  | transistors, lna_core extracted | corners |
 | Stability factor mu in low gain, least value from 0.1 to 10 GHz | at least 1 | 1.10 | ss_hot |  | transistors, lna_core extracted | corners |
 | Power in high gain, all supplies and the reference current (transistors) | at most 17, tt only | 6.87 | tt | mW | transistors, lna_core extracted | corners |
-| Supply current of the amplifier core in high gain | at most 3 | 2.62 | ff_cold | mA | transistors, lna_core extracted | corners |
+| Supply current of the amplifier core, in either gain mode | at most 3 | 2.62 | ff_cold | mA | transistors, lna_core extracted | corners |
 | Supply current of the output buffer in high gain | at most 1.5 | 1.22 | ss_hot_rc_low | mA | transistors, lna_core extracted | corners |
 | Current of the bias, reference included | at most 0.2 | 0.150 | tt | mA | transistors, lna_core extracted | corners |
 | Supply current of the amplifier core over 20 mismatch samples | at most 3 | 2.70 | tt sample 4 | mA | transistors, lna_core extracted | mismatch |
 | Low-gain voltage gain over 20 mismatch samples | at least -8, at most -2 | -5.91 | tt sample 19 | dB | transistors, lna_core extracted | mismatch |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | at most 0.5, tt only | 0.0279 | tt | dB | model, lna_core extracted | corners |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | at most 0.5, tt only | 0.0272 | tt | dB | model, lna_core extracted | corners |
 | Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | at least 12, tt only | 21.2 | tt | dB | transistors, lna_core extracted | corners |
 | Transient gain of a 2.44 GHz tone through the whole circuit in high gain | at least 12 | 19.3 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
 
 Runs:
 
-- corners: `signoff sim signoff/safegain.toml sp noise power function pin m1 model --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`
+- corners: `signoff sim signoff/safegain.toml sp noise power function pin m1 model model_fit --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`
 - mismatch: `signoff sim signoff/safegain.toml sp power --corner tt --samples 20`
 
 <!-- end of the results table -->
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins and the operating conditions, every figure with its least, typical and greatest value and its source, the gain step between the modes, the model with its own figures against the transistors, and the integration notes. It also defines the stability factor and the gate-resistance estimate that the noise figure includes.
 
-`make two-tone` runs two tones through the whole circuit in low gain and records the intercept beside the model's in doc/records/two_tone.txt. The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. No crossing misses a binding row. The stretch noise-figure row, which the specification sets at tt only, is missed at the two ff crossings at 85 C.
+`make two-tone` runs two tones through the whole circuit in low gain and records the intercept beside the model's in doc/records/two_tone.txt. `make tone-records` runs long single tones at tt and two tones at ss_cold with and without the planted fault sink_mirror_one, reduces the tones by each of the bench's reductions, and writes doc/records/tones.txt, from which the datasheet states the intercept's uncertainty. The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. No crossing misses a binding row. The stretch noise-figure row, which the specification sets at tt only, is missed at the two ff crossings at 85 C.
 
 `make views` writes Touchstone and noise files of both modes for system simulation into build/views/. The review of the plan and its cases are in [doc/design_review.rst](doc/design_review.rst), and the failures met during design are in [doc/design_notes.md](doc/design_notes.md).
 
@@ -84,7 +84,7 @@ make setup
 make
 ```
 
-`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and the core's GDS from its Magic script, runs the eight benches (sp, noise, power, function, pin, m1, model and model_fit) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 7.0 minutes of wall time and 9.3 minutes of CPU time (user plus system) on the 8-core build machine, which other jobs were sharing at the time, before model_fit was added (about 25 s more of CPU).
+`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and the core's GDS from its Magic script, runs the eight benches (sp, noise, power, function, pin, m1, model and model_fit) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 4.9 minutes of wall time and 7.9 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
 
 The Status column of that table reads "met" for a row whose bench simulated drawn cells only, from their extracted layouts, and "met on the schematic" for a row whose bench simulated at least one cell from its schematic. lna_core is drawn and always simulated from its extracted layout, while lna_match, lna_decap and lna_buffer are not drawn yet and enter as schematics. Every bench but m1, which holds lna_core alone, includes those three cells, so its rows read "met on the schematic", and the job ends with "Not a sign-off". Such a row holds for the circuit as simulated, with the estimated wire loads of the undrawn cells.
 
@@ -94,7 +94,7 @@ The Status column of that table reads "met" for a row whose bench simulated draw
 
 `signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with lna_core simulated from its extracted layout. `signoff run signoff/lna_core.toml` runs DRC, LVS and extraction of the drawn core and judges the core alone against `signoff/lna_core.limits.toml`. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
 
-At this revision `signoff run signoff/lna_core.toml` ends SIGNOFF PASS. `signoff run signoff/safegain.toml` ends SIGNOFF OPEN with one listed miss, the planted fault sink_mirror_one. That fault draws the buffer sink with MB's 8 fingers, and lg_iip3, the row that should catch it, still passes. Its reason is given in `signoff/pending`.
+At this revision both `signoff run signoff/lna_core.toml` and `signoff run signoff/safegain.toml` end SIGNOFF PASS in `.ci/run`, and every planted fault is caught, sink_mirror_one by 0.005 dB of lg_iip3 at ss_cold (design notes). `signoff/pending` holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
 
 safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD flow.
 
@@ -105,8 +105,8 @@ safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD
 | layout/ | `lna_core.tcl`, the Magic script of the drawn core, and `render.py`, which draws its PNG |
 | benches/ | Plain ngspice decks sharing `harness.spice`, which also sets the band and channel count for the decks and for `safegain.band`: sp, noise, power, function, pin, m1_dc, core, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
 | crossings/ | Configuration of the crossings run by `make crossings`, outside CI |
-| records/ | Configurations of `make views` and `make two-tone`, outside CI |
-| safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data, the model (`model.py`) and its bench (`modelbench.py`), the view writer and the two-tone reduction |
+| records/ | Configurations of `make views`, `make two-tone` and `make tone-records`, outside CI |
+| safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data, the model (`model.py`) and its bench (`modelbench.py`), the tone reductions (`tones.py`), the view writer and the two-tone reduction |
 | tests/ | pytest, its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | Configurations, the copies of the locked limits, pending list |
 | doc/ | Datasheet, review table, design notes, records, plots and their script |

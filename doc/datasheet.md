@@ -58,30 +58,39 @@ Every figure is untrimmed, because the IP has no trim. This includes the step be
 | Input reflection in high gain at the worst corner (stretch) | -27.1 | -23.6 to -21.8 | -17.4 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Input reflection in low gain at the worst corner (stretch) | -18.8 | -16.6 to -13.5 | -11.6 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | -6.54 | -5.41 to -5.29 | -3.78 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | -2.09 | -1.69 | -1.19 | at least -6 | dBm | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | -2.21 | -1.85 | -1.38 | at least -6 | dBm | model, from block runs of the extracted core and the schematic cells at each corner | corners |
 | Stability factor mu in high gain, least value from 0.1 to 10 GHz | 1.10 | 1.11 | 1.11 | at least 1 |  | transistors, lna_core extracted, other cells schematic | corners |
 | Stability factor mu in low gain, least value from 0.1 to 10 GHz | 1.10 | 1.11 | 1.12 | at least 1 |  | transistors, lna_core extracted, other cells schematic | corners |
 | Power in high gain, all supplies and the reference current (transistors) | 6.87 | 6.87 | 6.87 | at most 17, tt only | mW | transistors, lna_core extracted, other cells schematic | corners |
-| Supply current of the amplifier core in high gain | 2.31 | 2.46 to 2.53 | 2.62 | at most 3 | mA | transistors, lna_core extracted, other cells schematic | corners |
+| Supply current of the amplifier core, in either gain mode | 2.31 | 2.46 to 2.53 | 2.62 | at most 3 | mA | transistors, lna_core extracted, other cells schematic | corners |
 | Supply current of the output buffer in high gain | 1.18 | 1.21 | 1.22 | at most 1.5 | mA | transistors, lna_core extracted, other cells schematic | corners |
 | Current of the bias, reference included | 0.150 | 0.150 | 0.150 | at most 0.2 | mA | transistors, lna_core extracted, other cells schematic | corners |
 | Supply current of the amplifier core over 20 mismatch samples | 2.28 |  | 2.70 | at most 3 | mA | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
 | Low-gain voltage gain over 20 mismatch samples | -5.91 |  | -4.70 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0279 | 0.0279 | 0.0279 | at most 0.5, tt only | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0272 | 0.0272 | 0.0272 | at most 0.5, tt only | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
 | Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | 21.2 | 21.2 | 21.2 | at least 12, tt only | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Transient gain of a 2.44 GHz tone through the whole circuit in high gain | 19.3 | 21.2 | 21.8 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Transient gain in low gain, judged after the mode pin has risen | -6.45 | -5.30 | -3.80 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Settling of the low-gain output to 0.1 dB after the mode pin rises | 53.3 | 65.2 | 80.3 | at most 150 | ns | transistors, lna_core extracted, other cells schematic | corners |
 | Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.14 | 2.14 | 2.14 | at most 2.3, tt only |  | transistors, lna_core extracted, other cells schematic | corners |
 | Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.05 | 2.14 | 2.25 | at most 2.5 |  | transistors, lna_core extracted, other cells schematic | corners |
-| Relative change of the low-gain cubic coefficient when the highest tone level is left out of the fit | 0.0131 | 0.0255 | 0.0587 | at most 0.1 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Shift of the low-gain gain with the mode pin driven from the other end of the supply range | 0.0006 | 0.0012 to 0.0016 | 0.0025 | at most 0.2 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Relative change of the low-gain cubic coefficient when the highest tone level is left out of the fit | 0.0022 | 0.0022 | 0.0175 | at most 0.1 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model low-gain gain at 2.44 GHz against the linear term of the tones, absolute difference | 0.0137 | 0.0210 | 0.0303 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0184 | 0.0272 | 0.0366 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model low-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0097 | 0.0171 | 0.0262 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model high-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0769 | 0.105 | 0.140 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model low-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0848 | 0.114 | 0.152 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Part of lna_core's admittance data that its elements leave unexplained, worse gain mode | 2.82e-04 | 3.04e-04 | 3.58e-04 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Part of lna_buffer's admittance data that its elements leave unexplained, worse gain mode | 4.19e-05 | 4.60e-05 | 6.73e-05 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Part of lna_match's admittance data that its elements leave unexplained | 1.43e-11 | 1.43e-11 | 1.50e-11 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Part of lna_decap's admittance data that its elements leave unexplained | 1.43e-11 | 1.43e-11 | 1.59e-11 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Shift of the low-gain gain with the mode pin driven from the other end of the supply range | 6.00e-04 | 0.0012 to 0.0016 | 0.0025 | at most 0.2 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Gate-referred third-order intercept of M1 in its cell under the cascode, least from 2.2 to 2.9 mA of bias | 0.618 | 0.729 | 0.872 | at least 0.5 | V | transistors, lna_core extracted, other cells schematic | corners |
 | Supply current of the drawn amplifier core alone, extracted, greater of the two gain modes | 2.31 | 2.46 to 2.53 | 2.62 | at most 3 | mA | transistors, lna_core extracted, alone | core |
 
 Runs:
 
-- corners: `signoff sim signoff/safegain.toml sp noise power function pin m1 model --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`
+- corners: `signoff sim signoff/safegain.toml sp noise power function pin m1 model model_fit --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`
 - mismatch: `signoff sim signoff/safegain.toml sp power --corner tt --samples 20`
 - core: `signoff sim signoff/lna_core.toml core --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`
 
@@ -134,17 +143,28 @@ The table below holds the figures that the model bench printed in the corners ru
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low | Unit |
 |---|---|---|---|---|---|---|
-| Low-gain IIP3 | -1.69 | -2.09 | -1.81 | -1.19 | -1.85 | dBm |
+| Low-gain IIP3 | -1.85 | -2.21 | -1.99 | -1.38 | -2.03 | dBm |
+| Low-gain IIP3 from the tones alone | -1.86 | -2.22 | -2.01 | -1.39 | -2.04 | dBm |
+| Change of a3 without the top level | 0.0022 | 0.0072 | 0.0175 | 0.0086 | 0.0113 |  |
+| Low-gain gain, model against the tones' linear term | 0.0210 | 0.0268 | 0.0303 | 0.0137 | 0.0258 | dB |
 | High gain at 2.44 GHz | 21.2 | 21.6 | 19.9 | 21.8 | 19.3 | dB |
-| High gain, model against transistors | 0.0279 | 0.0285 | 0.0255 | 0.0287 | 0.0258 | dB |
-| Low gain at 2.44 GHz | -5.32 | -3.82 | -5.27 | -5.16 | -6.47 | dB |
-| High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate | 3.18 | 2.53 | 4.06 | 2.33 | 4.08 | dB |
-| High-gain NF at 2.44 GHz, without it | 3.10 | 2.46 | 3.97 | 2.26 | 3.99 | dB |
-| High-gain NF, model against transistors | 0.0019 | 0.0020 | 0.0033 | 0.0011 | 0.0026 | dB |
-| Change of a3 without the top level | 0.0255 | 0.0587 | 0.0230 | 0.0131 | 0.0312 |  |
-| Low-gain IIP3 from the tones alone | -1.70 | -2.11 | -1.82 | -1.20 | -1.86 | dBm |
-| High gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0503 | 0.0456 | 0.0458 | 0.0498 | 0.0554 | dB |
-| Low gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0216 | 0.0329 | 0.0222 | 0.0193 | 0.0157 | dB |
+| High gain, model against transistors | 0.0272 | 0.0317 | 0.0366 | 0.0184 | 0.0329 | dB |
+| High gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0290 | 0.0328 | 0.0376 | 0.0206 | 0.0369 | dB |
+| High gain, model against transistors, worst over 0.1 to 10 GHz | 0.105 | 0.135 | 0.135 | 0.0769 | 0.140 | dB |
+| Where that worst high-gain difference lies | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | GHz |
+| Low gain at 2.44 GHz | -5.32 | -3.82 | -5.26 | -5.16 | -6.46 | dB |
+| Low gain, model against transistors | 0.0171 | 0.0223 | 0.0262 | 0.0097 | 0.0222 | dB |
+| Low gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0202 | 0.0258 | 0.0302 | 0.0119 | 0.0259 | dB |
+| Low gain, model against transistors, worst over 0.1 to 10 GHz | 0.114 | 0.144 | 0.146 | 0.0848 | 0.152 | dB |
+| Where that worst low-gain difference lies | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | GHz |
+| High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate | 3.17 | 2.52 | 4.05 | 2.32 | 4.07 | dB |
+| High-gain NF at 2.44 GHz, without it | 3.09 | 2.45 | 3.95 | 2.25 | 3.98 | dB |
+| High-gain NF, model against transistors | 0.0125 | 0.0128 | 0.0171 | 0.0087 | 0.0127 | dB |
+| Peak of the drain node's impedance in high gain | 2.38 | 2.29 | 2.29 | 2.46 | 2.46 | GHz |
+| lna_core admittance data left unexplained by its elements | 3.04e-04 | 3.13e-04 | 3.21e-04 | 2.82e-04 | 3.58e-04 |  |
+| lna_buffer admittance data left unexplained by its elements | 4.60e-05 | 5.34e-05 | 5.33e-05 | 4.19e-05 | 6.73e-05 |  |
+| lna_match admittance data left unexplained by its elements | 1.43e-11 | 1.45e-11 | 1.45e-11 | 1.50e-11 | 1.50e-11 |  |
+| lna_decap admittance data left unexplained by its elements | 1.43e-11 | 1.59e-11 | 1.59e-11 | 1.53e-11 | 1.52e-11 |  |
 
 <!-- end of the model table -->
 
@@ -154,15 +174,16 @@ The high-gain noise figure's excess (F - 1) at 2.44 GHz divides among the model'
 
 | Source | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| M1 channel | 41.4 % | 39.4 % | 40.7 % | 39.9 % | 41.1 % |
-| Lg | 28.8 % | 31.4 % | 24.6 % | 33.4 % | 23.4 % |
-| M2 through node x | 11.0 % | 11.3 % | 13.5 % | 9.0 % | 13.3 % |
+| M1 channel | 41.4 % | 39.4 % | 40.7 % | 39.8 % | 41.1 % |
+| Lg | 28.9 % | 31.6 % | 24.8 % | 33.5 % | 23.5 % |
+| M2 through node x | 11.0 % | 11.4 % | 13.5 % | 8.9 % | 13.3 % |
 | buffer (MF, MS and the vdd_buf damping) | 7.8 % | 7.2 % | 10.6 % | 6.3 % | 10.5 % |
-| Rq and Ld | 6.6 % | 6.1 % | 6.7 % | 6.5 % | 7.9 % |
+| Rq and Ld | 6.7 % | 6.1 % | 6.8 % | 6.5 % | 7.9 % |
 | 0.8 ohm gate estimate | 2.0 % | 2.2 % | 1.7 % | 2.3 % | 1.6 % |
 | Ls | 1.0 % | 1.1 % | 0.9 % | 1.2 % | 0.9 % |
-| Rg and M1's induced gate noise | 1.0 % | 1.0 % | 0.8 % | 1.3 % | 0.9 % |
+| Rg, MB and M1's induced gate noise | 0.8 % | 0.8 % | 0.6 % | 1.1 % | 0.8 % |
 | mixer's 500 ohm | 0.3 % | 0.3 % | 0.5 % | 0.2 % | 0.5 % |
+| R2, R3 and the mode inverters | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 | lna_decap's damping | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 
 <!-- end of the noise table -->
@@ -175,61 +196,117 @@ The fitted elements of both modes at tt and ss_hot, from the same runs, are list
 |---|---|---|---|---|---|---|---|
 | lna_match | cdc | Cdc | 4.05 | 4.05 | 4.55 | 4.55 | pF |
 | lna_match | c1 | C1 | 459 | 459 | 518 | 518 | fF |
+| lna_core | mb | MB, the mirror diode | 1.88 | 1.88 | 1.68 | 1.68 | mS |
+| lna_core | cb | Cb and MB's gate | 886 | 886 | 988 | 988 | fF |
+| lna_core | rg | Rg, from the bias line to the gate | 0.0319 | 0.0312 | 0.0270 | 0.0263 | mS |
+| lna_core | cgb | across Rg | 2.29 | 2.33 | 2.27 | 2.31 | fF |
+| lna_core | gg | Rg's loss to the substrate, seen at the gate | 0.0082 | 0.0109 | 0.0079 | 0.0105 | mS |
 | lna_core | cgs | M1 gate to source, with Cex and the gate bus | 452 | 452 | 454 | 454 | fF |
 | lna_core | cgd | M1 gate to drain | 63.0 | 62.9 | 57.9 | 57.6 | fF |
-| lna_core | cg | gate to vss | 118 | 118 | 119 | 119 | fF |
-| lna_core | rg | Rg to the bias line | 0.0446 | 0.0446 | 0.0414 | 0.0414 | mS |
+| lna_core | cg | gate to vss | 115 | 115 | 116 | 116 | fF |
 | lna_core | m1_gm | M1 transconductance | 30.6 | 31.1 | 26.5 | 27.1 | mS |
-| lna_core | m1_gmb | M1 body transconductance | 7.12 | 7.25 | 6.10 | 6.24 | mS |
-| lna_core | m1_gds | M1 output conductance | 0.484 | 0.460 | 0.496 | 0.447 | mS |
-| lna_core | m1_cm | M1 transcapacitance, Cdg less Cgd | -132 | -132 | -132 | -132 | fF |
+| lna_core | m1_gmb | M1 body transconductance | 7.12 | 7.24 | 6.10 | 6.23 | mS |
+| lna_core | m1_gds | M1 output conductance | 0.484 | 0.466 | 0.497 | 0.451 | mS |
+| lna_core | m1_cm | M1 transcapacitance, Cdg less Cgd | 132 | 132 | 132 | 132 | fF |
 | lna_core | m1_cmb | M1 body transcapacitance | -20.0 | -20.0 | -16.9 | -16.9 | fF |
 | lna_core | m1_cgx | M1 gate charge set by its drain | -13.5 | -13.6 | -16.6 | -16.7 | fF |
-| lna_core | cs | source to vss | 186 | 186 | 204 | 204 | fF |
+| lna_core | cs | source to vss | 186 | 186 | 203 | 203 | fF |
 | lna_core | cxs | node x to the source | 61.8 | 61.8 | 61.6 | 61.7 | fF |
-| lna_core | cx | node x to vss | 312 | 414 | 358 | 459 | fF |
-| lna_core | cxd | node x to the drain | 23.1 | 23.5 | 23.0 | 23.3 | fF |
-| lna_core | cxv | node x to vdd | 55.6 | 43.5 | 55.3 | 47.7 | fF |
-| lna_core | m2_gm | M2 transconductance from its source, body included | 19.8 | 7.51 | 17.4 | 6.70 | mS |
-| lna_core | m2_gds | M2 output conductance | 1.48 | 0.676 | 1.07 | 0.510 | mS |
-| lna_core | m2_cm | M2 transcapacitance | -17.4 | -13.8 | -17.5 | -13.9 | fF |
-| lna_core | m2_vdd | M2 driven from vdd through R2 and C2 | -7.51 | -1.90 | -5.00 | -1.33 | fF |
-| lna_core | m3_gm | M3 transconductance from its source, body included | -0.0239 | 28.4 | -0.0169 | 25.5 | mS |
-| lna_core | m3_gds | M3 output conductance | 0.0285 | 2.78 | 0.0211 | 2.10 | mS |
-| lna_core | m3_cm | M3 transcapacitance | 0.0268 | -37.2 | -0.0002 | -42.9 | fF |
-| lna_core | cd | drain to vss | 66.7 | 63.2 | 71.5 | 66.2 | fF |
-| lna_core | ct | Ct and the drain's capacitance to vdd | 547 | 457 | 606 | 516 | fF |
-| lna_core | rq | Rq, with Rsh and Msh in low gain | 2.54 | 19.9 | 2.23 | 16.7 | mS |
-| lna_core | cv | Cv and the core's own capacitance on vdd | 3.99 | 4.01 | 4.45 | 4.46 | pF |
-| lna_core | r2 | R2 into C2, M2's gate filter | 0.168 | 1.33 | 0.145 | 0.983 | mS |
+| lna_core | cx | node x to vss | 199 | 208 | 247 | 254 | fF |
+| lna_core | cxd | node x to the drain | 22.4 | 22.5 | 22.4 | 22.5 | fF |
+| lna_core | cxv | node x to vdd | 53.2 | 54.1 | 53.2 | 53.8 | fF |
+| lna_core | m2_gm | M2 transconductance | 18.9 | 7.33 | 16.1 | 6.33 | mS |
+| lna_core | m2_gmb | M2 body transconductance | 1.61 | 0.586 | 1.85 | 0.682 | mS |
+| lna_core | m2_gds | M2 output conductance | 1.31 | 0.448 | 0.941 | 0.334 | mS |
+| lna_core | m2_cm | M2 transcapacitance, Cdg less Cgd | 14.3 | 11.3 | 14.5 | 11.4 | fF |
+| lna_core | m2_cmb | M2 body transcapacitance | -3.37 | -2.89 | -3.37 | -2.93 | fF |
+| lna_core | m2_cgx | M2 gate charge set by its drain | 1.41 | 1.55 | 0.851 | 1.19 | fF |
+| lna_core | c2s | M2 gate to source | 50.5 | 45.6 | 50.3 | 45.0 | fF |
+| lna_core | c2d | M2 gate to drain | 18.6 | 18.7 | 17.7 | 17.9 | fF |
+| lna_core | c2v | M2 gate wiring to vdd | 1.70 | 1.70 | 1.70 | 1.70 | fF |
+| lna_core | r2 | R2, M2's gate feed | 0.191 | 0.191 | 0.166 | 0.166 | mS |
+| lna_core | c2 | C2 and M2's gate wiring | 1.93 | 1.93 | 2.15 | 2.15 | pF |
+| lna_core | c3s | M3 gate to source | 68.3 | 183 | 66.2 | 181 | fF |
+| lna_core | c3d | M3 gate to drain | 74.5 | 79.3 | 72.4 | 76.2 | fF |
+| lna_core | c3x | M3 gate wiring to the drain | 8.71 | 8.71 | 8.71 | 8.71 | fF |
+| lna_core | c23 | between the cascode gates | 20.3 | 20.3 | 20.3 | 20.3 | fF |
+| lna_core | r3 | R3, M3's gate feed | 0.347 | 0.348 | 0.302 | 0.302 | mS |
+| lna_core | c3 | C3 and M3's gate wiring | 2.01 | 1.96 | 2.23 | 2.18 | pF |
+| lna_core | cd | drain to vss | 30.5 | 30.2 | 35.2 | 34.8 | fF |
+| lna_core | ct | Ct and the drain's capacitance to vdd | 438 | 438 | 491 | 491 | fF |
+| lna_core | rq | Rq | 2.42 | 2.42 | 2.08 | 2.08 | mS |
+| lna_core | rsh | Rsh units in parallel | 28.4 | 28.4 | 24.7 | 24.7 | mS |
+| lna_core | cshd | Msh drain to its source and well | 94.2 | 75.3 | 100 | 85.2 | fF |
+| lna_core | cshs | Rsh units and their wiring to vss | 8.77 | 8.77 | 9.54 | 9.54 | fF |
+| lna_core | csh | across the Rsh units | 1.40 | 1.40 | 1.40 | 1.40 | fF |
+| lna_core | cnv | Msh gate to its source and well | 122 | 116 | 118 | 111 | fF |
+| lna_core | cns | Msh gate to its drain | 18.6 | 134 | 19.6 | 137 | fF |
+| lna_core | inv1 | first mode inverter's drive to vss | 0.581 | 1.23 | 0.458 | 0.808 | mS |
+| lna_core | cn | nlg to vss | 6.14 | 5.67 | 6.23 | 5.85 | fF |
+| lna_core | inv2 | second mode inverter's drive to vdd | 1.23 | 1.16 | 0.803 | 0.914 | mS |
+| lna_core | inv2_gm | second mode inverter's gain | 2.17e-06 | 0.0012 | 2.27e-05 | 9.66e-04 | mS |
+| lna_core | cl | lgb to vss | 2.59 | 2.35 | 2.84 | 2.48 | fF |
+| lna_core | clv | lgb to vdd | 1.84 | 2.31 | 1.92 | 3.08 | fF |
+| lna_core | cln | second mode inverter's input to its output | 1.72 | 3.39 | 1.71 | 3.44 | fF |
+| lna_core | cv | Cv and the core's own capacitance on vdd | 3.91 | 3.91 | 4.37 | 4.37 | pF |
+| lna_core | m3_gm | M3 transconductance |  | 29.4 |  | 25.4 | mS |
+| lna_core | m3_gmb | M3 body transconductance |  | 2.34 |  | 2.73 | mS |
+| lna_core | m3_gds | M3 output conductance |  | 1.80 |  | 1.34 | mS |
+| lna_core | m3_cm | M3 transcapacitance, Cdg less Cgd |  | 45.3 |  | 45.7 | fF |
+| lna_core | m3_cmb | M3 body transcapacitance |  | -11.6 |  | -11.7 | fF |
+| lna_core | m3_cgx | M3 gate charge set by its drain |  | 6.19 |  | 4.76 | fF |
+| lna_core | msh_gm | Msh transconductance |  | 0.0361 |  | 0.0436 | mS |
+| lna_core | msh | Msh channel |  | 46.3 |  | 36.5 | mS |
+| lna_core | msh_cm | Msh transcapacitance, Cdg less Cgd |  | -19.4 |  | -23.2 | fF |
+| lna_core | msh_cgx | Msh gate charge set by its drain |  | 37.2 |  | 35.9 | fF |
 | lna_core | noise m1 | M1 channel, noise current density | 1016 | 1034 | 1099 | 1126 | pA^2/Hz |
-| lna_core | noise gate | Rg and M1's induced gate noise, noise current density | 0.657 | 0.657 | 0.722 | 0.722 | pA^2/Hz |
-| lna_core | noise m2 | M2 channel, noise current density | 465 | 154 | 496 | 178 | pA^2/Hz |
-| lna_core | noise m3 | M3 channel, noise current density | 0.0463 | 619 | 0.0419 | 715 | pA^2/Hz |
-| lna_core | noise load | Rq, with Rsh and Msh in low gain, noise current density | 42.3 | 314 | 44.2 | 314 | pA^2/Hz |
-| lna_core | noise r2 | R2, noise current density | 3.01 | 17.5 | 3.04 | 16.1 | pA^2/Hz |
-| lna_buffer | mf_cgs | MF gate to source | 59.9 | 60.0 | 59.5 | 59.6 | fF |
+| lna_core | noise gate | Rg and M1's induced gate noise, noise current density | 0.547 | 0.547 | 0.549 | 0.549 | pA^2/Hz |
+| lna_core | noise mirror | MB channel, noise current density | 61.6 | 61.6 | 68.7 | 68.7 | pA^2/Hz |
+| lna_core | noise m2 | M2 channel, noise current density | 464 | 153 | 495 | 178 | pA^2/Hz |
+| lna_core | noise load | Rq, noise current density | 40.2 | 40.2 | 41.1 | 41.1 | pA^2/Hz |
+| lna_core | noise shunt | Rsh, noise current density | 471 | 471 | 488 | 488 | pA^2/Hz |
+| lna_core | noise r2 | R2, noise current density | 3.18 | 3.16 | 3.29 | 3.27 | pA^2/Hz |
+| lna_core | noise r3 | R3, noise current density | 5.76 | 5.76 | 5.97 | 5.97 | pA^2/Hz |
+| lna_core | noise inv1 | first mode inverter, noise current density | 8.18 | 16.6 | 7.71 | 13.7 | pA^2/Hz |
+| lna_core | noise inv2 | second mode inverter, noise current density | 16.5 | 16.3 | 13.6 | 15.4 | pA^2/Hz |
+| lna_core | noise m3 | M3 channel, noise current density |  | 615 |  | 712 | pA^2/Hz |
+| lna_core | noise switch | Msh channel, noise current density |  | 653 |  | 615 | pA^2/Hz |
+| lna_buffer | mf_cgs | MF gate to source | 59.9 | 60.0 | 59.6 | 59.6 | fF |
 | lna_buffer | mf_cgd | MF gate to drain | 21.2 | 21.2 | 20.1 | 20.1 | fF |
 | lna_buffer | cin | MF gate to vss | 33.8 | 33.8 | 33.9 | 33.8 | fF |
 | lna_buffer | mf_gm | MF transconductance | 14.4 | 14.4 | 12.8 | 12.9 | mS |
-| lna_buffer | mf_gmb | MF body transconductance | 1.18 | 1.17 | 1.41 | 1.40 | mS |
-| lna_buffer | mf_gds | MF output conductance | 0.894 | 0.906 | 0.680 | 0.687 | mS |
-| lna_buffer | mf_cm | MF transcapacitance, Cdg less Cgd | -17.0 | -17.0 | -17.2 | -17.2 | fF |
-| lna_buffer | mf_cmb | MF body transcapacitance | -5.11 | -5.07 | -5.57 | -5.52 | fF |
-| lna_buffer | mf_cgx | MF gate charge set by its drain | 1.93 | 1.91 | 1.34 | 1.33 | fF |
+| lna_buffer | mf_gmb | MF body transconductance | 1.18 | 1.17 | 1.42 | 1.41 | mS |
+| lna_buffer | mf_gds | MF output conductance | 0.895 | 0.907 | 0.681 | 0.688 | mS |
+| lna_buffer | mf_cm | MF transcapacitance, Cdg less Cgd | 17.0 | 17.0 | 17.2 | 17.2 | fF |
+| lna_buffer | mf_cmb | MF body transcapacitance | -5.52 | -5.47 | -6.03 | -5.98 | fF |
+| lna_buffer | mf_cgx | MF gate charge set by its drain | 1.92 | 1.91 | 1.34 | 1.33 | fF |
 | lna_buffer | cout | Cout | 5.05 | 5.05 | 5.67 | 5.67 | pF |
-| lna_buffer | csrc | MF source to vss, the sink's drain included | 114 | 113 | 128 | 128 | fF |
-| lna_buffer | ms_gds | MS output conductance | 1.27 | 1.27 | 1.10 | 1.10 | mS |
-| lna_buffer | cdec | vdd_buf decoupling, capacitance over the band | 10.9 | 10.9 | 11.9 | 11.9 | pF |
-| lna_buffer | gdec | vdd_buf decoupling, damping conductance over the band | 59.4 | 59.4 | 52.4 | 52.4 | mS |
+| lna_buffer | csrc | MF source to vss, the sink's drain included | 33.6 | 33.3 | 43.6 | 43.1 | fF |
+| lna_buffer | ms_gm | MS transconductance | 14.7 | 14.7 | 13.2 | 13.2 | mS |
+| lna_buffer | ms_gds | MS output conductance | 0.226 | 0.225 | 0.232 | 0.230 | mS |
+| lna_buffer | ms_cm | MS transcapacitance, Cdg less Cgd | 0.126 | 0.168 | -6.15 | -6.10 | fF |
+| lna_buffer | ms_cgx | MS gate charge set by its drain | 54.1 | 54.0 | 59.6 | 59.5 | fF |
+| lna_buffer | ms_cgs | Cf and MS's gate to source | 360 | 360 | 379 | 379 | fF |
+| lna_buffer | ms_cgd | MS gate to drain | 84.9 | 84.8 | 89.3 | 89.2 | fF |
+| lna_buffer | rf | Rf, from the bias line to MS's gate | 0.0417 | 0.0417 | 0.0360 | 0.0360 | mS |
+| lna_buffer | cdecb | Cdecb, the direct vdd_buf decoupling | 10.1 | 10.1 | 11.4 | 11.4 | pF |
+| lna_buffer | cbd | Cbd, the damped vdd_buf decoupling | 20.2 | 20.2 | 22.7 | 22.7 | pF |
+| lna_buffer | rbd | Rbd units in parallel | 61.8 | 61.8 | 53.7 | 53.7 | mS |
+| lna_buffer | w_dmpb_vss | wiring from dmpb to vss | 7.48 | 7.48 | 8.92 | 8.92 | fF |
+| lna_buffer | w_iref_vss | wiring from iref to vss | 1.90 | 1.90 | 2.30 | 2.30 | fF |
 | lna_buffer | noise mf | MF channel, noise current density | 324 | 325 | 381 | 382 | pA^2/Hz |
-| lna_buffer | noise ms | MS channel and its gate filter, noise current density | 501 | 502 | 558 | 559 | pA^2/Hz |
+| lna_buffer | noise ms | MS channel, noise current density | 489 | 490 | 548 | 549 | pA^2/Hz |
 | lna_buffer | noise mf_gate | MF induced gate noise, noise current density | 0.0339 | 0.0338 | 0.0369 | 0.0368 | pA^2/Hz |
-| lna_buffer | noise decoupling | damping resistors of the vdd_buf decoupling, noise current density | 985 | 985 | 1037 | 1037 | pA^2/Hz |
-| lna_decap | cdecap | lna_decap, capacitance over the band | 41.1 | 41.1 | 45.6 | 45.6 | pF |
-| lna_decap | gdecap | lna_decap, damping conductance over the band | 121 | 121 | 106 | 106 | mS |
-| lna_core | m1_gamma | M1 drain-noise factor, density over 4kT gm | 2.01 | 2.00 | 2.10 | 2.10 |  |
-| lna_core | m2_gamma | M2 drain-noise factor, density over 4kT gm | 1.41 | 1.24 | 1.44 | 1.35 |  |
+| lna_buffer | noise rf | Rf, noise current density | 0.723 | 0.723 | 0.747 | 0.747 | pA^2/Hz |
+| lna_buffer | noise decoupling | Rbd, the vdd_buf damping, noise current density | 1025 | 1025 | 1062 | 1062 | pA^2/Hz |
+| lna_decap | cdd | lna_decap, direct bank | 40.0 | 40.0 | 44.9 | 44.9 | pF |
+| lna_decap | cdamp | lna_decap, damped bank | 60.0 | 60.0 | 67.3 | 67.3 | pF |
+| lna_decap | rdd | Rdd units in parallel | 124 | 124 | 107 | 107 | mS |
+| lna_decap | w_dmp_vss | wiring from dmp to vss | 15.0 | 15.0 | 17.8 | 17.8 | fF |
+| lna_core | m1_gamma | M1 drain-noise factor, density over 4kT gm | 2.01 | 2.01 | 2.10 | 2.10 |  |
+| lna_core | m2_gamma | M2 drain-noise factor, density over 4kT gm | 1.48 | 1.26 | 1.55 | 1.42 |  |
+
+Wiring couplings under 2 fF in every column are left out of this table.
 
 <!-- end of the element table -->
 
