@@ -108,7 +108,7 @@ An ngspice trap met on the way: after two `ac` analyses in one control block, th
 
 ## Ld stated, not derived from the drain tank
 
-The model states the top level's design values, so that a slip in `spice/safegain.spice` parts the transistors from it. Deriving Ld from the drain tank's resonance at 2.44 GHz with the drain capacitance fitted at each corner was tried first, in runs of the model without its tones on the extracted core at the five corners. It gave 5.68 nH at tt, 5.27 nH at ss_hot, 5.30 nH at ss_cold and 6.09 nH at ff_cold and ss_hot_rc_low, and a model with that coil read 0.68 dB above the transistors at 2.44 GHz at ss_hot (1.52 dB at the band's worst point). The coil is one part for every corner, while the drain capacitance moves with the corner's MIM and device spread, so a per-corner derivation models a retuned amplifier. The design's 6 nH also does not centre the tank at tt, where the drain impedance peaks at 2.375 GHz, since Ct, Ld and Rq were swept for gain and noise figure together (see the notes above on the drain tank and the floorplan's wire loads). The model therefore states Ld as designed, and the bench prints the drain node's peak as the tank's check. With Ld typed 5 nH in the netlist (the fault ld_short), the model bench at tt read 0.65 dB of high-gain error at 2.44 GHz against row model_gain's 0.5 dB, and with the route to lna_decap typed 0.4 nH in place of 0.2 nH it read 1.97 dB of low-gain error, which row lg_model_error catches.
+The model states the top level's design values, so that a slip in `spice/safegain.spice` parts the transistors from it. Deriving Ld from the drain tank's resonance at 2.44 GHz with the drain capacitance fitted at each corner was tried first, in runs of the model without its tones on the extracted core at the five corners. It gave 5.68 nH at tt, 5.27 nH at ss_hot, 5.30 nH at ss_cold and 6.09 nH at ff_cold and ss_hot_rc_low, and a model with that coil read 0.68 dB above the transistors at 2.44 GHz at ss_hot (1.52 dB at the band's worst point). The coil is one part for every corner, while the drain capacitance moves with the corner's MIM and device spread, so a per-corner derivation models a retuned amplifier. The design's 6 nH also does not centre the tank at tt, where the drain impedance peaks at 2.375 GHz, since Ct, Ld and Rq were swept for gain and noise figure together (see the notes above on the drain tank and the floorplan's wire loads). The model therefore states Ld as designed, and the bench prints the drain node's peak as the tank's check. With Ld typed 5 nH in the netlist (the fault ld_short), the model bench at tt read 0.67 dB of high-gain error at 2.44 GHz against row model_gain's 0.5 dB in the faults check of `.ci/run`, and with the route to lna_decap typed 0.4 nH in place of 0.2 nH it read 1.97 dB of low-gain error, which row lg_model_error catches.
 
 ## Reduction of the single tones
 
