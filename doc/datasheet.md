@@ -131,7 +131,7 @@ The pi network (lna_match's elements, Lg and the gate route) is a cascade of sci
 
 Ls with the source strap, Ld, the drain route, the route to lna_decap, both supply feeds and the mixer load complete the circuit.
 
-The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs, and bench `model_fit` does the same without the tones. An operating point of the whole circuit in each mode gives the node voltages. ac runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with every inner node of the element list held as a port, give the cells' admittances at 13 points from 2.3 to 2.6 GHz and at 41 points from 0.1 to 10 GHz, and noise runs give their noise correlations at the 13 band points. Linear least squares then fit each element as one constant over all 54 points, each frequency weighing alike, and each noise density over the band. The part of each cell's admittance data that its elements leave unexplained is printed as `core_residual`, `buffer_residual`, `match_residual` and `decap_residual` and held to 1e-3 at every corner by the rows core_fit, buffer_fit, match_fit and decap_fit, so that a cell changed beyond its elements fails a named row. The bench also runs the whole circuit in ac over the band and over 0.1 to 10 GHz, and in noise over the band, to compare the model with the transistors. The gain error of both modes at 2.44 GHz is held to the specification's 0.5 dB at every corner by rows hg_model_error and lg_model_error, and the worst error over 0.1 to 10 GHz by rows hg_model_span and lg_model_span. The model refuses frequencies outside 0.1 to 10 GHz, the span over which it is judged. The bench runs its decks one after another, so one sign-off job is one ngspice thread. It takes about 8 minutes of CPU at a corner with lna_core extracted, most of it in the five tones, and model_fit about 25 seconds (model and model_fit at tt, core extracted).
+The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs, and bench `model_fit` does the same without the tones. An operating point of the whole circuit in each mode gives the node voltages. ac runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with every inner node of the element list held as a port, give the cells' admittances at 13 points from 2.3 to 2.6 GHz and at 41 points from 0.1 to 10 GHz, and noise runs give their noise correlations at the 13 band points. Linear least squares then fit each element as one constant over all 54 points, each frequency weighing alike, and each noise density over the band. The part of each cell's admittance data that its elements leave unexplained is printed as `core_residual`, `buffer_residual`, `match_residual` and `decap_residual` and held to 1e-3 at every corner by the rows core_fit, buffer_fit, match_fit and decap_fit, so that a cell changed beyond its elements fails a named row. The bench also runs the whole circuit in ac over the band and over 0.1 to 10 GHz, and in noise over the band, to compare the model with the transistors. The gain error of both modes at 2.44 GHz is held to the specification's 0.5 dB at every corner by rows hg_model_error and lg_model_error, and the worst error over 0.1 to 10 GHz by rows hg_model_span and lg_model_span. The model refuses frequencies outside 0.1 to 10 GHz, the span over which it is judged. The bench runs its decks one after another, so one sign-off job is one ngspice thread. It takes about 4 minutes of CPU at a corner with lna_core extracted, most of it in the five tones, and model_fit about 25 seconds (model and model_fit at the five corners, core extracted, tones at 4 ps).
 
 The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 4 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and the last whole window (52.7 to 56.8 ns) is kept as the tone's settled phasor. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz. Because a1 comes from the model and a3 from the tones, the model's low-gain gain is held against the tones' own linear term to 0.5 dB at every corner by row lg_a1_agreement.
 
