@@ -43,6 +43,10 @@ class Windows:
         phasor_step = np.linalg.lstsq(design.astype(complex), self.phasors, rcond=None)[0][1]
         return float(offset_step), phasor_step
 
+    def rfout_drift(self):
+        """Change per window of rfout's phasor, relative to its mean."""
+        return abs(self.drift()[1][0]) / abs(self.phasors[:, 0].mean())
+
 
 def tone_windows(path, start=SETTLED_TIME, stop=None):
     """Windows from start up to stop, by default up to the last time in the file."""
@@ -159,10 +163,9 @@ def tone_files(folders):
 
 
 def drift_words(windows):
-    offset_step, phasor_step = windows.drift()
-    relative = abs(phasor_step[0]) / abs(windows.phasors[:, 0].mean())
+    offset_step, _ = windows.drift()
     return (f"offset {np.mean(windows.offsets) * 1e6:.3f} uV, moving {offset_step * 1e6:+.3f} uV a window,"
-            f" rfout moving {relative:.2e} a window")
+            f" rfout moving {windows.rfout_drift():.2e} a window")
 
 
 def model_gain_db(path):
@@ -224,11 +227,11 @@ def long_tone(stop, settled, options=None):
     early, late = tone_windows(path, SETTLED_TIME, STOP_TIME), tone_windows(path, settled)
     figures = []
     for label, windows in (("early", early), ("settled", late)):
-        offset_step, phasor_step = windows.drift()
+        offset_step, _ = windows.drift()
         figures += [
             (f"{label}_offset_uv", float(np.mean(windows.offsets)) * 1e6),
             (f"{label}_offset_step_uv", offset_step * 1e6),
-            (f"{label}_drift_ppm", abs(phasor_step[0]) / abs(windows.phasors[:, 0].mean()) * 1e6),
+            (f"{label}_drift_ppm", windows.rfout_drift() * 1e6),
         ]
     figures.append(("settled_gain_db", tran.gain_db(settle(late, "mean")[0], level)))
     return figure_lines(figures, ".6g")
