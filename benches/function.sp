@@ -16,7 +16,7 @@ rmix rfout 0 500
 vmode mode 0 pulse(0 {vdd} {edge_ns*1e-9} 1n 1n 1 2)
 rmode mode low_gain 100
 
-xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
+xdut rfin rfout low_gain enable iref vdd vdd_buf 0 safegain
 
 .control
 set num_threads=1

@@ -15,6 +15,10 @@ lvdd vdd_ext vdd 1n
 vbuf vdd_buf_ext 0 {vdd}
 lbuf vdd_buf_ext vdd_buf 1n
 
+* enable held high by a driver with a supply and resistance of its own
+venable enable_drive 0 {vdd}
+renable enable_drive enable 100
+
 * reference current
 vref vref 0 {vdd}
 iref vref iref 150u

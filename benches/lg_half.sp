@@ -9,7 +9,7 @@ vmode low_gain 0 {vdd}
 
 * top level without lna_decap
 xmatch rfin in 0 lna_match
-xamp in rfout low_gain iref vdd vdd_buf 0 safegain_amp
+xamp in rfout low_gain enable iref vdd vdd_buf 0 safegain_amp
 
 * half of lna_decap
 xcdec vdd 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11

@@ -6,7 +6,10 @@ vref vref 0 {vdd}
 iref vref iref 150u
 vgate gate 0 0.7
 
-xcore gate 0 drain iref 0 vdd 0 lna_core
+venable enable_drive 0 {vdd}
+renable enable_drive enable 100
+
+xcore gate 0 drain iref 0 enable vdd 0 lna_core
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ rmix rfout 0 500
 
 vmode low_gain 0 0
 
-xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
+xdut rfin rfout low_gain enable iref vdd vdd_buf 0 safegain
 
 * klu breaks .noise
 .options sparse

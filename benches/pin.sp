@@ -8,7 +8,7 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .param other=0
 vmode low_gain 0 {vdd + other*(3.6 - 2*vdd)}
 
-xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
+xdut rfin rfout low_gain enable iref vdd vdd_buf 0 safegain
 
 .control
 set num_threads=1

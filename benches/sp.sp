@@ -15,7 +15,7 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 vmode low_gain 0 {vdd*mode}
 .param mode=0
 
-xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
+xdut rfin rfout low_gain enable iref vdd vdd_buf 0 safegain
 
 * chip pad and ESD capacitance
 * cpad_c1 lies across C1 of lna_match and takes pad_cap out of it in the small-signal runs.

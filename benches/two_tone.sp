@@ -13,7 +13,7 @@ rmix rfout 0 500
 
 vmode low_gain 0 {vdd}
 
-xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
+xdut rfin rfout low_gain enable iref vdd vdd_buf 0 safegain
 
 * tight tolerances, because the default reltol of 1e-3 moved the IM3 products by up to 0.4 dB
 * at -40 dBm and 1.8 dB at -50 dBm

@@ -17,7 +17,7 @@ rquiet rfout 0 500 noisy=0
 vmode low_gain 0 {vdd*mode}
 .param mode=0
 
-xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
+xdut rfin rfout low_gain enable iref vdd vdd_buf 0 safegain
 
 * klu breaks .noise
 .options sparse

@@ -299,7 +299,7 @@ def core_topology(mode):
     ) if low else ()
     return Topology(
         "lna_core",
-        ("gate", "source", "x", "drain", "vdd", "g2", "g3", "shd", "nlg", "lgb", "iref"),
+        ("gate", "source", "x", "drain", "vdd", "g2", "g3", "shd", "nlg", "lgb", "iref", "arm"),
         (
             # bias
             Element("mb", "G", ("iref", "vss"), "MB, the mirror diode"),
@@ -355,6 +355,8 @@ def core_topology(mode):
             Element("cln", "C", ("lgb", "nlg"), "second mode inverter's input to its output"),
 
             Element("cv", "C", ("vdd", "vss"), "Cv and the core's own capacitance on vdd"),
+            Element("cva", "C", ("vdd", "arm"), "Cv's damped arm"),
+            Element("rva", "G", ("arm", "vss"), "the arm's resistor units in parallel"),
         ),
         (
             NoiseSource("m1", ("x", "source"), "M1 channel"),
@@ -369,6 +371,7 @@ def core_topology(mode):
             NoiseSource("r3", ("g3", "lgb"), "R3"),
             NoiseSource("inv1", ("nlg", first_rail), "first mode inverter"),
             NoiseSource("inv2", ("lgb", second_rail), "second mode inverter"),
+            NoiseSource("arm", ("arm", "vss"), "the arm's resistor"),
         ),
         (("m1", "gate"),),
     )
@@ -628,12 +631,12 @@ GATE_SHORT = 1e3
 
 NODES = (
     "lg_out", "gate", "source", "source_pin", "x", "drain", "vdd_core", "g2", "g3", "shd", "nlg", "lgb", "iref",
-    "vdd", "dmp", "rfout", "vdd_buf", "src", "dmpb", "gs",
+    "arm", "vdd", "dmp", "rfout", "vdd_buf", "src", "dmpb", "gs",
 )
 
 NOISE_GROUPS = {
     "r2": "cascode_gates", "r3": "cascode_gates", "inv1": "cascode_gates", "inv2": "cascode_gates",
-    "rdd": "supply", "shunt": "load", "switch": "load",
+    "rdd": "supply", "arm": "supply", "shunt": "load", "switch": "load",
     "mirror": "gate",
 }
 

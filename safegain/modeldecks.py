@@ -41,7 +41,7 @@ PROBES = {
     "drain": "xdut.xamp.drain", "vdd_core": "xdut.xamp.vdd_core", "iref": "iref",
     "vdd_buf": "vdd_buf", "src": "xdut.xamp.xbuf.src", "rfout": "rfout",
     "g2": "xdut.xamp.xcore.g2", "g3": "xdut.xamp.xcore.g3", "shd": "xdut.xamp.xcore.shd",
-    "nlg": "xdut.xamp.xcore.nlg", "lgb": "xdut.xamp.xcore.lgb",
+    "nlg": "xdut.xamp.xcore.nlg", "lgb": "xdut.xamp.xcore.lgb", "arm": "xdut.xamp.xcore.arm",
     "dmpb": "xdut.xamp.xbuf.dmpb", "gs": "xdut.xamp.xbuf.gs",
 }
 
@@ -86,7 +86,7 @@ def circuit_deck(setting):
         "rmix rfout 0 500",
         "vmode low_gain 0 {vdd*mode}",
         ".param mode=0",
-        "xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain",
+        "xdut rfin rfout low_gain enable iref vdd vdd_buf 0 safegain",
         "* klu breaks .noise",
         ".options sparse",
         ".control",
@@ -119,12 +119,12 @@ def cells(points, mode, vdd):
     return [
         Cell(
             f"core_{mode}",
-            "xcore gate source drain iref low_gain vdd_core 0 lna_core",
+            "xcore gate source drain iref low_gain enable vdd_core 0 lna_core",
             (("gate", points["gate"]), ("source", points["source"]), ("xcore.x", points["x"]),
              ("drain", points["drain"]), ("vdd_core", points["vdd_core"]), ("xcore.g2", points["g2"]),
              ("xcore.g3", points["g3"]), ("xcore.shd", points["shd"]), ("xcore.nlg", points["nlg"]),
-             ("xcore.lgb", points["lgb"]), ("iref", points["iref"])),
-            (f"vlg low_gain 0 dc {low_gain:.10g}",),
+             ("xcore.lgb", points["lgb"]), ("iref", points["iref"]), ("xcore.arm", points["arm"])),
+            (f"vlg low_gain 0 dc {low_gain:.10g}", f"venable enable_drive 0 dc {vdd:.10g}", "renable enable_drive enable 100"),
         ),
         Cell(
             f"buffer_{mode}",
@@ -206,7 +206,7 @@ def tone_deck(setting, level_dbm, stop_time=STOP_TIME, options="reltol=1e-5"):
         "rsrc src rfin 50",
         "rmix rfout 0 500",
         "vmode low_gain 0 {vdd}",
-        "xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain",
+        "xdut rfin rfout low_gain enable iref vdd vdd_buf 0 safegain",
         "* at the default reltol of 1e-3 charge leaks onto the gate, which only the bias",
         "* resistor feeds, and walks its bias by hundreds of microvolts within the run",
         f".options {options}",

@@ -1,15 +1,15 @@
 * safegain top level, hand-written
 * the coils are lumped models outside the drawn core
-.subckt safegain rfin rfout low_gain iref vdd vdd_buf vss
+.subckt safegain rfin rfout low_gain enable iref vdd vdd_buf vss
 xmatch rfin in vss lna_match
-xamp in rfout low_gain iref vdd vdd_buf vss safegain_amp
+xamp in rfout low_gain enable iref vdd vdd_buf vss safegain_amp
 xdecap vdd vss lna_decap
 .ends safegain
 
 * everything after the pad arm and beside the decoupling
-.subckt safegain_amp in rfout low_gain iref vdd vdd_buf vss
+.subckt safegain_amp in rfout low_gain enable iref vdd vdd_buf vss
 xlg in lg_out coil l=7.2n
-xcore gate source drain iref low_gain vdd_core vss lna_core
+xcore gate source drain iref low_gain enable vdd_core vss lna_core
 xls source_pin vss coil l=0.4n
 xld vdd_core drain coil l=6n
 xbuf drain iref rfout vdd_buf vss lna_buffer
