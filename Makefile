@@ -1,7 +1,7 @@
 CELLS := lna_match lna_core lna_decap lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise power function pin m1 model model_fit
+BENCHES := sp noise power function pin m1 model model_fit vdd_core
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -221,6 +221,26 @@ tone-records: netlists layout setup
 	@$(call tones_sim,sink_mirror_one model bench,cd $(FAULT_COPY) && $(FAULT_MODEL_SIM),../fault_model)
 	@$(call tones_step,sink_mirror_one model bench tones at ss_cold,$(call model_fit,$(TONES_OUT)/fault_model/spec/model/ss_cold))
 	@$(call tones_step,sink_mirror_one model bench tones at ss_cold$(comma) long-tone levels,$(call model_fit,$(TONES_OUT)/fault_model/spec/model/ss_cold) --levels -48 -42 -36)
+
+# Cv's strap on the extracted core, outside CI
+# --schematic keeps signoff off lna_core's layout, so that it simulates the edited copy that
+# records/vdd_strap.toml names, and the cells without a layout run from their schematics as always
+VDD_STRAP_OUT := build/vdd_strap
+VDD_STRAP_RECORD := doc/records/vdd_strap.txt
+VDD_STRAP_SIM := signoff sim records/vdd_strap.toml vdd_core --schematic --corner tt --samples 0
+
+.PHONY: vdd-strap
+
+vdd-strap: netlists layout setup
+	@mkdir -p doc/records $(VDD_STRAP_OUT)
+	signoff extract signoff/safegain.toml lna_core --out $(VDD_STRAP_OUT)/extract --to $(VDD_STRAP_OUT)/extracted
+	@echo "make vdd-strap: $(VDD_STRAP_SIM), whole circuit with lna_core extracted and 30 pH" \
+		"from its vdd to the top plates of Cv" > $(VDD_STRAP_RECORD)
+	@python3 -m safegain.strap $(VDD_STRAP_OUT)/extracted/lna_core.spice $(VDD_STRAP_OUT)/lna_core.spice \
+		--henry 30e-12 | tee -a $(VDD_STRAP_RECORD)
+	@$(call checked_sim,$(VDD_STRAP_SIM) --out $(VDD_STRAP_OUT)/run,$(VDD_STRAP_RECORD),vdd-strap run)
+	@grep -q '^Lcv_strap ' $(VDD_STRAP_OUT)/run/spec/vdd_core/tt/cells.spice || \
+		{ echo "the run did not simulate the edited lna_core" | tee -a $(VDD_STRAP_RECORD); exit 1; }
 
 plots: netlists layout setup
 	PYTHONPATH=$(CURDIR) MPLCONFIGDIR=$(CURDIR)/build/cache/matplotlib python3 doc/plots.py

@@ -1,14 +1,13 @@
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from safegain import dcsweep, noise, sparams, tran
+from safegain import dcsweep, noise, sparams, supply, tran
 from safegain.report import Parser, UsageError, figure_lines
 from safegain.touchstone import read_touchstone
-from safegain.wrdata import parse_number
+from safegain.wrdata import parse_number, read_printed
 
 
 def reduce_sp(folder, modes=("hg", "lg")):
@@ -66,34 +65,7 @@ STIMULUS = ("f0", "pin_dbm", "edge_ns", "stop_ns")
 
 def read_stimulus(path):
     """Tone and timing that benches/function.sp printed, as a dict of the STIMULUS names."""
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot read ({error})") from None
-
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        name = name.strip()
-        if not equals or name not in STIMULUS:
-            raise ValueError(f"{path}:{number}: not one of {', '.join(STIMULUS)}: {line.strip()!r}")
-        if name in values:
-            raise ValueError(f"{path}:{number}: {name} is given twice")
-        try:
-            value = parse_number(text.strip())
-        except ValueError:
-            raise ValueError(f"{path}:{number}: {name} is not a number: {text.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: {name} is not finite")
-        values[name] = value
-
-    missing = [name for name in STIMULUS if name not in values]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
+    values = read_printed(path, STIMULUS)
     if not values["f0"] > 0:
         raise ValueError(f"{path}: f0 must be a positive frequency, not {values['f0']}")
     if not 0 < values["edge_ns"] < values["stop_ns"]:
@@ -152,6 +124,13 @@ def _parser():
     function.add_argument(
         "--final-periods", type=_count, required=True, help="periods averaged for the settled amplitude"
     )
+
+    vdd_core = benches.add_parser("vdd_core", help="z_hg.txt, z_lg.txt, stimulus.txt and step_hg.txt")
+    vdd_core.add_argument("--from-ghz", type=parse_number, required=True, help="lowest frequency of a judged peak")
+    vdd_core.add_argument(
+        "--ring-delay-ns", type=parse_number, required=True, help="time from the first peak to the ring's window"
+    )
+    vdd_core.add_argument("--ring-window-ns", type=parse_number, required=True, help="length of the ring's window")
     return parser
 
 
@@ -170,9 +149,14 @@ def main(argv=None):
                 figures = reduce_m1(folder, options.bias_ma)
             elif options.bench == "noise":
                 figures = reduce_noise(folder, corner_temperature(options.temp))
+            elif options.bench == "vdd_core":
+                figures = supply.reduce_vdd_core(
+                    folder, options.from_ghz * 1e9, options.ring_delay_ns * 1e-9, options.ring_window_ns * 1e-9
+                )
             else:
                 figures = reduce_function(folder, options)
-        lines = figure_lines(figures)
+        # a damped node rings below 1e-4 of its first peak, which .4f would print as zero
+        lines = figure_lines(figures, ".5g" if options.bench == "vdd_core" else ".4f")
     except (ValueError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"safegain.post: {message}", file=sys.stderr)

@@ -93,3 +93,40 @@ def read_wrdata(path, name=None):
 
 def _is_number(token):
     return NUMBER.fullmatch(token) is not None
+
+
+def read_printed(path, names):
+    """Values of the named vectors from lines 'name = value' that ngspice's print wrote.
+
+    Every name must be given exactly once as a finite number, and no other line may appear.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            raise ValueError(f"{path}:{number}: not one of {', '.join(names)}: {line.strip()!r}")
+        if name in values:
+            raise ValueError(f"{path}:{number}: {name} is given twice")
+        try:
+            value = parse_number(text.strip())
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {name} is not a number: {text.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {name} is not finite")
+        values[name] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return values
