@@ -67,6 +67,9 @@ set mirror_x 26.5
 set row_b 12.3
 set row_a 15.5
 set input_x [expr {$mirror_x + 20.645}]
+set input_left 33
+set input_right 34
+set mirror_fingers 4
 set cascode_x 5.5
 set cascode_end [expr {$cascode_x + 72.0}]
 set cascode_y 25.5
@@ -78,8 +81,8 @@ set decap_y 16.2
 set drain_y 32.6
 
 # devices
-set mirror [device nfet_01v8 w 2 l 0.26 nf 3 guard 0]
-set input [device nfet_01v8 w 2 l 0.26 nf 67 guard 0]
+set row_fingers [expr {$input_left + $input_right + $mirror_fingers + 4}]
+set input_row [device nfet_01v8 w 2 l 0.26 nf $row_fingers guard 0]
 set cascode [device nfet_01v8 w 2 l 0.15 nf 150 guard 0]
 set shunt [device pfet_01v8 w 2 l 0.15 nf 40 m 2 guard 1 viagt 100 viagb 100]
 set inverter_n [device nfet_01v8 w 1 l 0.15 nf 1 guard 0]
@@ -96,106 +99,164 @@ set c30 [device cap_mim_m3_1 w 30 l 30]
 set ct [device cap_mim_m3_1 w 14.14 l 14.14]
 load lna_core
 
-# M1 rows, with three-finger mirror segments at both ends
-proc left_strip {i} {expr {$::mirror_x + 0.55 * $i}}
-proc input_strip {i} {expr {$::mirror_x + 2.22 + 0.55 * $i}}
-proc right_strip {i} {expr {$::mirror_x + 39.64 + 0.55 * $i}}
-
-foreach y [list $row_a $row_b] row {a b} {
-    place mb_left_$row $mirror [expr {$mirror_x + 0.825}] $y
-    place m1_$row $input $input_x $y
-    place mb_right_$row $mirror [expr {$mirror_x + 40.465}] $y
+# M1 and MB share two rows, each one diffusion of 2 um fingers:
+#   dummy, 33 M1, dummy, 4 MB, dummy, 34 M1, dummy
+# so every MB finger has gates at the same pitch on both sides and the same
+# end dummies as M1's fingers. The separation dummies lie between an M1 source
+# strip and an MB vss strip, and the left end dummy between x and vss, so they
+# are real devices with their gates at vss and appear in the schematic.
+set mirror_first [expr {$input_left + 2}]
+set mirror_last [expr {$mirror_first + $mirror_fingers}]
+set crossing [expr {$mirror_last - 1}]
+proc strip {j} {expr {$::mirror_x + 0.55 * $j}}
+proc finger {k} {expr {$::mirror_x + 0.55 * $k + 0.275}}
+proc strip_net {j} {
+    global row_fingers mirror_first mirror_last
+    if {$j == 0 || $j == $row_fingers} {return vss}
+    if {$j >= $mirror_first && $j <= $mirror_last} {
+        return [expr {($j - $mirror_first) % 2 ? "iref" : "vss"}]
+    }
+    return [expr {$j % 2 ? "x" : "source"}]
 }
 
-# M1 sources on even strips, x on odd strips
+foreach y [list $row_a $row_b] row {a b} {
+    place m1_$row $input_row [expr {$mirror_x + 0.275 * $row_fingers}] $y
+}
+
+# M1 sources on even strips, x on odd strips, both rows
+set groups [list 1 [expr {$mirror_first - 1}] [expr {$mirror_last + 1}] [expr {$row_fingers - 1}]]
 foreach y [list $row_a $row_b] {
-    for {set i 0} {$i <= 67} {incr i} {
-        set x [input_strip $i]
-        if {$i % 2 == 0} {
-            via 1 [expr {$x - 0.13}] [expr {$y + 0.47}] [expr {$x + 0.13}] [expr {$y + 0.85}]
-            via 1 [expr {$x - 0.13}] [expr {$y - 0.85}] [expr {$x + 0.13}] [expr {$y - 0.47}]
-        } else {
-            via 1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    foreach {first last} $groups {
+        for {set j $first} {$j <= $last} {incr j} {
+            set x [strip $j]
+            if {[strip_net $j] eq "source"} {
+                via 1 [expr {$x - 0.13}] [expr {$y + 0.47}] [expr {$x + 0.13}] [expr {$y + 0.85}]
+                via 1 [expr {$x - 0.13}] [expr {$y - 0.85}] [expr {$x + 0.13}] [expr {$y - 0.47}]
+            } else {
+                via 1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+            }
         }
     }
     foreach {low high} {0.47 0.85 -0.85 -0.47} {
-        rect m2 [expr {[input_strip 0] - 0.16}] [expr {$y + $low}] [expr {[input_strip 66] + 0.16}] [expr {$y + $high}]
-        rect m3 [expr {[input_strip 0] - 0.13}] [expr {$y + $low}] [expr {[input_strip 66] + 0.13}] [expr {$y + $high}]
-        rect via2 [expr {[input_strip 0] - 0.08}] [expr {$y + $low + 0.025}] \
-            [expr {[input_strip 66] + 0.08}] [expr {$y + $high - 0.025}]
+        foreach {first last} [list 2 [expr {$mirror_first - 1}] [expr {$mirror_last + 1}] [expr {$row_fingers - 1}]] {
+            rect m2 [expr {[strip $first] - 0.16}] [expr {$y + $low}] [expr {[strip $last] + 0.16}] [expr {$y + $high}]
+            rect via2 [expr {[strip $first] - 0.08}] [expr {$y + $low + 0.025}] \
+                [expr {[strip $last] + 0.08}] [expr {$y + $high - 0.025}]
+        }
+        rect m3 [expr {[strip 2] - 0.13}] [expr {$y + $low}] [expr {[strip [expr {$row_fingers - 1}]] + 0.13}] [expr {$y + $high}]
     }
-    # x stays on metal 2 between the source straps and rises only at the right end
-    rect m2 [expr {[input_strip 1] - 0.16}] [expr {$y - 0.15}] [expr {[input_strip 67] + 0.16}] [expr {$y + 0.15}]
-    rect m3 [expr {[input_strip 61] - 0.13}] [expr {$y - 0.165}] [expr {$mirror_x + 43.0}] [expr {$y + 0.165}]
-    rect via2 [expr {[input_strip 61] - 0.08}] [expr {$y - 0.14}] [expr {[input_strip 67] + 0.08}] [expr {$y + 0.14}]
 }
 
-# M1 gate bars above, between and below the rows, strapped up to metal 3
-set bar_x0 [expr {$mirror_x + 2.35}]
-set bar_x1 [expr {$mirror_x + 38.94}]
+# x stays on metal 2 between the source straps and rises only at the right end.
+# In row A it hops on metal 3 over the iref crossing.
+set x_last [expr {$row_fingers - 2}]
+set riser_x [expr {[strip $row_fingers] + 0.75}]
+foreach y [list $row_a $row_b] {
+    if {$y == $row_a} {
+        set hop [strip $crossing]
+        rect m2 [expr {[strip 1] - 0.16}] [expr {$y - 0.15}] [expr {$hop - 0.28}] [expr {$y + 0.15}]
+        rect m2 [expr {$hop + 0.28}] [expr {$y - 0.15}] [expr {[strip $x_last] + 0.16}] [expr {$y + 0.15}]
+        rect via2 [expr {$hop - 0.605}] [expr {$y - 0.14}] [expr {$hop - 0.325}] [expr {$y + 0.14}]
+        rect via2 [expr {$hop + 0.325}] [expr {$y - 0.14}] [expr {$hop + 0.605}] [expr {$y + 0.14}]
+        rect m3 [expr {$hop - 0.635}] [expr {$y - 0.165}] [expr {$hop + 0.635}] [expr {$y + 0.165}]
+    } else {
+        rect m2 [expr {[strip 1] - 0.16}] [expr {$y - 0.15}] [expr {[strip $x_last] + 0.16}] [expr {$y + 0.15}]
+    }
+    rect m3 [expr {[strip [expr {$x_last - 10}]] - 0.13}] [expr {$y - 0.165}] [expr {$riser_x + 1.0}] [expr {$y + 0.165}]
+    rect via2 [expr {[strip [expr {$x_last - 10}]] - 0.08}] [expr {$y - 0.14}] [expr {[strip $x_last] + 0.08}] [expr {$y + 0.14}]
+}
+
+# M1 gate bars above, between and below the rows, in two parts beside MB,
+# joined and strapped up to metal 3
+set bar_x0 [expr {[finger 1] - 0.145}]
+set bar_x1 [expr {[finger [expr {$row_fingers - 2}]] + 0.145}]
+set bar_parts [list $bar_x0 [expr {[finger $input_left] + 0.145}] \
+    [expr {[finger [expr {$mirror_last + 1}]] - 0.145}] $bar_x1]
 set gate_x0 [expr {$input_x - 3.0}]
 set gate_x1 [expr {$input_x - 0.5}]
 foreach {bar0 bar1 line0 line1} [list \
         [expr {$row_a + 1.16}] [expr {$row_a + 1.76}] [expr {$row_a + 1.26}] [expr {$row_a + 1.90}] \
         [expr {$row_b + 1.16}] [expr {$row_a - 1.16}] [expr {$row_b + 1.26}] [expr {$row_a - 1.26}] \
         [expr {$row_b - 1.76}] [expr {$row_b - 1.16}] [expr {$row_b - 1.90}] [expr {$row_b - 1.26}]] {
-    rect m1 $bar_x0 $bar0 $bar_x1 $bar1
-    rect m2 $bar_x0 $bar0 $bar_x1 $bar1
-    rect via1 [expr {$bar_x0 + 0.05}] $bar0 [expr {$bar_x1 - 0.05}] $bar1
+    foreach {x0 x1} $bar_parts {
+        rect m1 $x0 $bar0 $x1 $bar1
+        rect m2 $x0 $bar0 $x1 $bar1
+        rect via1 [expr {$x0 + 0.05}] $bar0 [expr {$x1 - 0.05}] $bar1
+        rect via2 [expr {$x0 + 0.08}] [expr {max($bar0, $line0) + 0.025}] \
+            [expr {$x1 - 0.08}] [expr {min($bar1, $line1) - 0.025}]
+    }
     rect m3 $bar_x0 $line0 $bar_x1 $line1
-    rect via2 [expr {$bar_x0 + 0.08}] [expr {max($bar0, $line0) + 0.025}] \
-        [expr {$bar_x1 - 0.08}] [expr {min($bar1, $line1) - 0.025}]
     rect via3 [expr {$gate_x0 + 0.1}] [expr {$line0 + 0.04}] [expr {$gate_x1 - 0.1}] [expr {$line1 - 0.04}]
 }
 
-# Each mirror segment is a dummy finger at the row's end and two MB fingers.
-# MB's gates are strapped in the band between the rows, its drains in the half
-# rows next to that band and its sources in the far halves.
-proc mirror_segment {vss_strips iref_strip dummy mb_x0 mb_x1 stripe_x0 stripe_x1} {
-    global row_a row_b
-    foreach vss_low [list [expr {$row_a + 0.45}] [expr {$row_b - 0.95}]] \
-            iref_low [list [expr {$row_a - 0.95}] [expr {$row_b + 0.45}]] {
-        foreach strip $vss_strips {
-            via 1 [expr {$strip - 0.13}] $vss_low [expr {$strip + 0.13}] [expr {$vss_low + 0.5}]
-        }
-        via 1 [expr {$iref_strip - 0.13}] $iref_low [expr {$iref_strip + 0.13}] [expr {$iref_low + 0.5}]
-        set ends [lsort -real [concat $vss_strips $iref_strip]]
-        rect m2 [expr {[lindex $ends 0] - 0.16}] $vss_low [expr {[lindex $ends end] + 0.16}] [expr {$vss_low + 0.5}]
+# MB gate pads joined above, between and below the rows
+set pads_x0 [expr {[finger $mirror_first] - 0.145}]
+set pads_x1 [expr {[finger [expr {$mirror_last - 1}]] + 0.145}]
+rect m1 $pads_x0 [expr {$row_a + 1.16}] $pads_x1 [expr {$row_a + 1.39}]
+rect m1 $pads_x0 [expr {$row_b + 1.16}] $pads_x1 [expr {$row_a - 1.16}]
+rect m1 $pads_x0 [expr {$row_b - 1.39}] $pads_x1 [expr {$row_b - 1.16}]
+
+# dummy gates: pads joined across the band, tied to vss above row A (row B's
+# through their poly), the end dummies also below row B
+set dummies [list 0 [expr {$mirror_first - 1}] $mirror_last [expr {$row_fingers - 1}]]
+foreach k $dummies {
+    set x [finger $k]
+    rect m1 [expr {$x - 0.145}] [expr {$row_b + 1.16}] [expr {$x + 0.145}] [expr {$row_a - 1.16}]
+    via 1 [expr {$x - 0.13}] [expr {$row_a + 1.16}] [expr {$x + 0.13}] [expr {$row_a + 1.42}] x
+    if {$k == 0 || $k == $row_fingers - 1} {
+        via 1 [expr {$x - 0.13}] [expr {$row_b - 1.42}] [expr {$x + 0.13}] [expr {$row_b - 1.16}] x
+    } else {
+        rect m1 [expr {$x - 0.145}] [expr {$row_b - 1.5}] [expr {$x + 0.145}] [expr {$row_b - 1.16}]
     }
-
-    # dummy gate
-    via 1 [expr {$dummy - 0.13}] [expr {$row_a + 1.16}] [expr {$dummy + 0.13}] [expr {$row_a + 1.42}] x
-    via 1 [expr {$dummy - 0.13}] [expr {$row_b - 1.42}] [expr {$dummy + 0.13}] [expr {$row_b - 1.16}] x
-    rect m1 [expr {$dummy - 0.145}] [expr {$row_b + 1.16}] [expr {$dummy + 0.145}] [expr {$row_a - 1.16}]
-    via 1 [expr {$dummy - 0.13}] [expr {$row_b + 1.3}] [expr {$dummy + 0.13}] [expr {$row_a - 1.3}]
-    rect m2 $stripe_x0 [expr {$row_b - 2.6}] $stripe_x1 [expr {$row_a + 1.48}]
-
-    # MB gates and drains
-    rect m1 $mb_x0 [expr {$row_a + 1.16}] $mb_x1 [expr {$row_a + 1.39}]
-    rect m1 $mb_x0 [expr {$row_b - 1.39}] $mb_x1 [expr {$row_b - 1.16}]
-    rect m1 $mb_x0 [expr {$row_b + 1.16}] $mb_x1 [expr {$row_a - 1.16}]
-    via 1 [expr {$iref_strip - 0.13}] [expr {$row_b + 1.3}] [expr {$iref_strip + 0.13}] [expr {$row_a - 1.3}]
-    rect m2 [expr {$iref_strip - 0.13}] [expr {$row_b + 0.42}] [expr {$iref_strip + 0.13}] [expr {$row_a - 0.42}]
-
-    # iref up to metal 4
-    set centre [expr {($mb_x0 + $mb_x1) / 2.0}]
-    stack 2 4 [expr {$centre - 0.3}] [expr {$row_b + 1.32}] [expr {$centre + 0.3}] [expr {$row_a - 1.32}] x
-    rect m4 [expr {$centre - 0.6}] [expr {$row_b + 1.2}] [expr {$centre + 0.6}] [expr {$row_a + 3.1}]
 }
-mirror_segment [list [left_strip 0] [left_strip 1] [left_strip 3]] [left_strip 2] \
-    [expr {$mirror_x + 0.275}] [expr {$mirror_x + 0.68}] [expr {$mirror_x + 1.52}] \
-    [expr {$mirror_x - 0.16}] [expr {$mirror_x + 0.465}]
-mirror_segment [list [right_strip 0] [right_strip 2] [right_strip 3]] [right_strip 1] \
-    [expr {$mirror_x + 41.015}] [expr {$mirror_x + 39.77}] [expr {$mirror_x + 40.61}] \
-    [expr {$mirror_x + 40.855}] [expr {$mirror_x + 41.45}]
 
-# mirror vss down to the ring
-rect m2 [expr {$mirror_x - 0.16}] [expr {$row_b - 2.6}] [expr {$mirror_x + 41.45}] [expr {$row_b - 2.1}]
-foreach {x0 x1} [list [expr {$mirror_x - 0.16}] [expr {$mirror_x + 0.465}] \
-                      [expr {$mirror_x + 40.855}] [expr {$mirror_x + 41.45}]] {
-    rect m2 $x0 0.1 $x1 [expr {$row_b - 2.1}]
-    via 1 $x0 0.17 $x1 0.43 x
+# end strips and end dummies to vss, down to the ring at both ends
+foreach j [list 0 $row_fingers] k [list 0 [expr {$row_fingers - 1}]] {
+    set x [strip $j]
+    set pad [finger $k]
+    foreach y [list $row_a $row_b] {
+        via 1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    }
+    rect m2 [expr {$x - 0.16}] 0.1 [expr {$x + 0.16}] [expr {$row_a + 1.45}]
+    foreach y [list [expr {$row_a + 1.13}] [expr {$row_b - 1.45}]] {
+        rect m2 [expr {min($x, $pad) - 0.16}] $y [expr {max($x, $pad) + 0.16}] [expr {$y + 0.32}]
+    }
+    via 1 [expr {$x - 0.16}] 0.17 [expr {$x + 0.16}] 0.43 x
 }
+
+# MB drains (iref) on the half rows next to the band, its sources (vss) on the
+# far halves. One iref strip crosses the band and row A up to the bias line.
+foreach y [list $row_a $row_b] far {1 -1} {
+    set near_low [expr {$y - $far * 0.7 - 0.25}]
+    set far_low [expr {$y + $far * 0.7 - 0.25}]
+    for {set j [expr {$mirror_first + 1}]} {$j < $mirror_last} {incr j 2} {
+        via 1 [expr {[strip $j] - 0.13}] $near_low [expr {[strip $j] + 0.13}] [expr {$near_low + 0.5}]
+    }
+    rect m2 [expr {[strip [expr {$mirror_first + 1}]] - 0.16}] $near_low [expr {[strip $crossing] + 0.16}] [expr {$near_low + 0.5}]
+    for {set j $mirror_first} {$j <= $mirror_last} {incr j 2} {
+        via 1 [expr {[strip $j] - 0.13}] $far_low [expr {[strip $j] + 0.13}] [expr {$far_low + 0.5}]
+    }
+}
+set crossing_x [strip $crossing]
+rect m2 [expr {$crossing_x - 0.13}] [expr {$row_b + 0.45}] [expr {$crossing_x + 0.13}] [expr {$row_a + 2.3}]
+via 1 [expr {$crossing_x - 0.13}] [expr {$row_b + 1.47}] [expr {$crossing_x + 0.13}] [expr {$row_a - 1.47}]
+stack 2 4 [expr {$crossing_x - 0.2}] [expr {$row_a + 2.3}] [expr {$crossing_x + 0.2}] [expr {$row_a + 2.9}]
+
+# MB sources: row A up to the tap bar, row B down to the ring
+set far_a [expr {$row_a + 0.45}]
+rect m2 [expr {[strip $mirror_first] - 0.16}] $far_a [expr {[strip [expr {$crossing - 1}]] + 0.16}] [expr {$far_a + 0.5}]
+foreach j [list $mirror_first $mirror_last] k [list [expr {$mirror_first - 1}] $mirror_last] {
+    set x [strip $j]
+    rect m2 [expr {$x - 0.13}] $far_a [expr {$x + 0.13}] [expr {$tap_y + 0.36}]
+    via 1 [expr {$x - 0.13}] [expr {$tap_y + 0.03}] [expr {$x + 0.13}] [expr {$tap_y + 0.3}]
+    rect m2 [expr {min($x, [finger $k]) - 0.16}] [expr {$row_a + 1.13}] \
+        [expr {max($x, [finger $k]) + 0.16}] [expr {$row_a + 1.45}]
+}
+set far_b [expr {$row_b - 0.95}]
+set sink_x [strip [expr {$mirror_first + $mirror_fingers / 2}]]
+rect m2 [expr {[strip $mirror_first] - 0.16}] $far_b [expr {[strip $mirror_last] + 0.16}] [expr {$far_b + 0.5}]
+rect m2 [expr {$sink_x - 0.13}] 0.1 [expr {$sink_x + 0.13}] [expr {$far_b + 0.5}]
+via 1 [expr {$sink_x - 0.13}] 0.17 [expr {$sink_x + 0.13}] 0.43 x
 
 # source strap, straight down to the source pin
 set source_x0 [expr {$input_x + 0.75}]
@@ -229,10 +290,10 @@ rect m3 0.1 5.0 [expr {$cb_x - 10.9}] 6.0
 stack 1 3 0.15 5.1 0.5 5.9
 
 # iref over the rows into Cb's top plate
-rect m4 22.3 [expr {$row_a + 2.3}] [expr {$mirror_x + 40.79}] [expr {$row_a + 3.1}]
+rect m4 22.3 [expr {$row_a + 2.3}] [expr {$crossing_x + 0.6}] [expr {$row_a + 3.1}]
 
 # x up to the cascode row
-rect m3 [expr {$mirror_x + 42.0}] [expr {$row_b - 0.165}] [expr {$mirror_x + 43.0}] [expr {$cascode_y + 0.165}]
+rect m3 $riser_x [expr {$row_b - 0.165}] [expr {$riser_x + 1.0}] [expr {$cascode_y + 0.165}]
 
 # M2 and M3 share one diffusion on x, in finger pairs ordered M3 M3 M2 M3 M3
 place cascode $cascode [expr {$cascode_x + 36.0}] $cascode_y
@@ -240,19 +301,22 @@ proc cascode_strip {i} {expr {$::cascode_x + 0.48 * $i}}
 proc cascode_gate {k} {expr {$::cascode_x + 0.48 * ($k + 0.5)}}
 proc is_m2 {pair} {expr {$pair % 5 == 2}}
 
+set drain_strips {}
 for {set i 0} {$i <= 150} {incr i} {
     set x [cascode_strip $i]
     if {$i % 2 == 0} {
         set low -0.25
     } elseif {[is_m2 [expr {($i - 1) / 2}]]} {
         set low 0.45
+        lappend drain_strips $i
     } else {
         set low -0.95
     }
     via 1 [expr {$x - 0.13}] [expr {$cascode_y + $low}] [expr {$x + 0.13}] [expr {$cascode_y + $low + 0.5}]
 }
 rect m2 [expr {[cascode_strip 0] - 0.16}] [expr {$cascode_y - 0.25}] [expr {[cascode_strip 150] + 0.16}] [expr {$cascode_y + 0.25}]
-rect m2 [expr {[cascode_strip 5] - 0.16}] [expr {$cascode_y + 0.45}] [expr {[cascode_strip 145] + 0.16}] [expr {$cascode_y + 0.95}]
+rect m2 [expr {[cascode_strip [lindex $drain_strips 0]] - 0.16}] [expr {$cascode_y + 0.45}] \
+    [expr {[cascode_strip [lindex $drain_strips end]] + 0.16}] [expr {$cascode_y + 0.95}]
 rect m2 [expr {[cascode_strip 1] - 0.16}] [expr {$cascode_y - 0.95}] 84.2 [expr {$cascode_y - 0.45}]
 rect m3 [expr {[cascode_strip 0] - 0.13}] [expr {$cascode_y - 0.165}] [expr {[cascode_strip 150] + 0.13}] [expr {$cascode_y + 0.165}]
 rect via2 [expr {[cascode_strip 0] - 0.08}] [expr {$cascode_y - 0.14}] [expr {[cascode_strip 150] + 0.08}] [expr {$cascode_y + 0.14}]

@@ -20,9 +20,7 @@ INSTANCE_NAME = 61
 
 # schematic name, the instances of layout/lna_core.tcl that draw it, and whether the label goes below them
 DEVICES = (
-    ("M1", ("m1_a", "m1_b"), False),
-    ("MB", ("mb_left_a", "mb_left_b"), True),
-    ("MB", ("mb_right_a", "mb_right_b"), True),
+    ("M1 and MB", ("m1_a", "m1_b"), False),
     ("M2 and M3", ("cascode",), False),
     ("Msh", ("msh",), False),
     ("Rq", ("rq",), False),
