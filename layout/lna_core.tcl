@@ -101,10 +101,10 @@ load lna_core
 
 # M1 and MB share two rows, each one diffusion of 2 um fingers:
 #   dummy, 33 M1, dummy, 4 MB, dummy, 34 M1, dummy
-# so every MB finger has gates at the same pitch on both sides and the same
-# end dummies as M1's fingers. The separation dummies lie between an M1 source
-# strip and an MB vss strip, and the left end dummy between x and vss, so they
-# are real devices with their gates at vss and appear in the schematic.
+# MB's fingers get the same neighbours and end dummies as M1's, because the
+# mirror ratio must hold under diffusion stress that no simulation here shows.
+# The dummies between M1's source or x and a vss strip are real devices with
+# their gates at vss, so the schematic holds them too.
 set mirror_first [expr {$input_left + 2}]
 set mirror_last [expr {$mirror_first + $mirror_fingers}]
 set crossing [expr {$mirror_last - 1}]
@@ -123,8 +123,15 @@ foreach y [list $row_a $row_b] row {a b} {
     place m1_$row $input_row [expr {$mirror_x + 0.275 * $row_fingers}] $y
 }
 
-# M1 sources on even strips, x on odd strips, both rows
+# M1 sources on even strips, x on odd strips. Over MB only the far half row's
+# source strap joins the two parts of M1, and the source and gate lines on
+# metal 3 stop short of x's rise, to keep their coupling off x.
+set source_x0 [expr {$input_x + 0.75}]
+set source_x1 [expr {$input_x + 3.0}]
 set groups [list 1 [expr {$mirror_first - 1}] [expr {$mirror_last + 1}] [expr {$row_fingers - 1}]]
+set x_last [expr {$row_fingers - 2}]
+set rise_first [expr {$x_last - 6}]
+set source_end [expr {$rise_first - 1}]
 foreach y [list $row_a $row_b] {
     foreach {first last} $groups {
         for {set j $first} {$j <= $last} {incr j} {
@@ -141,15 +148,20 @@ foreach y [list $row_a $row_b] {
         foreach {first last} [list 2 [expr {$mirror_first - 1}] [expr {$mirror_last + 1}] [expr {$row_fingers - 1}]] {
             rect m2 [expr {[strip $first] - 0.16}] [expr {$y + $low}] [expr {[strip $last] + 0.16}] [expr {$y + $high}]
             rect via2 [expr {[strip $first] - 0.08}] [expr {$y + $low + 0.025}] \
-                [expr {[strip $last] + 0.08}] [expr {$y + $high - 0.025}]
+                [expr {[strip [expr {min($last, $source_end)}]] + 0.08}] [expr {$y + $high - 0.025}]
         }
-        rect m3 [expr {[strip 2] - 0.13}] [expr {$y + $low}] [expr {[strip [expr {$row_fingers - 1}]] + 0.13}] [expr {$y + $high}]
+        if {($y == $row_a) == ($low > 0)} {
+            rect m3 [expr {[strip 2] - 0.13}] [expr {$y + $low}] [expr {[strip $source_end] + 0.13}] [expr {$y + $high}]
+        } else {
+            set resume [expr {min([strip [expr {$mirror_last + 1}]] - 0.13, $source_x0)}]
+            rect m3 [expr {[strip 2] - 0.13}] [expr {$y + $low}] [expr {[strip [expr {$mirror_first - 1}]] + 0.13}] [expr {$y + $high}]
+            rect m3 $resume [expr {$y + $low}] [expr {[strip $source_end] + 0.13}] [expr {$y + $high}]
+        }
     }
 }
 
 # x stays on metal 2 between the source straps and rises only at the right end.
 # In row A it hops on metal 3 over the iref crossing.
-set x_last [expr {$row_fingers - 2}]
 set riser_x [expr {[strip $row_fingers] + 0.75}]
 foreach y [list $row_a $row_b] {
     if {$y == $row_a} {
@@ -162,8 +174,8 @@ foreach y [list $row_a $row_b] {
     } else {
         rect m2 [expr {[strip 1] - 0.16}] [expr {$y - 0.15}] [expr {[strip $x_last] + 0.16}] [expr {$y + 0.15}]
     }
-    rect m3 [expr {[strip [expr {$x_last - 10}]] - 0.13}] [expr {$y - 0.165}] [expr {$riser_x + 1.0}] [expr {$y + 0.165}]
-    rect via2 [expr {[strip [expr {$x_last - 10}]] - 0.08}] [expr {$y - 0.14}] [expr {[strip $x_last] + 0.08}] [expr {$y + 0.14}]
+    rect m3 [expr {[strip $rise_first] - 0.13}] [expr {$y - 0.165}] [expr {$riser_x + 1.0}] [expr {$y + 0.165}]
+    rect via2 [expr {[strip $rise_first] - 0.08}] [expr {$y - 0.14}] [expr {[strip $x_last] + 0.08}] [expr {$y + 0.14}]
 }
 
 # M1 gate bars above, between and below the rows, in two parts beside MB,
@@ -172,6 +184,7 @@ set bar_x0 [expr {[finger 1] - 0.145}]
 set bar_x1 [expr {[finger [expr {$row_fingers - 2}]] + 0.145}]
 set bar_parts [list $bar_x0 [expr {[finger $input_left] + 0.145}] \
     [expr {[finger [expr {$mirror_last + 1}]] - 0.145}] $bar_x1]
+set line_x1 [expr {[strip $rise_first] - 0.13}]
 set gate_x0 [expr {$input_x - 3.0}]
 set gate_x1 [expr {$input_x - 0.5}]
 foreach {bar0 bar1 line0 line1} [list \
@@ -183,9 +196,9 @@ foreach {bar0 bar1 line0 line1} [list \
         rect m2 $x0 $bar0 $x1 $bar1
         rect via1 [expr {$x0 + 0.05}] $bar0 [expr {$x1 - 0.05}] $bar1
         rect via2 [expr {$x0 + 0.08}] [expr {max($bar0, $line0) + 0.025}] \
-            [expr {$x1 - 0.08}] [expr {min($bar1, $line1) - 0.025}]
+            [expr {min($x1, $line_x1) - 0.08}] [expr {min($bar1, $line1) - 0.025}]
     }
-    rect m3 $bar_x0 $line0 $bar_x1 $line1
+    rect m3 $bar_x0 $line0 $line_x1 $line1
     rect via3 [expr {$gate_x0 + 0.1}] [expr {$line0 + 0.04}] [expr {$gate_x1 - 0.1}] [expr {$line1 - 0.04}]
 }
 
@@ -259,8 +272,6 @@ rect m2 [expr {$sink_x - 0.13}] 0.1 [expr {$sink_x + 0.13}] [expr {$far_b + 0.5}
 via 1 [expr {$sink_x - 0.13}] 0.17 [expr {$sink_x + 0.13}] 0.43 x
 
 # source strap, straight down to the source pin
-set source_x0 [expr {$input_x + 0.75}]
-set source_x1 [expr {$input_x + 3.0}]
 rect m4 $source_x0 0 $source_x1 [expr {$row_a + 0.85}]
 foreach y [list $row_a $row_b] {
     foreach {low high} {0.47 0.85 -0.85 -0.47} {
