@@ -191,15 +191,15 @@ C {devices/lab_pin.sym} 2100 230 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {local vdd decoupling, 3.6 pF
 keeps the route to lna_decap
 from ringing with the core} 2140 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 140 0 0 {name=MDs W=12 L=0.26 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 110 0 1 {name=l42 sig_type=std_logic lab=source}
-C {devices/lab_pin.sym} 1760 140 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1800 140 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=l45 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 320 0 0 {name=MDx W=4 L=0.26 nf=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 290 0 1 {name=l46 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1760 320 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1800 320 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1800 350 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {dummies of M1's rows that sit
-between M1 and vss strips, off} 1711 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 560 0 0 {name=MDs W=12 L=0.26 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 530 0 1 {name=l90 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} 1440 560 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 560 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 590 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 560 0 0 {name=MDx W=4 L=0.26 nf=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 530 0 1 {name=l94 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1680 560 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 560 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 590 0 1 {name=l97 sig_type=std_logic lab=vss}
+T {dummies in M1's rows between
+M1 strips and vss, held off} 1440 640 0 0 0.2 0.2 {}
