@@ -1,7 +1,7 @@
 lna_core alone, supply current in both gain modes
 * coils outside the drawn core
 * Ls is reduced to the 0.613 ohm of its Q = 10 model, and Ld keeps 6 nH with its 9.2 ohm.
-xdut gate source drain iref low_gain vdd vss lna_core
+xdut gate source drain iref low_gain enable vdd vss lna_core
 vgnd vss 0 0
 
 * supply feed, 100 pF for lna_decap
@@ -24,6 +24,10 @@ rld ld_mid drain 9.2
 * mode pin through a 100 ohm driver
 vmode mode 0 pulse(0 {vdd} 400n 1n 1n 1 2)
 rmode mode low_gain 100
+
+* enable held high from a driver of its own
+venable enable_drive 0 {vdd}
+renable enable_drive enable 100
 
 .control
 set num_threads=1

@@ -61,7 +61,7 @@ proc pin {name index layer x0 y0 x1 y1} {
 }
 
 # floorplan
-set width 119.3
+set width 155.3
 set height 74.0
 set mirror_x 26.5
 set row_b 12.3
@@ -76,6 +76,8 @@ set tap_y 22.2
 set decap_x 101.7
 set decap_y 16.2
 set drain_y 32.6
+set cv_edge 119.3
+set arm_x 137.1
 
 # devices
 set mirror [device nfet_01v8 w 2 l 0.26 nf 3 guard 0]
@@ -94,6 +96,11 @@ set cex [device cap_mim_m3_1 w 4.47 l 4.47]
 set cb [device cap_mim_m3_1 w 20 l 20]
 set c30 [device cap_mim_m3_1 w 30 l 30]
 set ct [device cap_mim_m3_1 w 14.14 l 14.14]
+set input_p [device pfet_01v8 w 0.42 l 2 nf 1 guard 0]
+set input_n [device nfet_01v8 w 0.42 l 0.15 nf 1 guard 0]
+set stage_p [device pfet_01v8 w 2 l 0.15 nf 1 guard 0]
+set off [device nfet_01v8 w 4 l 0.15 nf 1 guard 0]
+set arm_unit [device res_high_po_5p73 w 5.73 l 0.6 guard 0]
 load lna_core
 
 # M1 rows, with three-finger mirror segments at both ends
@@ -227,6 +234,27 @@ set cb_x 12.22
 place cb $cb $cb_x 11.49 h
 rect m3 0.1 5.0 [expr {$cb_x - 10.9}] 6.0
 stack 1 3 0.15 5.1 0.5 5.9
+
+# Moff between Cb and the rows, drain up to the bias line on metal 4
+place moff $off 24.9 12.0
+via 1 24.99 12.6 25.25 13.8
+rect m2 24.97 12.6 25.27 18.5
+stack 2 3 24.97 17.9 25.27 18.5
+rect m3 24.94 17.85 25.43 18.55
+via 3 24.97 17.9 25.4 18.5
+rect m1 24.755 9.4 25.045 9.84
+rect m1 23.9 10.8 24.795 11.3
+rect m1 23.9 0.3 24.2 11.3
+
+# power_down arrives on metal 4 above Cb and drops to the upper gate pad
+rect m1 24.755 14.16 25.045 15.05
+rect m1 24.755 14.75 25.88 15.05
+via 1 25.55 14.75 25.85 15.05
+rect m2 25.55 14.72 25.85 22.2
+stack 2 3 25.55 21.8 25.85 22.2
+via 3 25.5 21.8 25.95 22.2
+rect m4 14.17 21.75 25.98 22.25
+rect m3 25.47 21.75 25.98 22.25
 
 # iref over the rows into Cb's top plate
 rect m4 22.3 [expr {$row_a + 2.3}] [expr {$mirror_x + 40.79}] [expr {$row_a + 3.1}]
@@ -387,8 +415,9 @@ place mi2p $inverter_p2 6.6 $pfet_y
 # low_gain in, nlg out
 rect m1 2.455 [expr {$nfet_y + 0.66}] 2.745 [expr {$pfet_y - 1.205}]
 rect m1 1.0 31.2 2.745 31.6
-via 1 1.0 31.2 1.26 31.6
-rect m2 0 31.2 1.26 31.6
+stack 1 3 1.0 31.2 1.3 31.6
+rect m3 0.92 31.15 1.42 31.65
+via 3 0.95 31.2 1.39 31.6
 via 1 2.69 [expr {$nfet_y - 0.4}] 2.95 [expr {$nfet_y + 0.4}]
 via 1 2.69 [expr {$pfet_y - 0.4}] 2.95 [expr {$pfet_y + 0.4}]
 rect m2 2.69 [expr {$nfet_y - 0.4}] 2.95 [expr {$pfet_y + 0.4}]
@@ -430,6 +459,98 @@ foreach x {1.68 5.42} {
     rect m2 $x 36.9 [expr {$x + 0.26}] [expr {$rail_y + 0.7}]
 }
 
+# Input stages and the enable chain, in columns between R3 and Msh. The two
+# long pfets sit in a row above the full-size pfets, and their n-well joins
+# Msh's, whose ring ties it to vdd.
+set stage_n_y 30.0
+set stage_p_y 35.5
+set input_y 38.3
+set enable_p_x 12.42
+set low_gain_p_x 15.36
+set columns {men1 11.35 small 0.45 men2 12.57 full 0.45 men3 13.8 full 0.45 mli1 15.05 small 0.45 mli2 16.3 full 0.45}
+rect nwell 10.95 33.9 18.2 39.2
+place men1p $input_p $enable_p_x $input_y
+place mli1p $input_p $low_gain_p_x $input_y
+
+foreach {name x kind offset} $columns {
+    set half [expr {$kind eq "full" ? 0.3 : 0.13}]
+    place ${name}n [expr {$kind eq "full" ? $inverter_n : $input_n}] $x $stage_n_y
+    set pad [expr {$kind eq "full" ? 0.66 : 0.37}]
+    set pad_end [expr {$kind eq "full" ? 0.89 : 0.6}]
+
+    # bare lower gate pad, grown to the least metal 1 area
+    rect m1 [expr {$x - 0.145}] [expr {$stage_n_y - $pad_end - 0.2}] [expr {$x + 0.145}] [expr {$stage_n_y - $pad}]
+
+    # source down to the vss bar, drain up to its metal 3 column
+    via 1 [expr {$x - 0.35}] [expr {$stage_n_y - $half}] [expr {$x - 0.09}] [expr {$stage_n_y + $half}]
+    rect m2 [expr {$x - 0.35}] 28.14 [expr {$x - 0.09}] [expr {$stage_n_y + $half}]
+    via 1 [expr {$x - 0.35}] 28.17 [expr {$x - 0.09}] 28.43
+    via 1 [expr {$x + 0.09}] [expr {$stage_n_y - $half}] [expr {$x + 0.35}] [expr {$stage_n_y + $half}]
+    rect m2 [expr {$x + 0.09}] [expr {$stage_n_y - 0.245}] [expr {$x + $offset + 0.28}] [expr {$stage_n_y + 0.245}]
+    via 2 [expr {$x + $offset}] [expr {$stage_n_y - 0.2}] [expr {$x + $offset + 0.28}] [expr {$stage_n_y + 0.2}]
+
+    if {$kind eq "full"} {
+        place ${name}p $stage_p $x $stage_p_y
+        rect m1 [expr {$x - 0.145}] [expr {$stage_n_y + $pad}] [expr {$x + 0.145}] [expr {$stage_p_y - 1.205}]
+        rect m1 [expr {$x - 0.145}] [expr {$stage_p_y + 1.205}] [expr {$x + 0.145}] 37.1
+        via 1 [expr {$x - 0.35}] [expr {$stage_p_y - 0.3}] [expr {$x - 0.09}] [expr {$stage_p_y + 0.3}]
+        rect m2 [expr {$x - 0.35}] [expr {$stage_p_y - 0.3}] [expr {$x - 0.09}] 37.45
+        via 1 [expr {$x + 0.09}] [expr {$stage_p_y - 0.3}] [expr {$x + 0.35}] [expr {$stage_p_y + 0.3}]
+        rect m2 [expr {$x + 0.09}] [expr {$stage_p_y - 0.345}] [expr {$x + $offset + 0.28}] [expr {$stage_p_y + 0.345}]
+        via 2 [expr {$x + $offset}] [expr {$stage_p_y - 0.3}] [expr {$x + $offset + 0.28}] [expr {$stage_p_y + 0.3}]
+        rect m3 [expr {$x + $offset - 0.025}] [expr {$stage_n_y - 0.245}] [expr {$x + $offset + 0.305}] [expr {$stage_p_y + 0.325}]
+    } else {
+        # the gate runs up to its long pfet's lower gate pad
+        rect m1 [expr {$x - 0.145}] [expr {$stage_n_y + $pad}] [expr {$x + 0.145}] [expr {$input_y - 0.415}]
+        rect m3 [expr {$x + $offset - 0.025}] [expr {$stage_n_y - 0.245}] [expr {$x + $offset + 0.305}] [expr {$input_y + 0.2}]
+    }
+}
+
+# each stage's output to the next stage's gate
+foreach {x offset next} {11.35 0.45 12.57 12.57 0.45 13.8 15.05 0.45 16.3} {
+    stack 1 3 [expr {$x + $offset}] 32.95 [expr {$x + $offset + 0.28}] 33.25
+    rect m1 [expr {$x + $offset}] 32.95 [expr {$next + 0.145}] 33.25
+}
+
+# long pfets: source to vdd, drain across on metal 3 to its nfet's column
+foreach x [list $enable_p_x $low_gain_p_x] column {11.35 15.05} offset {0.45 0.45} {
+    via 1 [expr {$x - 1.275}] [expr {$input_y - 0.13}] [expr {$x - 1.015}] [expr {$input_y + 0.13}]
+    rect m2 [expr {$x - 1.275}] 37.15 [expr {$x - 1.015}] [expr {$rail_y + 0.2}]
+    stack 1 3 [expr {$x + 1.0}] [expr {$input_y - 0.2}] [expr {$x + 1.28}] [expr {$input_y + 0.2}]
+    rect m3 [expr {$column + $offset - 0.025}] [expr {$input_y - 0.2}] [expr {$x + 1.305}] [expr {$input_y + 0.2}]
+}
+rect m1 11.205 [expr {$input_y - 0.645}] 11.6 [expr {$input_y - 0.415}]
+rect m2 11.145 37.15 16.21 37.45
+
+# the vss bar reaches the new nfets' sources
+rect m1 6.2 28.1 16.4 28.5
+
+# enable from its pin on metal 4 to the first stage
+rect m1 10.95 35.5 11.495 36.1
+stack 1 3 11.0 35.6 11.28 36.0
+rect m3 10.85 35.5 11.33 36.1
+via 3 10.9 35.6 11.3 36.0
+rect m4 0 35.55 11.33 36.05
+
+# low_gain from its pin up the left edge, over on metal 4 to the upper gate pad
+rect m2 0.05 31.2 0.45 38.95
+stack 2 4 0.05 38.5 0.45 38.9
+rect m3 0.05 38.45 0.65 38.95
+rect m4 0.02 38.47 14.93 39.0
+stack 1 3 14.6 38.66 14.9 38.94
+rect m3 14.4 38.55 14.95 39.0
+via 3 14.45 38.58 14.9 38.97
+
+# low_gain_buffered back to Mi1 on metal 4
+rect m3 16.65 31.1 17.1 31.7
+via 3 16.68 31.2 17.08 31.6
+rect m4 0.92 31.1 17.11 31.7
+
+# power_down down to the lane above Cb
+rect m3 14.17 28.95 14.63 29.8
+via 3 14.2 29.0 14.6 29.4
+rect m4 14.17 21.75 14.63 29.43
+
 # R2 from g2 to vdd
 place r2 $r2 81.5 10.3
 stack 1 3 81.22 3.85 81.78 4.55
@@ -469,7 +590,36 @@ rect m4 $plate_x0 [expr {$decap_y + 13.8}] $plate_x1 [expr {$cap_y - 13.5}]
 
 # Cv bottom plates down to the ring along their full height
 foreach y [list $decap_y $cap_y] {
-    stack 1 3 [expr {$decap_x + 15.7}] [expr {$y - 14.8}] [expr {$width - 0.15}] [expr {$y + 14.8}] x
+    stack 1 3 [expr {$decap_x + 15.7}] [expr {$y - 14.8}] [expr {$cv_edge - 0.15}] [expr {$y + 14.8}] x
+}
+
+# Damped arm of Cv: two units mirrored so that their bottom plates (node arm)
+# face Cv, with the resistor units in rows under the lower unit.
+place carm_a $c30 $arm_x $decap_y h
+place carm_b $c30 $arm_x $cap_y h
+foreach y [list $decap_y $cap_y] {
+    stack 1 3 [expr {$arm_x - 17.45}] [expr {$y - 14.8}] [expr {$arm_x - 15.7}] [expr {$y + 14.8}] x
+}
+rect m1 [expr {$arm_x - 17.45}] [expr {$decap_y + 14.0}] [expr {$arm_x - 15.7}] [expr {$cap_y - 14.0}]
+box values [um [expr {$arm_x - 17.45}]] [um 10.0] [um [expr {$arm_x - 15.7}]] [um 11.0]
+label arm c m1
+
+# top plates to the rail plates, over the drain only at the right end
+rect m4 [expr {$arm_x - 14.0}] 34.4 [expr {$arm_x + 15.5}] [expr {$cap_y - 13.5}]
+rect m4 [expr {$arm_x + 11.0}] [expr {$decap_y + 13.8}] [expr {$arm_x + 15.5}] 34.4
+rect m2 $plate_x1 35.9 $width [expr {$rail_y + 0.7}]
+rect m3 $plate_x1 35.9 [expr {$arm_x + 15.5}] 40.3
+rect via2 [expr {$arm_x - 13.7}] 36.1 [expr {$arm_x + 15.2}] 39.8
+rect via3 [expr {$arm_x - 13.7}] 36.2 [expr {$arm_x + 15.2}] 40.0
+
+# 14 resistor units, arm heads up to the bottom plates, vss heads to the ring
+foreach y {3.6 9.6 15.6} count {5 5 4} {
+    for {set k 0} {$k < $count} {incr k} {
+        place arm_r[expr {$k + 1}]_$y $arm_unit [expr {$arm_x - 12.0 + 6.5 * $k}] $y
+    }
+    set last [expr {$arm_x - 12.0 + 6.5 * ($count - 1) + 2.845}]
+    rect m1 [expr {$arm_x - 12.0 - 2.845}] [expr {$y - 2.32}] $width [expr {$y - 0.275}]
+    rect m1 [expr {$arm_x - 17.45}] [expr {$y + 0.275}] $last [expr {$y + 2.32}]
 }
 
 # The cascode row would be more than 15 um from a tap (latch-up rule LU.2),
@@ -490,13 +640,15 @@ tap 0 0 $width 0.33
 tap 0 [expr {$height - 0.33}] $width $height
 tap 0 0 0.33 $height
 tap [expr {$width - 0.33}] 0 $width $height
-tap 0 $tap_y $width [expr {$tap_y + 0.33}]
+tap [expr {$cv_edge - 0.33}] 0 $cv_edge $height
+tap 0 $tap_y $cv_edge [expr {$tap_y + 0.33}]
 foreach {x0 y0 x1 y1} [list \
         0 0 $width 0.6 \
         0 [expr {$height - 0.6}] $width $height \
         0 0 0.6 $height \
         [expr {$width - 0.6}] 0 $width $height \
-        0 [expr {$tap_y - 0.1}] $width [expr {$tap_y + 0.43}]] {
+        [expr {$cv_edge - 0.6}] 0 $cv_edge $height \
+        0 [expr {$tap_y - 0.1}] $cv_edge [expr {$tap_y + 0.43}]] {
     rect m1 $x0 $y0 $x1 $y1
 }
 
@@ -506,6 +658,7 @@ pin source 2 m4 $source_x0 0 $source_x1 0.3
 pin drain 3 m3 [expr {$width - 0.3}] $drain_y $width [expr {$drain_y + 1.3}]
 pin iref 4 m4 22.3 0 25.45 0.3
 pin low_gain 5 m2 0 31.2 0.3 31.6
+pin enable 8 m4 0 35.55 0.3 36.05
 pin vdd 6 m2 [expr {$width - 0.3}] $rail_y $width [expr {$rail_y + 0.7}]
 pin vss 7 m1 0 20.0 0.3 21.0
 

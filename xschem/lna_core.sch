@@ -43,7 +43,6 @@ N 60 480 200 480 {}
 N 200 480 440 480 {}
 N 200 -400 320 -400 {}
 N 200 -280 320 -280 {}
-N 60 -340 140 -340 {}
 N 140 -400 140 -340 {}
 N 140 -340 140 -280 {}
 N 140 -400 160 -400 {}
@@ -132,7 +131,7 @@ C {devices/iopin.sym} 60 140 0 1 {name=p1 lab=gate}
 C {devices/iopin.sym} 1480 320 1 0 {name=p2 lab=source}
 C {devices/iopin.sym} 2660 -300 0 0 {name=p3 lab=drain}
 C {devices/iopin.sym} 60 320 0 1 {name=p4 lab=iref}
-C {devices/ipin.sym} 60 -340 0 0 {name=p5 lab=low_gain}
+C {devices/lab_pin.sym} 140 -340 0 0 {name=l42 sig_type=std_logic lab=low_gain_buffered}
 C {devices/iopin.sym} 60 -560 0 1 {name=p6 lab=vdd}
 C {devices/iopin.sym} 60 480 0 1 {name=p7 lab=vss}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -191,3 +190,104 @@ C {devices/lab_pin.sym} 2100 230 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {local vdd decoupling, 3.6 pF
 keeps the route to lna_decap
 from ringing with the core} 2140 180 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -900 -340 0 0 {name=p5 lab=low_gain}
+C {devices/ipin.sym} -900 -60 0 0 {name=p8 lab=enable}
+N -900 -340 -840 -340 {}
+N -900 -60 -840 -60 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -400 0 0 {name=Mli1p W=0.42 L=2 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -280 0 0 {name=Mli1n W=0.42 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N -820 -400 -820 -340 {}
+N -820 -340 -820 -280 {}
+N -840 -340 -820 -340 {}
+N -780 -370 -780 -340 {}
+N -780 -340 -780 -310 {}
+N -780 -340 -740 -340 {}
+C {devices/lab_pin.sym} -840 -340 0 0 {name=l43 sig_type=std_logic lab=low_gain}
+C {devices/lab_pin.sym} -740 -340 0 1 {name=l44 sig_type=std_logic lab=low_gain_inverse}
+C {devices/lab_pin.sym} -780 -430 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -780 -400 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -780 -250 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -780 -280 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -400 0 0 {name=Mli2p W=2 L=0.15 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -280 0 0 {name=Mli2n W=1 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N -520 -400 -520 -340 {}
+N -520 -340 -520 -280 {}
+N -540 -340 -520 -340 {}
+N -480 -370 -480 -340 {}
+N -480 -340 -480 -310 {}
+N -480 -340 -440 -340 {}
+C {devices/lab_pin.sym} -540 -340 0 0 {name=l49 sig_type=std_logic lab=low_gain_inverse}
+C {devices/lab_pin.sym} -440 -340 0 1 {name=l50 sig_type=std_logic lab=low_gain_buffered}
+C {devices/lab_pin.sym} -480 -430 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -480 -400 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -480 -250 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -480 -280 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -120 0 0 {name=Men1p W=0.42 L=2 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=Men1n W=0.42 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N -820 -120 -820 -60 {}
+N -820 -60 -820 0 {}
+N -840 -60 -820 -60 {}
+N -780 -90 -780 -60 {}
+N -780 -60 -780 -30 {}
+N -780 -60 -740 -60 {}
+C {devices/lab_pin.sym} -840 -60 0 0 {name=l55 sig_type=std_logic lab=enable}
+C {devices/lab_pin.sym} -740 -60 0 1 {name=l56 sig_type=std_logic lab=enable_inverse}
+C {devices/lab_pin.sym} -780 -150 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -780 -120 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -780 30 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -780 0 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -120 0 0 {name=Men2p W=2 L=0.15 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=Men2n W=1 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N -520 -120 -520 -60 {}
+N -520 -60 -520 0 {}
+N -540 -60 -520 -60 {}
+N -480 -90 -480 -60 {}
+N -480 -60 -480 -30 {}
+N -480 -60 -440 -60 {}
+C {devices/lab_pin.sym} -540 -60 0 0 {name=l61 sig_type=std_logic lab=enable_inverse}
+C {devices/lab_pin.sym} -440 -60 0 1 {name=l62 sig_type=std_logic lab=enable_buffered}
+C {devices/lab_pin.sym} -480 -150 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -480 -120 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -480 30 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -480 0 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -120 0 0 {name=Men3p W=2 L=0.15 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=Men3n W=1 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+N -220 -120 -220 -60 {}
+N -220 -60 -220 0 {}
+N -240 -60 -220 -60 {}
+N -180 -90 -180 -60 {}
+N -180 -60 -180 -30 {}
+N -180 -60 -140 -60 {}
+C {devices/lab_pin.sym} -240 -60 0 0 {name=l67 sig_type=std_logic lab=enable_buffered}
+C {devices/lab_pin.sym} -140 -60 0 1 {name=l68 sig_type=std_logic lab=power_down}
+C {devices/lab_pin.sym} -180 -150 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 -120 0 1 {name=l70 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 30 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -180 0 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {power down} -800 -560 0 0 0.3 0.3 {}
+T {input stages, under 1 nA
+with a pin at 1.62 V
+and vdd at 1.98 V} -760 -265 0 0 0.2 0.2 {}
+T {full size, rails
+for Mi1 and Moff} -460 -265 0 0 0.2 0.2 {}
+T {high with enable low} -160 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 580 0 0 {name=Moff W=4 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 550 0 1 {name=l73 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 640 580 0 0 {name=l74 sig_type=std_logic lab=power_down}
+C {devices/lab_pin.sym} 680 610 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 580 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {holds the bias line under 50 mV
+with 150 uA at ss_cold,
+leaks well under 1 % of iref} 720 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 140 0 0 {name=Carm W=30.0 L=30.0 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 110 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2500 170 0 0 {name=l78 sig_type=std_logic lab=arm}
+C {sky130_fd_pr/res_high_po.sym} 2500 260 0 0 {name=Rarm W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=14}
+C {devices/lab_pin.sym} 2500 230 0 1 {name=l79 sig_type=std_logic lab=arm}
+C {devices/lab_pin.sym} 2500 290 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2480 260 0 0 {name=l81 sig_type=std_logic lab=vss}
+T {as large as Cv, so the
+vdd resonance stays damped} 2540 120 0 0 0.2 0.2 {}
+T {14 units of 5.73 um in parallel,
+7.5 ohm at tt, near the
+impedance of the route and Cv} 2540 245 0 0 0.2 0.2 {}
