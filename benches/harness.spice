@@ -16,7 +16,8 @@ vbuf vdd_buf_ext 0 {vdd}
 lbuf vdd_buf_ext vdd_buf 1n
 
 * enable held high by a driver with a supply and resistance of its own
-venable enable_drive 0 {vdd}
+.param enable_level=1
+venable enable_drive 0 {vdd*enable_level}
 renable enable_drive enable 100
 
 * reference current

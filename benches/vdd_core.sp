@@ -20,7 +20,7 @@ rmix rfout 0 500
 vmode low_gain 0 {vdd*mode}
 .param mode=0
 
-xdut rfin rfout low_gain iref vdd vdd_buf 0 safegain
+xdut rfin rfout low_gain enable iref vdd vdd_buf 0 safegain
 
 * current into the core's vdd node, 1 A for the impedance and a step for the ring
 iinj 0 xdut.xamp.vdd_core dc 0 ac 1

@@ -93,12 +93,12 @@ set inverter_p2 [device pfet_01v8 w 2 l 0.15 nf 2 guard 1 viagl 100 viagr 100]
 set rg_half [device res_high_po_0p69 w 0.69 l 30 guard 0]
 set r2 [device res_high_po_0p69 w 0.69 l 10 guard 0]
 set r3 [device res_high_po_0p69 w 0.69 l 5 guard 0]
-set rq [device res_high_po_5p73 w 5.73 l 6 guard 0]
+set rq [device res_high_po_5p73 w 5.73 l 8 guard 0]
 set rsh [device res_high_po_5p73 w 5.73 l 1.2 guard 0]
 set cex [device cap_mim_m3_1 w 4.47 l 4.47]
 set cb [device cap_mim_m3_1 w 20 l 20]
 set c30 [device cap_mim_m3_1 w 30 l 30]
-set ct [device cap_mim_m3_1 w 14.14 l 14.14]
+set ct [device cap_mim_m3_1 w 13 l 13]
 set input_p [device pfet_01v8 w 0.42 l 2 nf 1 guard 0]
 set input_n [device nfet_01v8 w 0.42 l 0.15 nf 1 guard 0]
 set stage_p [device pfet_01v8 w 2 l 0.15 nf 1 guard 0]
@@ -413,7 +413,7 @@ rect m4 35.6 [expr {$cascode_y + 1.20}] 36.4 43.5
 # Rq and the Rsh units side by side, drain ends at the foot
 set rq_x 68.6
 set load_x0 [expr {$rq_x - 26.0 - 2.845}]
-place rq $rq $rq_x [expr {$load_y + 5.28}]
+place rq $rq $rq_x [expr {$load_y + 6.28}]
 foreach k {1 2 3 4} {
     place rsh$k $rsh [expr {$rq_x - 6.5 * $k}] [expr {$load_y + 2.88}]
 }
@@ -436,8 +436,8 @@ stack 1 4 69.6 [expr {$load_y + 0.5}] 70.9 [expr {$load_y + 2.0}]
 rect m4 69.5 [expr {$load_y + 0.4}] 71.0 43.0
 
 # Rq to the vdd rail
-via 1 66.0 [expr {$load_y + 8.5}] 71.0 [expr {$load_y + 10.05}] x
-rect m2 66.0 [expr {$load_y + 8.4}] 71.0 [expr {$rail_y + 0.7}]
+via 1 66.0 [expr {$load_y + 10.5}] 71.0 [expr {$load_y + 12.05}] x
+rect m2 66.0 $rail_y 71.0 [expr {$load_y + 12.15}]
 
 # Msh, two rows of 40 fingers in one n-well ring
 set shunt_x 28.5
@@ -640,7 +640,7 @@ rect m2 1.0 $rail_y $width [expr {$rail_y + 0.7}]
 set cap_y 57.0
 place c2 $c30 17.73 $cap_y h
 place c3 $c30 51.09 $cap_y
-place ct $ct 76.52 49.07
+place ct $ct 75.95 48.5
 rect m3 0.1 50.0 1.8 51.0
 stack 1 3 0.15 50.1 0.5 50.9
 rect m3 45.0 72.2 47.0 73.95

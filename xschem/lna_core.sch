@@ -26,10 +26,11 @@ T {keeps MB noise off the gate} 215 440 0 0 0.2 0.2 {}
 T {mirror diode, replica of 8 M1 fingers} 471 435 0 0 0.2 0.2 {}
 T {28 kohm, under 0.1 dB at the gate} 575 270 0 0 0.2 0.2 {}
 T {drain load} 1660 -530 0 0 0.3 0.3 {}
-T {about 400 ohm de-Q
+T {about 480 ohm de-Q
 sets the gain and
 damps the follower} 1635 -380 0 0 0.2 0.2 {}
-T {tunes Ld to 2.44 GHz} 1875 -380 0 0 0.2 0.2 {}
+T {tunes Ld to 2.44 GHz with the
+drain's extracted capacitance} 1875 -380 0 0 0.2 0.2 {}
 T {about 19 ohm on, small beside Rsh} 2091 -445 0 0 0.2 0.2 {}
 T {Rsh1 to Rsh4 in parallel, 35 ohm at tt} 2060 -280 0 0 0.2 0.2 {}
 N 60 -560 200 -560 {}
@@ -177,8 +178,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=Cex W=4.47 L=4.47 MF=1 mode
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=Cb W=20.0 L=20.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MB W=16 L=0.26 nf=8 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 560 230 2 1 {name=Rg W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1620 -430 2 1 {name=Rq W=5.73 L=6 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 -430 2 1 {name=Ct W=14.14 L=14.14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1620 -430 2 1 {name=Rq W=5.73 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 -430 2 1 {name=Ct W=13.0 L=13.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 -480 0 0 {name=Msh W=160 L=0.15 nf=80 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2060 -360 2 1 {name=Rsh1 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2220 -360 2 1 {name=Rsh2 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
