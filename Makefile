@@ -93,6 +93,19 @@ records: netlists layout setup
 		"extracted (hg_mu_min at hg_mu_min_ghz, lg_mu_min at lg_mu_min_ghz): $(MU_WIDE_SIM)" > doc/records/mu_wide.txt
 	@$(call checked_sim,$(MU_WIDE_SIM) --out $(RECORDS_OUT)/mu_wide,doc/records/mu_wide.txt,mu_wide record run)
 
+# power-down at tt with enable low, outside CI. The power bench's rows are written for a running
+# amplifier, so only the currents of this run are read.
+POWER_DOWN_SIM := signoff sim signoff/safegain.toml power --corner tt --at enable_level=0 --samples 0
+POWER_DOWN_RECORD := doc/records/power_down_tt.txt
+
+.PHONY: power-down-record
+
+power-down-record: netlists layout setup
+	@mkdir -p doc/records
+	@echo "make power-down-record: $(POWER_DOWN_SIM), enable driven to 0 V through its 100 ohm driver," \
+		"whole circuit with lna_core extracted (core_ma is the vdd current, buffer_ma the vdd_buf current)" > $(POWER_DOWN_RECORD)
+	@$(call checked_sim,$(POWER_DOWN_SIM) --out $(RECORDS_OUT)/power_down,$(POWER_DOWN_RECORD),power-down run)
+
 # crossings outside CI
 # SOURCE=schematic simulates lna_core's bare schematic, which has lost the in-core wire loads
 # that extraction replaced

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), a review of the first cut, made from its netlists, benches and runs, added R9 to R16, a review of the model and its bench added R17 to R20, R26 and R27, a review of the element model added R28 to R33, and a review of the plan's changes for the model's reach and sign-off time added P6 to P10. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), a review of the first cut, made from its netlists, benches and runs, added R9 to R16, a review of the drawn core, the model and its bench added R17 to R27, a review of the element model added R28 to R33, a review of the plan's changes for power-down, damping and stress added P1 to P5, and a review of the plan's changes for the model's reach and sign-off time added P6 to P10. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. R22 (the sink's mirror across cells) waits for lna_buffer's layout and P3 (a large input in power-down) for the off bench. P2 found that the stress rule rested on the kit's stress step, and its fix is part of R21. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R1
      - At tt over 20 mismatch samples, a mirror ratio of 54 from 50 uA puts 6 to 12 % of the core current on MB's offset, against 11 % of margin to 3 mA.
      - blocks core_current_mismatch
-     - iref is 150 uA, MB is 8 fingers of 2 um (16 um) and M1 is 134 fingers, both at L = 0.26 um, so the ratio is 16.75 and the core takes 2.5 mA at tt. MB's fingers are drawn at both ends of M1's rows with dummies. iref has a bench source of its own, so core_ma is the vdd current alone.
+     - iref is 150 uA, MB is 8 fingers of 2 um (16 um) and M1 is 134 fingers, both at L = 0.26 um, so the ratio is 16.75 and the core takes 2.5 mA at tt. MB's fingers are drawn in the middle of M1's rows, inside the same diffusion (R21). iref has a bench source of its own, so core_ma is the vdd current alone.
      - Row core_current_mismatch (power bench, 20 samples at tt, core extracted). ``make records`` sweeps vdd from 1.62 to 1.98 V at tt and ff_cold (doc/records/core_current_vdd.txt).
    * - R2
      - With M3's gate at the filtered pin and M2's gate at vdd, 30 mV between the pin's level and vdd moves the low-gain gain by about 3 dB.
@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R10
      - The core's layout capacitance at the gate (to vss, to the source and to x) takes the noise-figure margin at ss_hot, 4.84 dB on the first cut with the estimate.
      - blocks hg_nf after extraction
-     - The wire loads were raised to a floorplan's estimate and Cex, Ct, C1 and Rq were re-centred on them (Cex 0.04 pF, Ct 0.4 pF, C1 0.45 pF, Rq about 400 ohm). M1's gate bus is drawn in metal 4 away from the x strips. Extraction gives 30 fF from the gate to vss, 46 fF to the source and 12 fF to x, against the estimate of 60, 30 and 20 fF.
+     - The wire loads were raised to a floorplan's estimate and Cex, Ct, C1 and Rq were re-centred on them (Cex 0.04 pF, Ct 0.4 pF, C1 0.45 pF, Rq about 400 ohm). M1's gate bus is drawn in metal 4 away from the x strips. Extraction gives 30 fF from the gate to vss, 46 fF to the source and 12 fF to x, against the estimate of 60, 30 and 20 fF. With the redrawn core (R21, R24) the extracted totals are 88 fF on the gate, 168 fF on x, 79 fF on the drain and 111 fF on the source (45 fF of it to the gate and 60 fF to x), against the plan's estimates of 60 fF on the gate, 40 fF on x and about 10 fF on the drain. The plan gave no estimate for the source.
      - Noise bench at every corner with the core extracted (rows hg_nf and hg_nf_typical). The re-centring runs are in the design notes.
    * - R11
      - The first cut's 100 pF of vdd decoupling sat in lna_core as 70.71 um MIM arrays and 30 um resistors, which the kit's generators do not draw, and at 18 pF low gain rises above -2 dB at the cold corners.
@@ -137,6 +137,26 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CI time
      - The bench runs its decks one after another, so one sign-off job is one ngspice thread. A corner takes about 7 minutes of CPU with the core extracted, and the fault coil_q, which reruns model_gain at tt alone, took 7.5 minutes on a patched copy.
      - The CI time of .ci/run.
+   * - R21
+     - MB sat in four short diffusions at the ends of M1's rows (a dummy, two MB fingers, then a 0.28 um break to M1's 37 um diffusion), so real diffusion stress could differ between MB and M1's inner fingers. The kit's stress term is a fixed step for any nonzero sa, so no run could show it.
+     - risks core_current in silicon
+     - Each of M1's rows is one diffusion of 75 fingers: an end dummy, 33 M1 fingers, a dummy, four MB fingers, a dummy, 34 M1 fingers and an end dummy, with MB at the same x in both rows. The dummies between strips of two nets are in the schematic with their gates at vss. sa and sb stay 0, and the placement's reason is in the design notes.
+     - LVS of lna_core (signoff/lna_core.toml). Row core_alone_current at every corner, unchanged to four digits by the redraw, and rows core_current and core_current_mismatch (20 samples at tt).
+   * - R23
+     - The drain band of the cascode row ran from strip 5 to 145 as fixed numbers and left the last M2 drain strip open, so the layout fault failed on open nets, not on the ratio.
+     - test gap
+     - The band's ends are the first and last M2 drain strips of the finger pattern.
+     - The fault cascode_groups in signoff/lna_core.toml. On a patched copy LVS failed on sizes alone (XM2 W 76 against 60, XM3 W 224 against 240).
+   * - R24
+     - x carried 167.5 fF extracted against 40 fF estimated and the drain 75.5 fF against 10 fF, and the noise figure at ss_hot was 4.12 dB against the plan's 3.8 dB.
+     - budget, hg_nf met
+     - Ct was re-centred on the drain's extracted capacitance (0.34 pF) and Rq lengthened to about 480 ohm. Narrower cascodes raised the figure and were not taken. The attempts and their figures are in the design notes. The figure at ss_hot is 3.97 dB, still 0.17 dB over the budget.
+     - Noise bench at every corner with the core extracted (rows hg_nf and hg_nf_typical). Extracted capacitances in R10.
+   * - R25
+     - In high gain the core's vdd node has a negative real part from about 8 to 30 GHz, and Cv with the 0.2 nH route resonated at 5.5 to 6.1 GHz with a Q of 60 to 190.
+     - risks stability in the chip
+     - A damped arm beside Cv, 3.6 pF of MIM in series with 7.5 ohm of res_high_po (14 units of 5.73 by 0.6 um in parallel).
+     - The vdd_core bench (P1). ``make vdd-strap`` repeats it at tt with 30 pH in series with Cv's direct units (doc/records/vdd_strap.txt).
    * - R26
      - The design notes read the least mu as 1.14 or more on either side of the Cv resonance, while from 0.1 to 10 GHz the least sits at the 10 GHz end at every corner and mu falls toward 1 beyond it.
      - wrong record
@@ -172,6 +192,21 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - a new user's path
      - The README gives the main job's time and cores, what the table's status means and the verdict. A kit check stops every target that runs xschem or Magic with a clear message. Each figure is given once, the function bench's timing and the band edges by the decks, and the plots carry the five corners, the limits and a labelled, scaled layout.
      - ``make`` on a clean build, ``make plots``, and tests/test_post.py and test_band.py for the timing and band read from the decks.
+   * - P1
+     - A 50 mV step on the supply pin passed a 10 % ring limit even with an undamped or growing 6 GHz mode, because the feed and lna_decap filter the edge.
+     - test gap
+     - The vdd_core bench injects current at the core's vdd node: its impedance from 0.1 to 30 GHz in both modes, and a 1 mA step with a 20 ps edge in high gain.
+     - Rows hg_vdd_q and lg_vdd_q (every peak above 2 GHz at a Q of 4 or less, from its -3 dB width) and hg_vdd_ring (at most 10 % of the first peak 10 ns after it) at every corner. Without the arm at tt the bench gave Q 123 and 45 and a ring of 19 %.
+   * - P4
+     - A minimum inverter on vdd at 1.98 V with its input at 1.62 V draws about 4 uA at ff and 85 C, against 1 uA in power-down.
+     - risks the power-down current
+     - The first stage on low_gain and on enable is an input stage with a 0.42 by 2 um pfet, followed by a full-size inverter.
+     - At tt with enable low the vdd current was 2.4 nA and the vdd_buf current 0.025 nA (``make power-down-record``). The off bench at 85 C and 1.98 V with the pins from 1.62 V is not built yet.
+   * - P5
+     - Drawing the core once for the mirror and the arm and again for the power-down devices would leave LVS failing in between and the enable pin undriven in the earlier decks.
+     - plan
+     - One redraw holds MB's placement, the arm, Moff, the input stages and the enable port. Every deck drives enable high through 100 ohm from a source of its own.
+     - LVS of lna_core (signoff/lna_core.toml) and every bench of signoff/safegain.toml.
    * - P6
      - Splitting the model bench into benches of their own would have left the locked rows lg_iip3 and model_gain, which read model.lg_iip3_dbm and model.hg_gain_error_db, with no figure.
      - blocks two locked rows

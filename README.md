@@ -1,6 +1,6 @@
 # safegain
 
-safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.4 transceiver in SKY130. A cascode common-source stage with inductive source degeneration amplifies the antenna signal, and a pi network (a MIM capacitor at the pad side, the series gate coil and the input capacitance of M1 with its gate-source MIM) matches the input to 50 ohm. A source follower drives the mixer input, which is modelled as 500 ohm in parallel with 150 fF. A static pin selects one of two gain ranges. In low gain a steering cascode diverts four fifths of the signal current to vdd and a switched resistor shunts the load, while M1 keeps its bias and therefore its match.
+safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.4 transceiver in SKY130. A cascode common-source stage with inductive source degeneration amplifies the antenna signal, and a pi network (a MIM capacitor at the pad side, the series gate coil and the input capacitance of M1 with its gate-source MIM) matches the input to 50 ohm. A source follower drives the mixer input, which is modelled as 500 ohm in parallel with 150 fF. A static pin selects one of two gain ranges, and a second one powers the amplifier down. In low gain a steering cascode diverts four fifths of the signal current to vdd and a switched resistor shunts the load, while M1 keeps its bias and therefore its match.
 
 ```
   vdd ----+-------------+---------------+               vdd_buf
@@ -25,10 +25,12 @@ safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.
 
   iref --> MB (mirror diode) --> Rg --> gate of M1
            MB gate --> Rf, Cf --> MS gate
-  low_gain --> inverter --> Msh gate
-               inverter --> inverter --> R3, C3 --> M3 gate
+  low_gain --> input stage --> inverter --> inverter --> Msh gate
+                                            inverter --> inverter --> R3, C3 --> M3 gate
+  enable --> input stage --> inverter --> inverter --> Moff, which pulls the MB gate to vss when low
   Rq and Ct from drain to vdd, beside Ld
-  Cv decouples the core's vdd edge, lna_decap (40 pF direct, 60 pF behind 8 ohm) abuts it
+  Cv decouples the core's vdd edge beside a damped arm (3.6 pF behind 7.5 ohm)
+  lna_decap (40 pF direct, 60 pF behind 8 ohm) abuts the core's vdd edge
   damped MIM decoupling on vdd_buf inside lna_buffer
   (L) is a lumped coil model with Q = 10, outside the drawn core
 ```
@@ -71,7 +73,7 @@ Runs:
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins and the operating conditions, every figure with its least, typical and greatest value and its source, the gain step between the modes, the model with its own figures against the transistors, and the integration notes. It also defines the stability factor and the gate-resistance estimate that the noise figure includes.
 
-`make two-tone` runs two tones through the whole circuit in low gain and records the intercept beside the model's in doc/records/two_tone.txt. `make tone-records` runs long single tones at tt and two tones at ss_cold with and without the planted fault sink_mirror_one, reduces the tones by each of the bench's reductions, and writes doc/records/tones.txt, from which the datasheet states the intercept's uncertainty. The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. No crossing misses a binding row. The stretch noise-figure row, which the specification sets at tt only, is missed at the two ff crossings at 85 C.
+`make two-tone` runs two tones through the whole circuit in low gain and records the intercept beside the model's in doc/records/two_tone.txt. `make tone-records` runs long single tones at tt and two tones at ss_cold with and without the planted fault sink_mirror_one, reduces the tones by each of the bench's reductions, and writes doc/records/tones.txt, from which the datasheet states the intercept's uncertainty. `make vdd-strap` runs the vdd_core bench at tt with 30 pH in series with Cv's direct units, the strap that extraction leaves out (doc/records/vdd_strap.txt), and `make power-down-record` runs the power bench at tt with enable low (doc/records/power_down_tt.txt). The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. No crossing misses a binding row. The stretch noise-figure row, which the specification sets at tt only, is missed at the two ff crossings at 85 C.
 
 `make views` writes Touchstone and noise files of both modes for system simulation into build/views/. The review of the plan and its cases are in [doc/design_review.rst](doc/design_review.rst), and the failures met during design are in [doc/design_notes.md](doc/design_notes.md).
 
@@ -84,7 +86,7 @@ make setup
 make
 ```
 
-`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and the core's GDS from its Magic script, runs the eight benches (sp, noise, power, function, pin, m1, model and model_fit) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 4.9 minutes of wall time and 7.9 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
+`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and the core's GDS from its Magic script, runs the nine benches (sp, noise, power, function, pin, m1, model, model_fit and vdd_core) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 4.5 minutes of wall time and 7.8 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
 
 The Status column of that table reads "met" for a row whose bench simulated drawn cells only, from their extracted layouts, and "met on the schematic" for a row whose bench simulated at least one cell from its schematic. lna_core is drawn and always simulated from its extracted layout, while lna_match, lna_decap and lna_buffer are not drawn yet and enter as schematics. Every bench but m1, which holds lna_core alone, includes those three cells, so its rows read "met on the schematic", and the job ends with "Not a sign-off". Such a row holds for the circuit as simulated, with the estimated wire loads of the undrawn cells.
 
@@ -103,9 +105,9 @@ safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD
 | xschem/ | Leaf schematics and symbols (lna_match, lna_core, lna_decap, lna_buffer) |
 | spice/ | `safegain.spice` (hand-written top level with the route estimates) and `coil.spice` |
 | layout/ | `lna_core.tcl`, the Magic script of the drawn core, and `render.py`, which draws its PNG |
-| benches/ | Plain ngspice decks sharing `harness.spice`, which also sets the band and channel count for the decks and for `safegain.band`: sp, noise, power, function, pin, m1_dc, core, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
+| benches/ | Plain ngspice decks sharing `harness.spice`, which also sets the band and channel count for the decks and for `safegain.band`: sp, noise, power, function, pin, m1_dc, vdd_core, core, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
 | crossings/ | Configuration of the crossings run by `make crossings`, outside CI |
-| records/ | Configurations of `make views`, `make two-tone` and `make tone-records`, outside CI |
+| records/ | Configurations of `make views`, `make two-tone`, `make tone-records` and `make vdd-strap`, outside CI |
 | safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data, the model (`model.py`) and its bench (`modelbench.py`), the tone reductions (`tones.py`), the view writer and the two-tone reduction |
 | tests/ | pytest, its inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | Configurations, the copies of the locked limits, pending list |

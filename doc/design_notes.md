@@ -127,3 +127,30 @@ With the planted fault sink_mirror_one at ss_cold the bench's tones give -5.91 d
 ## Tone step of 4 ps
 
 Every fault on lg_iip3 reruns the model bench's five tones at five corners, and the tones at a fixed 2 ps step took about 6 of the bench's 7 minutes at a corner. The same five tones at tt were rerun by hand at a 4 ps step (102 steps a period), with the regression as the reduction. ngspice took 15009 time points in place of 30008 and about half the time, the intercept from the tones alone moved from -1.698 to -1.741 dBm, a1 by 0.1 % and a3 by 1.1 %, and the change of a3 without the top level from 2.5 to 1.5 %. The bench now steps its tones by 4 ps. The records of `make tone-records` were made at 2 ps.
+
+## Mirror at the ends of M1's rows
+
+MB sat in four short diffusions at the ends of M1's two rows (a dummy, two MB fingers, then a 0.28 um break to M1's 37 um diffusion), so real diffusion stress could differ between MB and M1's inner fingers. No run here can show that stress: the kit's stress term is a fixed step for any nonzero sa, and extraction gives no sa and sb. Each row is now one diffusion of 75 fingers at 0.55 um pitch (an end dummy, 33 M1 fingers, a dummy, four MB fingers, a dummy, 34 M1 fingers, an end dummy), with MB's fingers at the same x in both rows. Every MB finger then has gates at the same pitch on both sides and the same end dummies as M1's fingers, so stress acts on the mirror and the amplifier alike, and the placement alone carries the ratio. The dummies that separate strips of two nets are real devices with their gates at vss (six from the source to vss, two from x to vss) and are in the schematic. sa and sb stay 0 in every netlist. `signoff run signoff/lna_core.toml` gave the core alone 2.5277 mA at tt in low gain before and after, and the same to four digits at the other four corners.
+
+## Cascode fault caught by an open net
+
+The drain band of the cascode row ran from strip 5 to strip 145 as fixed numbers and left the last M2 drain strip open, so the fault cascode_groups failed LVS on open nets rather than on the steering ratio. The band's ends are now the first and last M2 drain strips of the finger pattern, and on a patched copy LVS failed on sizes alone (XM2 W 76 against 60, XM3 W 224 against 240).
+
+## Supply loop of the core's vdd edge
+
+In high gain the core's vdd node has a negative real part from about 8 to 30 GHz, and Cv with the 0.2 nH route to lna_decap resonated near 5.8 GHz. The vdd_core bench at tt, with lna_core extracted before the arm was drawn, gave a Q of 123 in high gain and 45 in low gain, and 19 % of the first peak left 10 ns after a 1 mA current step. A step on the supply pin cannot show this mode, because the feed and lna_decap filter it. Cv was given a damped arm of two more 30 um MIM units (3.6 pF) in series with 14 res_high_po units of 5.73 by 0.6 um in parallel, 7.55 ohm at tt and 6.61 to 8.49 ohm at the resistor corners. The same bench then gave a Q of 3.44 and 3.33 and a ring of 6.6e-5 of the first peak. With 30 pH in series with Cv's direct units, for the strap that extraction leaves out, the Q rose to 3.92 in high gain and 3.79 in low gain at 4.6 GHz (`make vdd-strap`, doc/records/vdd_strap.txt).
+
+## Noise figure at ss_hot over its budget
+
+The drawn core's noise figure at ss_hot was 4.12 dB against the plan's 3.8 dB, with x at 167.5 fF and the drain at 75.5 fF extracted against estimates of 40 and 10 fF. Each attempt below was first screened on copies of the extracted netlist in the noise and sp decks at ss_hot and ss_hot_rc_low, where 4.13 dB was the starting worst in band.
+
+- M2 and M3 narrower at the same ratio, by removing 20 % and 33 % of their fingers, raised the figure to 4.16 and 4.22 dB. The lower gate drive of the narrower cascode left M1 less headroom at 1.62 V, which outweighed the smaller capacitance at x. 20 % wider gave 4.11 dB. Not taken.
+- The drain tank sat below the band at ss_hot, where the worst point was the top channel. Ct from 14.14 to 12 um a side gave 4.00 dB, 11.3 um gave 3.99 dB and 16 um gave 4.36 dB. At 12 um the gate voltage gain at ss_hot_rc_low rose from 2.249 to 2.268, closer to its 2.3 limit, and S11 there rose by 1 dB, so 13 um (0.34 pF) was taken, where the gate gain stayed at 2.247.
+- Rq from 6 to 8 um long (about 400 to 480 ohm) lowered the figure by a further 0.07 dB. It raised the low-gain gain at ss_cold from -3.78 to -3.40 dB, against the window's -2 dB.
+- Fewer strips on x were not tried. The redrawn rows left x at 168 fF.
+
+With Ct at 13 um and Rq at 8 um, the noise bench with lna_core extracted gave 3.97 dB at ss_hot and at ss_hot_rc_low, 3.12 dB at tt, 2.49 dB at ss_cold and 2.29 dB at ff_cold (worst in band). The budget of 3.8 dB at ss_hot is still missed by 0.17 dB. The specification's 4.5 dB is met with 0.53 dB to spare.
+
+## Power-down devices
+
+The enable pin needed devices in the core, so they were drawn in the same redraw as the mirror and the arm. Moff (W 4, L 0.15 um) pulls the bias line to vss when enable is low. It held the bias line at 24 mV at tt and 26 mV at ss_cold while sinking the 150 uA of iref, in scratch runs of the core alone on its extracted netlist, and with enable high the core current was unchanged to six digits. A minimum inverter with its input at 1.62 V on a 1.98 V supply conducts through both devices, so each pin enters through an input stage whose pfet is 0.42 by 2 um, followed by a full-size inverter. The mode pin's shift of the low-gain gain, 0.0012 to 0.0016 dB at tt before, fell to 0.0001 dB.
