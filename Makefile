@@ -142,11 +142,14 @@ views: netlists layout setup
 	python3 -m safegain.views write $(VIEWS_OUT)/run --corner tt --out $(VIEWS_OUT) --command "$(VIEWS_SIM)"
 
 # datasheet figures and the README's results table
+# a missed row still gives its figure, so only a failed run stops the target
 figures: netlists layout setup
-	signoff sim signoff/safegain.toml $(BENCHES) --corner $(CORNERS) --samples 0 \
-		--out build/figures/corners
-	signoff sim signoff/safegain.toml sp power --corner tt --samples 20 --out build/figures/mismatch
-	signoff sim signoff/lna_core.toml core --corner $(CORNERS) --samples 0 --out build/figures/core
+	@$(call checked_sim,signoff sim signoff/safegain.toml $(BENCHES) --corner $(CORNERS) --samples 0 \
+		--out build/figures/corners,/dev/null,corners run)
+	@$(call checked_sim,signoff sim signoff/safegain.toml sp power --corner tt --samples 20 \
+		--out build/figures/mismatch,/dev/null,mismatch run)
+	@$(call checked_sim,signoff sim signoff/lna_core.toml core --corner $(CORNERS) --samples 0 \
+		--out build/figures/core,/dev/null,core run)
 	PYTHONPATH=$(CURDIR) python3 doc/figures.py
 
 # two-tone intercept in low gain

@@ -141,7 +141,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - MB sat in four short diffusions at the ends of M1's rows (a dummy, two MB fingers, then a 0.28 um break to M1's 37 um diffusion), so real diffusion stress could differ between MB and M1's inner fingers. The kit's stress term is a fixed step for any nonzero sa, so no run could show it.
      - risks core_current in silicon
      - Each of M1's rows is one diffusion of 75 fingers: an end dummy, 33 M1 fingers, a dummy, four MB fingers, a dummy, 34 M1 fingers and an end dummy, with MB at the same x in both rows. The dummies between strips of two nets are in the schematic with their gates at vss. sa and sb stay 0, and the placement's reason is in the design notes.
-     - LVS of lna_core (signoff/lna_core.toml). Row core_alone_current at every corner, unchanged to four digits by the redraw, and rows core_current and core_current_mismatch (20 samples at tt).
+     - LVS of lna_core (signoff/lna_core.toml). Row core_alone_current at every corner, unchanged to four digits by the redraw, and rows core_current and core_current_mismatch (20 samples at tt). The fault mb_double (MB drawn and netlisted with 16 fingers, LVS matched) runs M1 at half its current, and a run of the model bench on a patched copy gave lg_iip3 -9.47 dBm at ss_cold against at least -6.
    * - R23
      - The drain band of the cascode row ran from strip 5 to 145 as fixed numbers and left the last M2 drain strip open, so the layout fault failed on open nets, not on the ratio.
      - test gap

@@ -43,26 +43,26 @@ The table below gives every row of the specification (`signoff/safegain.limits.t
 
 | Figure | Limit | Worst | Where | Unit | Source | Run |
 |---|---|---|---|---|---|---|
-| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at least 12 | 19.2 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at most 4.5 | 4.12 | ss_hot | dB | transistors, lna_core extracted | corners |
-| High-gain noise figure at the typical corner (stretch) | at most 3.5 (stretch), tt only | 3.22 | tt | dB | transistors, lna_core extracted | corners |
-| Input reflection in high gain, 2.405 to 2.480 GHz | at most -8 | -17.4 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Input reflection in low gain, 2.405 to 2.480 GHz | at most -8 | -11.6 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Input reflection in high gain at the worst corner (stretch) | at most -10 (stretch) | -17.4 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Input reflection in low gain at the worst corner (stretch) | at most -10 (stretch) | -11.6 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | at least -8, at most -2 | -6.54 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | at least -6 | -2.21 | ss_cold | dBm | model, lna_core extracted | corners |
+| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at least 12 | 20.4 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at most 4.5 | 3.97 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| High-gain noise figure at the typical corner (stretch) | at most 3.5 (stretch), tt only | 3.12 | tt | dB | transistors, lna_core extracted | corners |
+| Input reflection in high gain, 2.405 to 2.480 GHz | at most -8 | -17.1 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Input reflection in low gain, 2.405 to 2.480 GHz | at most -8 | -11.5 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Input reflection in high gain at the worst corner (stretch) | at most -10 (stretch) | -17.1 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Input reflection in low gain at the worst corner (stretch) | at most -10 (stretch) | -11.5 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | at least -8, at most -2 | -3.40 | ss_cold | dB | transistors, lna_core extracted | corners |
+| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | at least -6 | -3.31 | ss_cold | dBm | model, lna_core extracted | corners |
 | Stability factor mu in high gain, least value from 0.1 to 10 GHz | at least 1 | 1.10 | ss_hot_rc_low |  | transistors, lna_core extracted | corners |
 | Stability factor mu in low gain, least value from 0.1 to 10 GHz | at least 1 | 1.10 | ss_hot |  | transistors, lna_core extracted | corners |
 | Power in high gain, all supplies and the reference current (transistors) | at most 17, tt only | 6.87 | tt | mW | transistors, lna_core extracted | corners |
 | Supply current of the amplifier core, in either gain mode | at most 3 | 2.62 | ff_cold | mA | transistors, lna_core extracted | corners |
 | Supply current of the output buffer in high gain | at most 1.5 | 1.22 | ss_hot_rc_low | mA | transistors, lna_core extracted | corners |
 | Current of the bias, reference included | at most 0.2 | 0.150 | tt | mA | transistors, lna_core extracted | corners |
-| Supply current of the amplifier core over 20 mismatch samples | at most 3 | 2.70 | tt sample 4 | mA | transistors, lna_core extracted | mismatch |
-| Low-gain voltage gain over 20 mismatch samples | at least -8, at most -2 | -5.91 | tt sample 19 | dB | transistors, lna_core extracted | mismatch |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | at most 0.5, tt only | 0.0272 | tt | dB | model, lna_core extracted | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | at least 12, tt only | 21.2 | tt | dB | transistors, lna_core extracted | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | at least 12 | 19.3 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| Supply current of the amplifier core over 20 mismatch samples | at most 3 | 2.71 | tt sample 3 | mA | transistors, lna_core extracted | mismatch |
+| Low-gain voltage gain over 20 mismatch samples | at least -8, at most -2 | -5.64 | tt sample 1 | dB | transistors, lna_core extracted | mismatch |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | at most 0.5, tt only | 0.0199 | tt | dB | model, lna_core extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | at least 12, tt only | 22.7 | tt | dB | transistors, lna_core extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | at least 12 | 20.5 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
 
 Runs:
 
@@ -73,7 +73,7 @@ Runs:
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins and the operating conditions, every figure with its least, typical and greatest value and its source, the gain step between the modes, the model with its own figures against the transistors, and the integration notes. It also defines the stability factor and the gate-resistance estimate that the noise figure includes.
 
-`make two-tone` runs two tones through the whole circuit in low gain and records the intercept beside the model's in doc/records/two_tone.txt. `make tone-records` runs long single tones at tt and two tones at ss_cold with and without the planted fault sink_mirror_one, reduces the tones by each of the bench's reductions, and writes doc/records/tones.txt, from which the datasheet states the intercept's uncertainty. `make vdd-strap` runs the vdd_core bench at tt with 30 pH in series with Cv's direct units, the strap that extraction leaves out (doc/records/vdd_strap.txt), and `make power-down-record` runs the power bench at tt with enable low (doc/records/power_down_tt.txt). The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. No crossing misses a binding row. The stretch noise-figure row, which the specification sets at tt only, is missed at the two ff crossings at 85 C.
+`make two-tone` runs two tones through the whole circuit in low gain and records the intercept beside the model's in doc/records/two_tone.txt. `make tone-records` runs long single tones at tt and two tones at ss_cold with and without the planted fault sink_mirror_one, reduces the tones by each of the bench's reductions, and writes doc/records/tones.txt, from which the datasheet states the intercept's uncertainty. `make vdd-strap` runs the vdd_core bench at tt with 30 pH in series with Cv's direct units, the strap that extraction leaves out (doc/records/vdd_strap.txt), and `make power-down-record` runs the power bench at tt with enable low (doc/records/power_down_tt.txt). doc/records/redraw_tt.txt sets the rows at tt before and after the core's redraw side by side. The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with the core extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. No crossing misses a binding row. The stretch noise-figure row, which the specification sets at tt only, is missed at the two ff crossings at 85 C.
 
 `make views` writes Touchstone and noise files of both modes for system simulation into build/views/. The review of the plan and its cases are in [doc/design_review.rst](doc/design_review.rst), and the failures met during design are in [doc/design_notes.md](doc/design_notes.md).
 
@@ -96,7 +96,7 @@ The Status column of that table reads "met" for a row whose bench simulated draw
 
 `signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with lna_core simulated from its extracted layout. `signoff run signoff/lna_core.toml` runs DRC, LVS and extraction of the drawn core and judges the core alone against `signoff/lna_core.limits.toml`. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
 
-At this revision both `signoff run signoff/lna_core.toml` and `signoff run signoff/safegain.toml` end SIGNOFF PASS in `.ci/run`, and every planted fault is caught, sink_mirror_one by 0.005 dB of lg_iip3 at ss_cold (design notes). `signoff/pending` holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
+At this revision `signoff run signoff/lna_core.toml` ends SIGNOFF PASS in `.ci/run` and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.198 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
 
 safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD flow.
 

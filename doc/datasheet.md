@@ -52,42 +52,45 @@ Every figure is untrimmed, because the IP has no trim. This includes the step be
 
 | Figure | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 19.2 | 20.9 to 21.4 | 21.9 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 2.32 | 3.17 to 3.22 | 4.12 | at most 4.5 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| High-gain noise figure at the typical corner (stretch) | 3.17 | 3.17 to 3.22 | 3.22 | at most 3.5 (stretch), tt only | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Input reflection in high gain, 2.405 to 2.480 GHz | -27.1 | -23.6 to -21.8 | -17.4 | at most -8 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Input reflection in low gain, 2.405 to 2.480 GHz | -18.8 | -16.6 to -13.5 | -11.6 | at most -8 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Input reflection in high gain at the worst corner (stretch) | -27.1 | -23.6 to -21.8 | -17.4 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Input reflection in low gain at the worst corner (stretch) | -18.8 | -16.6 to -13.5 | -11.6 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | -6.54 | -5.41 to -5.29 | -3.78 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | -2.21 | -1.85 | -1.38 | at least -6 | dBm | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 20.4 | 22.6 to 22.7 | 23.7 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 2.27 | 3.09 to 3.12 | 3.97 | at most 4.5 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| High-gain noise figure at the typical corner (stretch) | 3.09 | 3.09 to 3.12 | 3.12 | at most 3.5 (stretch), tt only | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Input reflection in high gain, 2.405 to 2.480 GHz | -25.7 | -22.0 to -20.3 | -17.1 | at most -8 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Input reflection in low gain, 2.405 to 2.480 GHz | -18.8 | -16.6 to -13.4 | -11.5 | at most -8 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Input reflection in high gain at the worst corner (stretch) | -25.7 | -22.0 to -20.3 | -17.1 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Input reflection in low gain at the worst corner (stretch) | -18.8 | -16.6 to -13.4 | -11.5 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | -6.19 | -5.03 to -4.96 | -3.40 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | -3.31 | -2.10 | -1.67 | at least -6 | dBm | model, from block runs of the extracted core and the schematic cells at each corner | corners |
 | Stability factor mu in high gain, least value from 0.1 to 10 GHz | 1.10 | 1.11 | 1.11 | at least 1 |  | transistors, lna_core extracted, other cells schematic | corners |
 | Stability factor mu in low gain, least value from 0.1 to 10 GHz | 1.10 | 1.11 | 1.12 | at least 1 |  | transistors, lna_core extracted, other cells schematic | corners |
 | Power in high gain, all supplies and the reference current (transistors) | 6.87 | 6.87 | 6.87 | at most 17, tt only | mW | transistors, lna_core extracted, other cells schematic | corners |
 | Supply current of the amplifier core, in either gain mode | 2.31 | 2.46 to 2.53 | 2.62 | at most 3 | mA | transistors, lna_core extracted, other cells schematic | corners |
 | Supply current of the output buffer in high gain | 1.18 | 1.21 | 1.22 | at most 1.5 | mA | transistors, lna_core extracted, other cells schematic | corners |
 | Current of the bias, reference included | 0.150 | 0.150 | 0.150 | at most 0.2 | mA | transistors, lna_core extracted, other cells schematic | corners |
-| Supply current of the amplifier core over 20 mismatch samples | 2.28 |  | 2.70 | at most 3 | mA | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
-| Low-gain voltage gain over 20 mismatch samples | -5.91 |  | -4.70 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0272 | 0.0272 | 0.0272 | at most 0.5, tt only | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | 21.2 | 21.2 | 21.2 | at least 12, tt only | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | 19.3 | 21.2 | 21.8 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Transient gain in low gain, judged after the mode pin has risen | -6.45 | -5.30 | -3.80 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Supply current of the amplifier core over 20 mismatch samples | 2.22 |  | 2.71 | at most 3 | mA | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
+| Low-gain voltage gain over 20 mismatch samples | -5.64 |  | -4.59 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0199 | 0.0199 | 0.0199 | at most 0.5, tt only | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | 22.7 | 22.7 | 22.7 | at least 12, tt only | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | 20.5 | 22.7 | 23.5 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Transient gain in low gain, judged after the mode pin has risen | -6.12 | -4.95 | -3.39 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Settling of the low-gain output to 0.1 dB after the mode pin rises | 53.3 | 65.2 | 80.3 | at most 150 | ns | transistors, lna_core extracted, other cells schematic | corners |
-| Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.14 | 2.14 | 2.14 | at most 2.3, tt only |  | transistors, lna_core extracted, other cells schematic | corners |
-| Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.05 | 2.14 | 2.25 | at most 2.5 |  | transistors, lna_core extracted, other cells schematic | corners |
-| Relative change of the low-gain cubic coefficient when the highest tone level is left out of the fit | 0.0022 | 0.0022 | 0.0175 | at most 0.1 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model low-gain gain at 2.44 GHz against the linear term of the tones, absolute difference | 0.0137 | 0.0210 | 0.0303 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0184 | 0.0272 | 0.0366 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model low-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0097 | 0.0171 | 0.0262 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model high-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0769 | 0.105 | 0.140 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model low-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0848 | 0.114 | 0.152 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Part of lna_core's admittance data that its elements leave unexplained, worse gain mode | 2.82e-04 | 3.04e-04 | 3.58e-04 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.12 | 2.12 | 2.12 | at most 2.3, tt only |  | transistors, lna_core extracted, other cells schematic | corners |
+| Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.05 | 2.12 | 2.25 | at most 2.5 |  | transistors, lna_core extracted, other cells schematic | corners |
+| Relative change of the low-gain cubic coefficient when the highest tone level is left out of the fit | 0.0020 | 0.0035 | 0.198 | at most 0.1 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model low-gain gain at 2.44 GHz against the linear term of the tones, absolute difference | 0.0145 | 0.0213 | 0.0302 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0102 | 0.0199 | 0.0324 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model low-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0109 | 0.0179 | 0.0267 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model high-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0776 | 0.106 | 0.141 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Model low-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0849 | 0.114 | 0.152 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
+| Part of lna_core's admittance data that its elements leave unexplained, worse gain mode | 3.07e-04 | 3.31e-04 | 3.77e-04 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
 | Part of lna_buffer's admittance data that its elements leave unexplained, worse gain mode | 4.19e-05 | 4.60e-05 | 6.73e-05 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
 | Part of lna_match's admittance data that its elements leave unexplained | 1.43e-11 | 1.43e-11 | 1.50e-11 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
 | Part of lna_decap's admittance data that its elements leave unexplained | 1.43e-11 | 1.43e-11 | 1.59e-11 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Shift of the low-gain gain with the mode pin driven from the other end of the supply range | 6.00e-04 | 0.0012 to 0.0016 | 0.0025 | at most 0.2 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| Shift of the low-gain gain with the mode pin driven from the other end of the supply range | 0 | 0 to 1.00e-04 | 1.00e-04 | at most 0.2 | dB | transistors, lna_core extracted, other cells schematic | corners |
 | Gate-referred third-order intercept of M1 in its cell under the cascode, least from 2.2 to 2.9 mA of bias | 0.618 | 0.729 | 0.872 | at least 0.5 | V | transistors, lna_core extracted, other cells schematic | corners |
+| Q of the sharpest peak of the core's vdd impedance above 2 GHz in high gain, from its -3 dB width | 3.16 | 3.43 | 3.90 | at most 4 |  | transistors, lna_core extracted, other cells schematic | corners |
+| Q of the sharpest peak of the core's vdd impedance above 2 GHz in low gain, from its -3 dB width | 3.07 | 3.32 | 3.76 | at most 4 |  | transistors, lna_core extracted, other cells schematic | corners |
+| Ring of the core's vdd node 10 ns after the first peak of a 1 mA, 20 ps current step into it, over that peak, high gain | 4.56e-05 | 6.63e-05 | 1.82e-04 | at most 0.1 |  | transistors, lna_core extracted, other cells schematic | corners |
 | Supply current of the drawn amplifier core alone, extracted, greater of the two gain modes | 2.31 | 2.46 to 2.53 | 2.62 | at most 3 | mA | transistors, lna_core extracted, alone | core |
 
 Runs:
@@ -108,12 +111,12 @@ The step is the high-gain gain less the low-gain gain at each point of the band,
 
 | Where | Least step | Greatest step | Unit |
 |---|---|---|---|
-| tt | 26.29 | 26.66 | dB |
-| ss_cold | 25.04 | 25.72 | dB |
-| ss_hot | 24.73 | 25.47 | dB |
-| ff_cold | 26.93 | 27.01 | dB |
-| ss_hot_rc_low | 25.72 | 25.80 | dB |
-| tt, 20 mismatch samples | 25.75 | 27.07 | dB |
+| tt | 27.60 | 27.67 | dB |
+| ss_cold | 26.67 | 27.10 | dB |
+| ss_hot | 26.42 | 26.92 | dB |
+| ff_cold | 27.76 | 27.92 | dB |
+| ss_hot_rc_low | 26.57 | 26.78 | dB |
+| tt, 20 mismatch samples | 27.45 | 27.98 | dB |
 
 <!-- end of the step table -->
 
@@ -135,9 +138,9 @@ Ls with the source strap, Ld, the drain route, the route to lna_decap, both supp
 
 The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs, and bench `model_fit` does the same without the tones. An operating point of the whole circuit in each mode gives the node voltages. ac runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with every inner node of the element list held as a port, give the cells' admittances at 13 points from 2.3 to 2.6 GHz and at 41 points from 0.1 to 10 GHz, and noise runs give their noise correlations at the 13 band points. Linear least squares then fit each element as one constant over all 54 points, each frequency weighing alike, and each noise density over the band. The part of each cell's admittance data that its elements leave unexplained is printed as `core_residual`, `buffer_residual`, `match_residual` and `decap_residual` and held to 1e-3 at every corner by the rows core_fit, buffer_fit, match_fit and decap_fit, so that a cell changed beyond its elements fails a named row. The bench also runs the whole circuit in ac over the band and over 0.1 to 10 GHz, and in noise over the band, to compare the model with the transistors. The gain error of both modes at 2.44 GHz is held to the specification's 0.5 dB at every corner by rows hg_model_error and lg_model_error, and the worst error over 0.1 to 10 GHz by rows hg_model_span and lg_model_span. The model refuses frequencies outside 0.1 to 10 GHz, the span over which it is judged. The bench runs its decks one after another, so one sign-off job is one ngspice thread. It takes about 4 minutes of CPU at a corner with lna_core extracted, most of it in the five tones, and model_fit about 25 seconds (model and model_fit at the five corners, core extracted, tones at 4 ps).
 
-The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 4 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and the last whole window (52.7 to 56.8 ns) is kept as the tone's settled phasor. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz. Because a1 comes from the model and a3 from the tones, the model's low-gain gain is held against the tones' own linear term to 0.5 dB at every corner by row lg_a1_agreement.
+The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 4 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and the last whole window (52.7 to 56.8 ns) is kept as the tone's settled phasor. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. At ss_cold the row is missed since Cv's damped arm was drawn (0.198 in the corners run), so the fit there reaches past the cubic region and the row is listed in signoff/pending (design notes). The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz. Because a1 comes from the model and a3 from the tones, the model's low-gain gain is held against the tones' own linear term to 0.5 dB at every corner by row lg_a1_agreement.
 
-The intercept is uncertain by about 0.3 dB at tt and by up to 1.5 dB at ss_cold, from the runs of `make tone-records` (doc/records/tones.txt, lna_core extracted, other cells schematic). Long tones of 840 ns at -48, -42 and -36 dBm at tt, run with reltol 1e-6, vntol 1e-10 and abstol 1e-15 so that the gate bias settles, give -1.83 dBm from the tones alone over their last 140 ns. The model bench's own tones at the same three levels give -1.89 dBm from the last window, -1.89 dBm from the mean of the windows and -1.71 dBm from a regression on the voltage across the gate bias resistor. With all five levels and the model's a1 the last window gives -1.93 dBm at tt and -2.26 dBm at ss_cold, and the regression 0.24 dB and 0.17 dB more. These records were made with the bench's tones at a 2 ps step and the regression as its reduction. The bench now keeps the last window and steps its tones by 4 ps, which moved the intercept at tt by 0.04 dB in a rerun of the same tones (design notes). Two tones 1 MHz apart give -1.80 dBm at -40 dBm per tone and -1.62 dBm at -30 dBm per tone at tt (the record of `make two-tone`). At ss_cold they give -3.77 dBm at -40 dBm per tone (`make tone-records`) and -1.99 dBm at -30 dBm per tone (`signoff sim records/two_tone.toml two_tone --corner ss_cold --at pin_dbm=-30 --samples 0`), so the two-tone intercept there depends on the level and lies up to 1.5 dB below the single tones. The -40 dBm run at ss_cold gave the same figure with the deck's tolerances tightened to reltol 1e-6, vntol 1e-10 and abstol 1e-15. The cause of that level dependence was not established. The two tones are 1 MHz apart, close to the corner of M1's gate feed, and no run separated that path.
+The intercept is uncertain by about 0.3 dB at tt and by up to 1.5 dB at ss_cold, from the runs of `make tone-records` (doc/records/tones.txt, lna_core extracted, other cells schematic). Those runs were made on the core drawn before Cv's damped arm and have not been repeated since. Long tones of 840 ns at -48, -42 and -36 dBm at tt, run with reltol 1e-6, vntol 1e-10 and abstol 1e-15 so that the gate bias settles, give -1.83 dBm from the tones alone over their last 140 ns. The model bench's own tones at the same three levels give -1.89 dBm from the last window, -1.89 dBm from the mean of the windows and -1.71 dBm from a regression on the voltage across the gate bias resistor. With all five levels and the model's a1 the last window gives -1.93 dBm at tt and -2.26 dBm at ss_cold, and the regression 0.24 dB and 0.17 dB more. These records were made with the bench's tones at a 2 ps step and the regression as its reduction. The bench now keeps the last window and steps its tones by 4 ps, which moved the intercept at tt by 0.04 dB in a rerun of the same tones (design notes). Two tones 1 MHz apart give -1.80 dBm at -40 dBm per tone and -1.62 dBm at -30 dBm per tone at tt (the record of `make two-tone`). At ss_cold they give -3.77 dBm at -40 dBm per tone (`make tone-records`) and -1.99 dBm at -30 dBm per tone (`signoff sim records/two_tone.toml two_tone --corner ss_cold --at pin_dbm=-30 --samples 0`), so the two-tone intercept there depends on the level and lies up to 1.5 dB below the single tones. The -40 dBm run at ss_cold gave the same figure with the deck's tolerances tightened to reltol 1e-6, vntol 1e-10 and abstol 1e-15. The cause of that level dependence was not established. The two tones are 1 MHz apart, close to the corner of M1's gate feed, and no run separated that path.
 
 The table below holds the figures that the model bench printed in the corners run of the figures table.
 
@@ -145,25 +148,25 @@ The table below holds the figures that the model bench printed in the corners ru
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low | Unit |
 |---|---|---|---|---|---|---|
-| Low-gain IIP3 | -1.85 | -2.21 | -1.99 | -1.38 | -2.03 | dBm |
-| Low-gain IIP3 from the tones alone | -1.86 | -2.22 | -2.01 | -1.39 | -2.04 | dBm |
-| Change of a3 without the top level | 0.0022 | 0.0072 | 0.0175 | 0.0086 | 0.0113 |  |
-| Low-gain gain, model against the tones' linear term | 0.0210 | 0.0268 | 0.0303 | 0.0137 | 0.0258 | dB |
-| High gain at 2.44 GHz | 21.2 | 21.6 | 19.9 | 21.8 | 19.3 | dB |
-| High gain, model against transistors | 0.0272 | 0.0317 | 0.0366 | 0.0184 | 0.0329 | dB |
-| High gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0290 | 0.0328 | 0.0376 | 0.0206 | 0.0369 | dB |
-| High gain, model against transistors, worst over 0.1 to 10 GHz | 0.105 | 0.135 | 0.135 | 0.0769 | 0.140 | dB |
+| Low-gain IIP3 | -2.10 | -3.31 | -2.26 | -1.67 | -2.44 | dBm |
+| Low-gain IIP3 from the tones alone | -2.11 | -3.32 | -2.28 | -1.68 | -2.45 | dBm |
+| Change of a3 without the top level | 0.0035 | 0.198 | 0.0102 | 0.0020 | 0.0068 |  |
+| Low-gain gain, model against the tones' linear term | 0.0213 | 0.0269 | 0.0302 | 0.0145 | 0.0253 | dB |
+| High gain at 2.44 GHz | 22.7 | 23.5 | 21.9 | 23.0 | 20.6 | dB |
+| High gain, model against transistors | 0.0199 | 0.0269 | 0.0324 | 0.0102 | 0.0235 | dB |
+| High gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0247 | 0.0312 | 0.0366 | 0.0139 | 0.0302 | dB |
+| High gain, model against transistors, worst over 0.1 to 10 GHz | 0.106 | 0.136 | 0.136 | 0.0776 | 0.141 | dB |
 | Where that worst high-gain difference lies | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | GHz |
-| Low gain at 2.44 GHz | -5.32 | -3.82 | -5.26 | -5.16 | -6.46 | dB |
-| Low gain, model against transistors | 0.0171 | 0.0223 | 0.0262 | 0.0097 | 0.0222 | dB |
-| Low gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0202 | 0.0258 | 0.0302 | 0.0119 | 0.0259 | dB |
-| Low gain, model against transistors, worst over 0.1 to 10 GHz | 0.114 | 0.144 | 0.146 | 0.0848 | 0.152 | dB |
+| Low gain at 2.44 GHz | -4.97 | -3.41 | -4.86 | -4.85 | -6.13 | dB |
+| Low gain, model against transistors | 0.0179 | 0.0230 | 0.0267 | 0.0109 | 0.0221 | dB |
+| Low gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0207 | 0.0263 | 0.0305 | 0.0130 | 0.0257 | dB |
+| Low gain, model against transistors, worst over 0.1 to 10 GHz | 0.114 | 0.143 | 0.145 | 0.0849 | 0.152 | dB |
 | Where that worst low-gain difference lies | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | GHz |
-| High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate | 3.17 | 2.52 | 4.05 | 2.32 | 4.07 | dB |
-| High-gain NF at 2.44 GHz, without it | 3.09 | 2.45 | 3.95 | 2.25 | 3.98 | dB |
-| High-gain NF, model against transistors | 0.0125 | 0.0128 | 0.0171 | 0.0087 | 0.0127 | dB |
-| Peak of the drain node's impedance in high gain | 2.38 | 2.29 | 2.29 | 2.46 | 2.46 | GHz |
-| lna_core admittance data left unexplained by its elements | 3.04e-04 | 3.13e-04 | 3.21e-04 | 2.82e-04 | 3.58e-04 |  |
+| High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate | 3.09 | 2.45 | 3.91 | 2.27 | 3.95 | dB |
+| High-gain NF at 2.44 GHz, without it | 3.01 | 2.38 | 3.82 | 2.20 | 3.86 | dB |
+| High-gain NF, model against transistors | 0.0115 | 0.0121 | 0.0157 | 0.0080 | 0.0110 | dB |
+| Peak of the drain node's impedance in high gain | 2.47 | 2.39 | 2.38 | 2.56 | 2.55 | GHz |
+| lna_core admittance data left unexplained by its elements | 3.31e-04 | 3.35e-04 | 3.46e-04 | 3.07e-04 | 3.77e-04 |  |
 | lna_buffer admittance data left unexplained by its elements | 4.60e-05 | 5.34e-05 | 5.33e-05 | 4.19e-05 | 6.73e-05 |  |
 | lna_match admittance data left unexplained by its elements | 1.43e-11 | 1.45e-11 | 1.45e-11 | 1.50e-11 | 1.50e-11 |  |
 | lna_decap admittance data left unexplained by its elements | 1.43e-11 | 1.59e-11 | 1.59e-11 | 1.53e-11 | 1.52e-11 |  |
@@ -176,16 +179,16 @@ The high-gain noise figure's excess (F - 1) at 2.44 GHz divides among the model'
 
 | Source | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| M1 channel | 41.4 % | 39.4 % | 40.7 % | 39.8 % | 41.1 % |
-| Lg | 28.9 % | 31.6 % | 24.8 % | 33.5 % | 23.5 % |
-| M2 through node x | 11.0 % | 11.4 % | 13.5 % | 8.9 % | 13.3 % |
-| buffer (MF, MS and the vdd_buf damping) | 7.8 % | 7.2 % | 10.6 % | 6.3 % | 10.5 % |
-| Rq and Ld | 6.7 % | 6.1 % | 6.8 % | 6.5 % | 7.9 % |
-| 0.8 ohm gate estimate | 2.0 % | 2.2 % | 1.7 % | 2.3 % | 1.6 % |
-| Ls | 1.0 % | 1.1 % | 0.9 % | 1.2 % | 0.9 % |
-| Rg, MB and M1's induced gate noise | 0.8 % | 0.8 % | 0.6 % | 1.1 % | 0.8 % |
-| mixer's 500 ohm | 0.3 % | 0.3 % | 0.5 % | 0.2 % | 0.5 % |
-| R2, R3 and the mode inverters | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| M1 channel | 42.8 % | 40.7 % | 42.7 % | 40.8 % | 42.8 % |
+| Lg | 30.0 % | 32.8 % | 26.1 % | 34.5 % | 24.5 % |
+| M2 through node x | 11.5 % | 11.9 % | 14.3 % | 9.3 % | 14.0 % |
+| buffer (MF, MS and the vdd_buf damping) | 5.5 % | 4.7 % | 7.0 % | 4.7 % | 7.8 % |
+| Rq and Ld | 5.9 % | 5.5 % | 6.1 % | 5.6 % | 7.0 % |
+| 0.8 ohm gate estimate | 2.1 % | 2.2 % | 1.8 % | 2.4 % | 1.7 % |
+| Ls | 1.1 % | 1.2 % | 0.9 % | 1.2 % | 0.9 % |
+| Rg, MB and M1's induced gate noise | 0.8 % | 0.8 % | 0.6 % | 1.2 % | 0.8 % |
+| mixer's 500 ohm | 0.2 % | 0.2 % | 0.3 % | 0.2 % | 0.3 % |
+| R2, R3 and the mode inverters | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.1 % |
 | lna_decap's damping | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 
 <!-- end of the noise table -->
@@ -199,80 +202,84 @@ The fitted elements of both modes at tt and ss_hot, from the same runs, are list
 | lna_match | cdc | Cdc | 4.05 | 4.05 | 4.55 | 4.55 | pF |
 | lna_match | c1 | C1 | 459 | 459 | 518 | 518 | fF |
 | lna_core | mb | MB, the mirror diode | 1.88 | 1.88 | 1.68 | 1.68 | mS |
-| lna_core | cb | Cb and MB's gate | 886 | 886 | 988 | 988 | fF |
-| lna_core | rg | Rg, from the bias line to the gate | 0.0319 | 0.0312 | 0.0270 | 0.0263 | mS |
-| lna_core | cgb | across Rg | 2.29 | 2.33 | 2.27 | 2.31 | fF |
-| lna_core | gg | Rg's loss to the substrate, seen at the gate | 0.0082 | 0.0109 | 0.0079 | 0.0105 | mS |
-| lna_core | cgs | M1 gate to source, with Cex and the gate bus | 452 | 452 | 454 | 454 | fF |
-| lna_core | cgd | M1 gate to drain | 63.0 | 62.9 | 57.9 | 57.6 | fF |
-| lna_core | cg | gate to vss | 115 | 115 | 116 | 116 | fF |
+| lna_core | cb | Cb and MB's gate | 889 | 889 | 992 | 992 | fF |
+| lna_core | rg | Rg, from the bias line to the gate | 0.0321 | 0.0318 | 0.0273 | 0.0270 | mS |
+| lna_core | cgb | across Rg | 1.60 | 1.61 | 1.57 | 1.59 | fF |
+| lna_core | gg | Rg's loss to the substrate, seen at the gate | 0.0072 | 0.0085 | 0.0069 | 0.0081 | mS |
+| lna_core | cgs | M1 gate to source, with Cex and the gate bus | 451 | 451 | 453 | 453 | fF |
+| lna_core | cgd | M1 gate to drain | 63.2 | 63.1 | 58.2 | 57.9 | fF |
+| lna_core | cg | gate to vss | 114 | 114 | 115 | 115 | fF |
 | lna_core | m1_gm | M1 transconductance | 30.6 | 31.1 | 26.5 | 27.1 | mS |
 | lna_core | m1_gmb | M1 body transconductance | 7.12 | 7.24 | 6.10 | 6.23 | mS |
-| lna_core | m1_gds | M1 output conductance | 0.484 | 0.466 | 0.497 | 0.451 | mS |
+| lna_core | m1_gds | M1 output conductance | 0.484 | 0.466 | 0.497 | 0.450 | mS |
 | lna_core | m1_cm | M1 transcapacitance, Cdg less Cgd | 132 | 132 | 132 | 132 | fF |
 | lna_core | m1_cmb | M1 body transcapacitance | -20.0 | -20.0 | -16.9 | -16.9 | fF |
-| lna_core | m1_cgx | M1 gate charge set by its drain | -13.5 | -13.6 | -16.6 | -16.7 | fF |
-| lna_core | cs | source to vss | 186 | 186 | 203 | 203 | fF |
-| lna_core | cxs | node x to the source | 61.8 | 61.8 | 61.6 | 61.7 | fF |
-| lna_core | cx | node x to vss | 199 | 208 | 247 | 254 | fF |
+| lna_core | m1_cgx | M1 gate charge set by its drain | -13.5 | -13.6 | -16.5 | -16.7 | fF |
+| lna_core | cs | source to vss | 196 | 196 | 215 | 215 | fF |
+| lna_core | cxs | node x to the source | 61.2 | 61.3 | 61.1 | 61.2 | fF |
+| lna_core | cx | node x to vss | 201 | 210 | 249 | 256 | fF |
 | lna_core | cxd | node x to the drain | 22.4 | 22.5 | 22.4 | 22.5 | fF |
-| lna_core | cxv | node x to vdd | 53.2 | 54.1 | 53.2 | 53.8 | fF |
+| lna_core | cxv | node x to vdd | 53.2 | 54.1 | 53.2 | 53.9 | fF |
 | lna_core | m2_gm | M2 transconductance | 18.9 | 7.33 | 16.1 | 6.33 | mS |
-| lna_core | m2_gmb | M2 body transconductance | 1.61 | 0.586 | 1.85 | 0.682 | mS |
-| lna_core | m2_gds | M2 output conductance | 1.31 | 0.448 | 0.941 | 0.334 | mS |
+| lna_core | m2_gmb | M2 body transconductance | 1.61 | 0.587 | 1.86 | 0.683 | mS |
+| lna_core | m2_gds | M2 output conductance | 1.31 | 0.447 | 0.940 | 0.333 | mS |
 | lna_core | m2_cm | M2 transcapacitance, Cdg less Cgd | 14.3 | 11.3 | 14.5 | 11.4 | fF |
 | lna_core | m2_cmb | M2 body transcapacitance | -3.37 | -2.89 | -3.37 | -2.93 | fF |
 | lna_core | m2_cgx | M2 gate charge set by its drain | 1.41 | 1.55 | 0.851 | 1.19 | fF |
 | lna_core | c2s | M2 gate to source | 50.5 | 45.6 | 50.3 | 45.0 | fF |
 | lna_core | c2d | M2 gate to drain | 18.6 | 18.7 | 17.7 | 17.9 | fF |
-| lna_core | c2v | M2 gate wiring to vdd | 1.70 | 1.70 | 1.70 | 1.70 | fF |
-| lna_core | r2 | R2, M2's gate feed | 0.191 | 0.191 | 0.166 | 0.166 | mS |
+| lna_core | c2v | M2 gate wiring to vdd | 1.80 | 1.88 | 1.81 | 1.88 | fF |
+| lna_core | r2 | R2, M2's gate feed | 0.195 | 0.194 | 0.169 | 0.168 | mS |
 | lna_core | c2 | C2 and M2's gate wiring | 1.93 | 1.93 | 2.15 | 2.15 | pF |
 | lna_core | c3s | M3 gate to source | 68.3 | 183 | 66.2 | 181 | fF |
-| lna_core | c3d | M3 gate to drain | 74.5 | 79.3 | 72.4 | 76.2 | fF |
+| lna_core | c3d | M3 gate to drain | 74.5 | 79.4 | 72.4 | 76.3 | fF |
 | lna_core | c3x | M3 gate wiring to the drain | 8.71 | 8.71 | 8.71 | 8.71 | fF |
 | lna_core | c23 | between the cascode gates | 20.3 | 20.3 | 20.3 | 20.3 | fF |
-| lna_core | r3 | R3, M3's gate feed | 0.347 | 0.348 | 0.302 | 0.302 | mS |
+| lna_core | r3 | R3, M3's gate feed | 0.347 | 0.347 | 0.302 | 0.301 | mS |
 | lna_core | c3 | C3 and M3's gate wiring | 2.01 | 1.96 | 2.23 | 2.18 | pF |
-| lna_core | cd | drain to vss | 30.5 | 30.2 | 35.2 | 34.8 | fF |
-| lna_core | ct | Ct and the drain's capacitance to vdd | 438 | 438 | 491 | 491 | fF |
-| lna_core | rq | Rq | 2.42 | 2.42 | 2.08 | 2.08 | mS |
+| lna_core | cd | drain to vss | 32.4 | 32.2 | 37.3 | 36.9 | fF |
+| lna_core | ct | Ct and the drain's capacitance to vdd | 376 | 376 | 421 | 421 | fF |
+| lna_core | rq | Rq | 1.91 | 1.91 | 1.63 | 1.63 | mS |
 | lna_core | rsh | Rsh units in parallel | 28.4 | 28.4 | 24.7 | 24.7 | mS |
-| lna_core | cshd | Msh drain to its source and well | 94.2 | 75.3 | 100 | 85.2 | fF |
-| lna_core | cshs | Rsh units and their wiring to vss | 8.77 | 8.77 | 9.54 | 9.54 | fF |
+| lna_core | cshd | Msh drain to its source and well | 94.2 | 74.9 | 100 | 84.8 | fF |
+| lna_core | cshs | Rsh units and their wiring to vss | 8.79 | 8.77 | 9.56 | 9.54 | fF |
 | lna_core | csh | across the Rsh units | 1.40 | 1.40 | 1.40 | 1.40 | fF |
-| lna_core | cnv | Msh gate to its source and well | 122 | 116 | 118 | 111 | fF |
-| lna_core | cns | Msh gate to its drain | 18.6 | 134 | 19.6 | 137 | fF |
-| lna_core | inv1 | first mode inverter's drive to vss | 0.581 | 1.23 | 0.458 | 0.808 | mS |
-| lna_core | cn | nlg to vss | 6.14 | 5.67 | 6.23 | 5.85 | fF |
-| lna_core | inv2 | second mode inverter's drive to vdd | 1.23 | 1.16 | 0.803 | 0.914 | mS |
-| lna_core | inv2_gm | second mode inverter's gain | 2.17e-06 | 0.0012 | 2.27e-05 | 9.66e-04 | mS |
-| lna_core | cl | lgb to vss | 2.59 | 2.35 | 2.84 | 2.48 | fF |
-| lna_core | clv | lgb to vdd | 1.84 | 2.31 | 1.92 | 3.08 | fF |
-| lna_core | cln | second mode inverter's input to its output | 1.72 | 3.39 | 1.71 | 3.44 | fF |
-| lna_core | cv | Cv and the core's own capacitance on vdd | 3.91 | 3.91 | 4.37 | 4.37 | pF |
+| lna_core | cnv | Msh gate to its source and well | 122 | 117 | 118 | 112 | fF |
+| lna_core | cns | Msh gate to its drain | 18.6 | 135 | 19.6 | 137 | fF |
+| lna_core | inv1 | first mode inverter's drive to vss | 0.584 | 1.23 | 0.461 | 0.808 | mS |
+| lna_core | cn | nlg to vss | 6.91 | 4.95 | 6.90 | 5.14 | fF |
+| lna_core | inv2 | second mode inverter's drive to vdd | 1.23 | 1.16 | 0.803 | 0.917 | mS |
+| lna_core | inv2_gm | second mode inverter's gain | 4.95e-05 | 0.0031 | 7.83e-05 | 0.0029 | mS |
+| lna_core | cl | lgb to vss | 2.93 | 2.55 | 3.16 | 2.67 | fF |
+| lna_core | clv | lgb to vdd | 2.02 | 2.62 | 2.11 | 3.40 | fF |
+| lna_core | cln | second mode inverter's input to its output | 1.72 | 3.39 | 1.71 | 3.45 | fF |
+| lna_core | cv | Cv and the core's own capacitance on vdd | 3.95 | 3.94 | 4.40 | 4.40 | pF |
+| lna_core | cva | Cv's damped arm | 3.80 | 3.80 | 4.24 | 4.24 | pF |
+| lna_core | rva | the arm's resistor units in parallel | 131 | 131 | 114 | 114 | mS |
+| lna_core | w_arm_vss | wiring from arm to vss | 94.7 | 94.7 | 96.9 | 96.9 | fF |
 | lna_core | m3_gm | M3 transconductance |  | 29.4 |  | 25.4 | mS |
-| lna_core | m3_gmb | M3 body transconductance |  | 2.34 |  | 2.73 | mS |
-| lna_core | m3_gds | M3 output conductance |  | 1.80 |  | 1.34 | mS |
+| lna_core | m3_gmb | M3 body transconductance |  | 2.33 |  | 2.72 | mS |
+| lna_core | m3_gds | M3 output conductance |  | 1.80 |  | 1.35 | mS |
 | lna_core | m3_cm | M3 transcapacitance, Cdg less Cgd |  | 45.3 |  | 45.7 | fF |
 | lna_core | m3_cmb | M3 body transcapacitance |  | -11.6 |  | -11.7 | fF |
 | lna_core | m3_cgx | M3 gate charge set by its drain |  | 6.19 |  | 4.76 | fF |
-| lna_core | msh_gm | Msh transconductance |  | 0.0361 |  | 0.0436 | mS |
+| lna_core | msh_gm | Msh transconductance |  | 0.0393 |  | 0.0466 | mS |
 | lna_core | msh | Msh channel |  | 46.3 |  | 36.5 | mS |
-| lna_core | msh_cm | Msh transcapacitance, Cdg less Cgd |  | -19.4 |  | -23.2 | fF |
-| lna_core | msh_cgx | Msh gate charge set by its drain |  | 37.2 |  | 35.9 | fF |
+| lna_core | msh_cm | Msh transcapacitance, Cdg less Cgd |  | -19.8 |  | -23.6 | fF |
+| lna_core | msh_cgx | Msh gate charge set by its drain |  | 37.6 |  | 36.3 | fF |
 | lna_core | noise m1 | M1 channel, noise current density | 1016 | 1034 | 1099 | 1126 | pA^2/Hz |
 | lna_core | noise gate | Rg and M1's induced gate noise, noise current density | 0.547 | 0.547 | 0.549 | 0.549 | pA^2/Hz |
-| lna_core | noise mirror | MB channel, noise current density | 61.6 | 61.6 | 68.7 | 68.7 | pA^2/Hz |
-| lna_core | noise m2 | M2 channel, noise current density | 464 | 153 | 495 | 178 | pA^2/Hz |
-| lna_core | noise load | Rq, noise current density | 40.2 | 40.2 | 41.1 | 41.1 | pA^2/Hz |
+| lna_core | noise mirror | MB channel, noise current density | 61.6 | 61.6 | 68.8 | 68.8 | pA^2/Hz |
+| lna_core | noise m2 | M2 channel, noise current density | 464 | 153 | 494 | 178 | pA^2/Hz |
+| lna_core | noise load | Rq, noise current density | 31.6 | 31.6 | 32.3 | 32.4 | pA^2/Hz |
 | lna_core | noise shunt | Rsh, noise current density | 471 | 471 | 488 | 488 | pA^2/Hz |
-| lna_core | noise r2 | R2, noise current density | 3.18 | 3.16 | 3.29 | 3.27 | pA^2/Hz |
-| lna_core | noise r3 | R3, noise current density | 5.76 | 5.76 | 5.97 | 5.97 | pA^2/Hz |
-| lna_core | noise inv1 | first mode inverter, noise current density | 8.18 | 16.6 | 7.71 | 13.7 | pA^2/Hz |
-| lna_core | noise inv2 | second mode inverter, noise current density | 16.5 | 16.3 | 13.6 | 15.4 | pA^2/Hz |
+| lna_core | noise r2 | R2, noise current density | 3.26 | 3.26 | 3.41 | 3.41 | pA^2/Hz |
+| lna_core | noise r3 | R3, noise current density | 5.76 | 5.73 | 5.97 | 5.93 | pA^2/Hz |
+| lna_core | noise inv1 | first mode inverter, noise current density | 8.26 | 16.6 | 7.82 | 13.7 | pA^2/Hz |
+| lna_core | noise inv2 | second mode inverter, noise current density | 16.5 | 16.4 | 13.6 | 15.5 | pA^2/Hz |
+| lna_core | noise arm | the arm's resistor, noise current density | 2174 | 2174 | 2264 | 2264 | pA^2/Hz |
 | lna_core | noise m3 | M3 channel, noise current density |  | 615 |  | 712 | pA^2/Hz |
-| lna_core | noise switch | Msh channel, noise current density |  | 653 |  | 615 | pA^2/Hz |
+| lna_core | noise switch | Msh channel, noise current density |  | 653 |  | 616 | pA^2/Hz |
 | lna_buffer | mf_cgs | MF gate to source | 59.9 | 60.0 | 59.6 | 59.6 | fF |
 | lna_buffer | mf_cgd | MF gate to drain | 21.2 | 21.2 | 20.1 | 20.1 | fF |
 | lna_buffer | cin | MF gate to vss | 33.8 | 33.8 | 33.9 | 33.8 | fF |

@@ -153,4 +153,17 @@ With Ct at 13 um and Rq at 8 um, the noise bench with lna_core extracted gave 3.
 
 ## Power-down devices
 
-The enable pin needed devices in the core, so they were drawn in the same redraw as the mirror and the arm. Moff (W 4, L 0.15 um) pulls the bias line to vss when enable is low. It held the bias line at 24 mV at tt and 26 mV at ss_cold while sinking the 150 uA of iref, in scratch runs of the core alone on its extracted netlist, and with enable high the core current was unchanged to six digits. A minimum inverter with its input at 1.62 V on a 1.98 V supply conducts through both devices, so each pin enters through an input stage whose pfet is 0.42 by 2 um, followed by a full-size inverter. The mode pin's shift of the low-gain gain, 0.0012 to 0.0016 dB at tt before, fell to 0.0001 dB.
+The enable pin needed devices in the core, so they were drawn in the same redraw as the mirror and the arm. Moff (W 4, L 0.15 um) pulls the bias line to vss when enable is low. It held the bias line at 24 mV at tt and 26 mV at ss_cold while sinking the 150 uA of iref, in scratch runs of the core alone on its extracted netlist, and with enable high the core current was unchanged to six digits. A minimum inverter with its input at 1.62 V on a 1.98 V supply conducts through both devices, so each pin enters through an input stage whose pfet is 0.42 by 2 um, followed by a full-size inverter. The mode pin's shift of the low-gain gain, 0.0012 to 0.0016 dB at tt before, fell to 0.0001 dB. With enable high, the rows at tt before and after the redraw are side by side in doc/records/redraw_tt.txt. Most stayed within 0.1 dB, while the arm and the power-down devices raised the low-gain gain by 0.14 dB and lowered the low-gain intercept from -1.85 to -2.06 dBm, and the later Ct and Rq change raised the high gain by 1.7 dB.
+
+## Cubic fit at ss_cold since the damped arm
+
+Row a3_fit (the change of the low-gain cubic coefficient when the -36 dBm tone is left out of the fit) read 0.0072 at ss_cold before the redraw and 0.0100 with MB in M1's rows alone, but 0.116 with the arm and the power-down devices and 0.198 after the Ct and Rq change, against at most 0.10 (model bench at ss_cold, lna_core extracted, one run each). The intercept moved with it, from -2.21 to -2.85 and then -3.31 dBm at ss_cold, and from -1.85 to -2.06 and -2.10 dBm at tt, where a3_fit stayed under 0.004. The imaginary part of a3 grew at both corners, so the added term is reactive.
+
+The cause is the arm's capacitance on the core's vdd node, into which M3 dumps four fifths of the signal current in low gain. The five tones of the ss_cold run and the vdd_core deck at ss_cold were rerun on copies of their extracted netlists (vdd Q is the high-gain row hg_vdd_q):
+
+- without Carm, a3 moved 8.8 % and the intercept read -2.67 dBm, but the vdd_core rows then fail (Q 123 at tt before the arm);
+- Carm doubled to 7.2 pF: 18.3 %, -3.08 dBm, vdd Q 1.86;
+- Rarm halved to 3.8 ohm: 21.0 %, -3.13 dBm, vdd Q 5.14;
+- Rarm doubled to 15 ohm: 17.4 %, -3.17 dBm, vdd Q 3.60.
+
+Rq back at 6 um gave 14.3 % and Rq at 6 um with Ct at 14.14 um 11.6 % (model bench at ss_cold). No variant met the row together with the vdd_core rows, so the design keeps the arm of 3.6 pF and 7.5 ohm with Ct at 13 um and Rq at 8 um, for the noise figure, and a3_fit stays in signoff/pending. The intercept of -3.31 dBm at ss_cold still meets the specification's -6 dBm, but the cubic fit there carries fifth-order content, and the datasheet's uncertainty of the intercept at ss_cold applies to it.
