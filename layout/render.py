@@ -36,6 +36,10 @@ DEVICES = (
     ("Ct", ("ct",), False),
     ("Cv", ("cv_a",), False),
     ("Cv", ("cv_b",), False),
+    ("Carm", ("carm_a",), False),
+    ("Carm", ("carm_b",), False),
+    ("Rarm", ("arm_r*",), False),
+    ("Moff", ("moff",), True),
 )
 
 # Texts are drawn in KLayout's pixel font, which keeps upper and lower case (its scalable font has capitals
@@ -45,7 +49,7 @@ CHARACTER_PIXELS = 11
 LINE_PIXELS = 20
 
 # room around the cell for the pin names and the view's own scale bar, in um
-MARGIN = db.DBox(-13.0, -9.0, 9.0, 1.5)
+MARGIN = db.DBox(-16.0, -9.0, 9.0, 1.5)
 
 LABELS = (1000, 0)
 BACKING = (1001, 0)
@@ -60,15 +64,25 @@ def instance_boxes(cell):
     return boxes
 
 
-def pins(cell):
+def ports(netlist, name):
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] in (["**.subckt", name], [".subckt", name]):
+            return set(words[2:])
+    raise SystemExit(f"render.py: no subcircuit {name} in {netlist}")
+
+
+def pins(cell, names):
     layout = cell.layout()
     found = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if (info.layer, info.datatype) not in PIN_LAYERS:
             continue
+        # net names that Magic keeps for LVS are texts on the same layers, but no pins
         for shape in cell.shapes(index).each(db.Shapes.STexts):
-            found.append((shape.dtext.string, shape.dtext.trans.disp))
+            if shape.dtext.string in names:
+                found.append((shape.dtext.string, shape.dtext.trans.disp))
     if not found:
         raise SystemExit(f"render.py: no pin labels in {cell.name}")
     return sorted(found, key=lambda pin: (pin[1].x, pin[1].y))
@@ -103,23 +117,31 @@ class Labels:
 def label_devices(labels, cell):
     boxes = instance_boxes(cell)
     for name, instances, below in DEVICES:
-        missing = [instance for instance in instances if instance not in boxes]
+        # a name ending in * stands for every instance that starts with it
+        found = {}
+        for instance in instances:
+            if instance.endswith("*"):
+                found[instance] = [key for key in boxes if key.startswith(instance[:-1])]
+            else:
+                found[instance] = [instance] if instance in boxes else []
+        missing = [instance for instance, keys in found.items() if not keys]
         if missing:
             raise SystemExit(f"render.py: no instance {', '.join(missing)} in {cell.name}, so {name} can't be labelled")
         box = db.DBox()
-        for instance in instances:
-            box += boxes[instance]
+        for keys in found.values():
+            for key in keys:
+                box += boxes[key]
         y = box.bottom - LINE_PIXELS * labels.um_per_pixel / 2 if below else box.center().y
         labels.text(name, box.center().x, y)
 
 
-def label_pins(labels, cell, frame):
+def label_pins(labels, cell, frame, names):
     # Pins on the bottom edge sit closer than their names are wide, so a name that would overlap
     # the one before it drops to a second row, joined to its pin by a line.
     gap = 0.8
     row_pitch = 1.2 * LINE_PIXELS * labels.um_per_pixel
     last_end = {0: -float("inf"), 1: -float("inf")}
-    for name, point in pins(cell):
+    for name, point in pins(cell, names):
         distances = {
             "left": point.x - frame.left,
             "right": frame.right - point.x,
@@ -156,6 +178,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default="build/layout/lna_core.gds")
     parser.add_argument("--out", default="doc/lna_core_layout.png")
+    parser.add_argument("--netlist", default="build/xschem/lna_core.spice", help="schematic netlist that names the ports")
     parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args()
 
@@ -186,7 +209,7 @@ def main():
 
     labels = Labels(cell, shown.width() / args.width)
     label_devices(labels, cell)
-    label_pins(labels, cell, frame)
+    label_pins(labels, cell, frame, ports(args.netlist, cell.name))
 
     # later layers are drawn on top
     add_layer(view, BACKING, 0xFFFFFF)
