@@ -41,13 +41,16 @@ build/xschem/%.spice: xschem/%.sch xschemrc | kit
 	HOME=$(CURDIR)/build/home xschem --rcfile xschemrc -n -s -q -x --netlist_path build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-# magic exits 0 when its script fails, so the gds must be fresh
-layout: kit build/layout/lna_core.gds
+# every leaf cell with a Magic script is drawn
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/lna_*.tcl))
 
-build/layout/lna_core.gds: layout/lna_core.tcl | kit
+# magic exits 0 when its script fails, so the gds must be fresh
+layout: kit $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl | kit
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<
 	test -f $@
 
 main: netlists layout setup
@@ -260,7 +263,7 @@ vdd-strap: netlists layout setup
 
 plots: netlists layout setup
 	PYTHONPATH=$(CURDIR) MPLCONFIGDIR=$(CURDIR)/build/cache/matplotlib python3 doc/plots.py
-	$(KLAYOUT_PYTHON) layout/render.py
+	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/render.py --cell $$cell || exit 1; done
 
 clean:
 	rm -rf build

@@ -18,8 +18,11 @@ PIN_LAYERS = {(68, 5), (69, 5), (70, 5), (71, 5)}
 # Magic writes each instance's name as GDS property 61
 INSTANCE_NAME = 61
 
-# schematic name, the instances of layout/lna_core.tcl that draw it, and whether the label goes below them
-DEVICES = (
+# for each drawn cell: schematic name, the instances of its Magic script that draw it, and whether
+# the label goes below them
+DEVICES = {}
+
+DEVICES["lna_core"] = (
     ("M1 and MB", ("m1_a", "m1_b"), False),
     ("M2 and M3", ("cascode",), False),
     ("Msh", ("msh",), False),
@@ -116,7 +119,7 @@ class Labels:
 
 def label_devices(labels, cell):
     boxes = instance_boxes(cell)
-    for name, instances, below in DEVICES:
+    for name, instances, below in DEVICES[cell.name]:
         # a name ending in * stands for every instance that starts with it
         found = {}
         for instance in instances:
@@ -176,11 +179,15 @@ def add_layer(view, layer, colour):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/layout/lna_core.gds")
-    parser.add_argument("--out", default="doc/lna_core_layout.png")
-    parser.add_argument("--netlist", default="build/xschem/lna_core.spice", help="schematic netlist that names the ports")
+    parser.add_argument("--cell", default="lna_core", choices=sorted(DEVICES))
+    parser.add_argument("--gds", help="default: build/layout/CELL.gds")
+    parser.add_argument("--out", help="default: doc/CELL_layout.png")
+    parser.add_argument("--netlist", help="schematic netlist that names the ports, default: build/xschem/CELL.spice")
     parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args()
+    args.gds = args.gds or f"build/layout/{args.cell}.gds"
+    args.out = args.out or f"doc/{args.cell}_layout.png"
+    args.netlist = args.netlist or f"build/xschem/{args.cell}.spice"
 
     kit = os.environ.get("PDK_ROOT")
     if not kit:
@@ -203,6 +210,8 @@ def main():
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
 
     cell = view.active_cellview().cell
+    if cell.name != args.cell:
+        sys.exit(f"render.py: {args.gds} holds {cell.name}, not {args.cell}")
     frame = cell.dbbox()
     shown = db.DBox(frame.p1 + MARGIN.p1, frame.p2 + MARGIN.p2)
     height = round(args.width * shown.height() / shown.width())
