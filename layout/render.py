@@ -45,6 +45,11 @@ DEVICES["lna_core"] = (
     ("Moff", ("moff",), True),
 )
 
+DEVICES["lna_match"] = (
+    ("Cdc", ("cdc_1", "cdc_2", "cdc_3"), False),
+    ("C1", ("c1",), False),
+)
+
 # Texts are drawn in KLayout's pixel font, which keeps upper and lower case (its scalable font has capitals
 # only). Size 2 of that font measured 11 pixels a character and 20 a line.
 FONT_SIZE = 2
