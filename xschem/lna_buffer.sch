@@ -6,12 +6,9 @@ S {}
 E {}
 T {follower, 15 mS} 471 -160 0 0 0.2 0.2 {}
 T {current sink, 8 x MB, 1.2 mA} 471 150 0 0 0.2 0.2 {}
+T {end dummies of the sink rows} 751 270 0 0 0.2 0.2 {}
 T {sink gate filter} 335 215 0 0 0.2 0.2 {}
 T {3 units, 13 ohm at 2.44 GHz} 650 -125 0 0 0.2 0.2 {}
-T {estimated wire load
-follower gate} 255 -80 0 0 0.2 0.2 {}
-T {estimated wire load
-follower source} 615 45 0 0 0.2 0.2 {}
 T {follower drain decoupling
 6 units} 1055 20 0 0 0.2 0.2 {}
 T {12 units, with Rbd it damps
@@ -21,15 +18,11 @@ N 60 -340 460 -340 {}
 N 460 -340 1040 -340 {}
 N 1040 -340 1240 -340 {}
 N 460 -340 460 -230 {}
-N 60 -200 240 -200 {}
-N 240 -200 420 -200 {}
-N 240 -200 240 -160 {}
+N 60 -200 420 -200 {}
 N 460 -200 590 -200 {}
 N 460 -170 460 -60 {}
 N 460 -60 460 80 {}
-N 460 -60 600 -60 {}
-N 600 -60 700 -60 {}
-N 600 -60 600 -30 {}
+N 460 -60 700 -60 {}
 N 760 -60 900 -60 {}
 N 60 20 220 20 {}
 N 220 80 220 110 {}
@@ -93,6 +86,7 @@ N 1840 300 1940 300 {}
 N 1940 300 1960 300 {}
 N 1960 300 2060 300 {}
 N 2060 300 2080 300 {}
+N 760 270 790 270 {}
 C {devices/iopin.sym} 60 -200 0 1 {name=p1 lab=drain}
 C {devices/iopin.sym} 60 20 0 1 {name=p2 lab=iref}
 C {devices/iopin.sym} 900 -60 0 0 {name=p3 lab=rfout}
@@ -103,18 +97,19 @@ C {devices/lab_wire.sym} 370 110 0 0 {name=l2 sig_type=std_logic lab=gs}
 C {devices/lab_wire.sym} 1300 60 0 0 {name=l3 sig_type=std_logic lab=dmpb}
 C {devices/lab_pin.sym} 590 -200 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 590 110 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 240 -100 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 200 50 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 240 0 1 {name=l9 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 720 270 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 300 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 790 270 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -200 0 0 {name=MF W=80 L=0.15 nf=40 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 440 110 0 0 {name=MS W=128 L=0.26 nf=64 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 270 0 0 {name=MDs W=8 L=0.26 nf=4 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 220 50 0 0 {name=Rf W=0.69 L=50 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 170 0 0 {name=Cf W=10.0 L=10.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 730 -60 3 0 {name=Cout W=28.87 L=28.87 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -40 0 0 {name=Cdecb W=28.87 L=28.87 MF=6 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -200 0 0 {name=Cbd W=28.87 L=28.87 MF=12 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/capa.sym} 240 -130 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/capa.sym} 600 0 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {sky130_fd_pr/res_high_po.sym} 1240 140 0 0 {name=Rbd1 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1360 140 0 0 {name=Rbd2 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1480 140 0 0 {name=Rbd3 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
