@@ -261,7 +261,7 @@ for {set c 0} {$c < $columns} {incr c} {
     set top [expr {$c == 0 ? [row 2] + 14.24 : $band_y0 + 0.5}]
     rect m4 [expr {[column $c] - 14.97}] [expr {[row 0] - 14.24}] [expr {[column $c] + 13.51}] $top
 }
-rect m4 $drain_x0 $band_y0 [expr {[column [expr {$columns - 1}]] + 13.51}] $band_y1
+rect m4 $drain_x0 $band_y0 $width $band_y1
 
 # bottom plates: rfout in the first column down to its pin
 rect m3 [expr {[column 0] - 15.365}] 0 [expr {[column 0] + 15.365}] [expr {[row 2] + 14.635}]
@@ -300,8 +300,7 @@ set rfout_x [column 0]
 pin drain 1 m2 0 [expr {$follower_y - 0.2}] 0.3 [expr {$follower_y + 0.2}]
 pin iref 2 m2 0 [expr {$rf_low - 0.3}] 0.3 [expr {$rf_low + 0.3}]
 pin rfout 3 m3 [expr {$rfout_x - 2.0}] 0 [expr {$rfout_x + 2.0}] 0.3
-rect m4 150.0 $band_y1 156.0 $height
-pin vdd_buf 4 m4 150.0 [expr {$height - 0.3}] 156.0 $height
+pin vdd_buf 4 m4 [expr {$width - 0.3}] $band_y0 $width $band_y1
 pin vss 5 m3 $vss_x0 0 $vss_x1 0.3
 
 file mkdir build/layout

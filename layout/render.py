@@ -45,6 +45,17 @@ DEVICES["lna_core"] = (
     ("Moff", ("moff",), True),
 )
 
+DEVICES["lna_buffer"] = (
+    ("MF", ("mf",), False),
+    ("MS", ("ms_*",), True),
+    ("Rf", ("rf",), False),
+    ("Cf", ("cf",), False),
+    ("Cout", ("cout_*",), False),
+    ("Cdecb", ("cdecb_*",), False),
+    ("Cbd", ("cbd_*",), False),
+    ("Rbd", ("rbd*",), True),
+)
+
 # Texts are drawn in KLayout's pixel font, which keeps upper and lower case (its scalable font has capitals
 # only). Size 2 of that font measured 11 pixels a character and 20 a line.
 FONT_SIZE = 2
@@ -53,6 +64,9 @@ LINE_PIXELS = 20
 
 # room around the cell for the pin names and the view's own scale bar, in um
 MARGIN = db.DBox(-16.0, -9.0, 9.0, 1.5)
+
+# lna_buffer is wider and names vdd_buf at its right edge
+MARGINS = {"lna_buffer": db.DBox(-16.0, -9.0, 22.0, 1.5)}
 
 LABELS = (1000, 0)
 BACKING = (1001, 0)
@@ -213,7 +227,8 @@ def main():
     if cell.name != args.cell:
         sys.exit(f"render.py: {args.gds} holds {cell.name}, not {args.cell}")
     frame = cell.dbbox()
-    shown = db.DBox(frame.p1 + MARGIN.p1, frame.p2 + MARGIN.p2)
+    margin = MARGINS.get(args.cell, MARGIN)
+    shown = db.DBox(frame.p1 + margin.p1, frame.p2 + margin.p2)
     height = round(args.width * shown.height() / shown.width())
 
     labels = Labels(cell, shown.width() / args.width)
