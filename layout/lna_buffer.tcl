@@ -198,9 +198,9 @@ rect m4 [expr {$drain_x0 - 0.1}] [expr {$follower_y + 0.4}] [expr {$drain_x1 + 0
 
 # MF gate bars above and below the row, joined at the left end and out to the drain pin
 set gate_left [expr {[follower_strip 0] - 1.2}]
-foreach {k0 k1 y0 y1} [list 1 39 [expr {$follower_y + 1.16}] [expr {$follower_y + 1.46}] \
-        0 38 [expr {$follower_y - 1.46}] [expr {$follower_y - 1.16}]] {
-    rect m1 $gate_left $y0 [expr {[follower_finger $k1] + 0.145}] $y1
+foreach {last y0 y1} [list 39 [expr {$follower_y + 1.16}] [expr {$follower_y + 1.46}] \
+        38 [expr {$follower_y - 1.46}] [expr {$follower_y - 1.16}]] {
+    rect m1 $gate_left $y0 [expr {[follower_finger $last] + 0.145}] $y1
     via 1 $gate_left [expr {$y0 + 0.02}] [expr {$gate_left + 0.4}] [expr {$y1 - 0.02}] x
 }
 rect m2 $gate_left [expr {$follower_y - 1.46}] [expr {$gate_left + 0.4}] [expr {$follower_y + 1.46}]
