@@ -36,3 +36,19 @@ Every figure below comes from the extracted layout.
 |---|---|---|
 | `signoff run signoff/lna_buffer.toml -j 1` | tt, ss_cold, ss_hot, ff_cold, ss_hot_rc_low | buffer_ma 1.235, 1.167, 1.191, 1.290, 1.191 mA (at most 1.5), SIGNOFF PASS |
 | same run, faults check, sink_ratio | all five | 2.31 to 2.55 mA, caught by buffer_alone_current |
+| `signoff sim signoff/safegain.toml model --corner ss_cold --samples 0` on a copy with tests/faults/sink_mirror_one.patch applied | ss_cold | lg_iip3 -7.98 dBm (at least -6), caught; a3_top_change 0.096, model_gain 0.008 dB |
+| `signoff sim signoff/safegain.toml sp noise power --corner tt --samples 0 -j 2 --out build/lna_buffer_check` | tt | every row met, see below |
+| `signoff sim signoff/safegain.toml sp --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0 -j 2` | all five | hg_mu_min 1.066 to 1.081, lg_mu_min 1.068 to 1.084, least low gain -6.52 dB at ss_hot_rc_low |
+
+The whole circuit was run with lna_core and lna_buffer extracted and lna_match and lna_decap on their schematics, and compared with the same runs on the previous revision, where lna_buffer entered as its schematic with Cw1 and Cw2. The rows at tt that moved by more than 0.05 dB or 1 % are:
+
+| Row | Schematic buffer | Extracted buffer | Unit |
+|---|---|---|---|
+| hg_gain | 22.562 to 22.697 | 22.452 to 22.551 | dB |
+| lg_gain | -5.034 to -4.961 | -5.275 to -5.196 | dB |
+| hg_s11 | -22.038 to -20.308 | -21.767 to -20.069 | dB |
+| hg_stability (mu at 10 GHz) | 1.108 | 1.074 | |
+| lg_stability (mu at 10 GHz) | 1.112 | 1.076 | |
+| buffer_current | 1.205 | 1.218 | mA |
+
+The noise figure (3.088 to 3.119 dB), lg_s11, the core and bias currents and the gate gain moved less. Over the five corners the least mu fell from 1.10 to 1.066 and the low gain by 0.18 to 0.33 dB, with 46 fF of Cout's bottom plate on rfout as the largest new load. The model bench on the clean tree, the noise and power benches at the other corners, mismatch and the crossings were not rerun with the buffer extracted.
