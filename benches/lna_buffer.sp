@@ -22,8 +22,9 @@ xmb6 iref iref vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=2 nf=1 ad=0.29 as=0.29 p
 xmb7 iref iref vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xmb8 iref iref vss vss sky130_fd_pr__nfet_01v8 L=0.26 W=2 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* drain node at vdd through Ld's coil model, with Rq's 450 ohm beside it
-* Without Rq the follower's negative input conductance makes the bare coil ring.
+* drain node at vdd through Ld's coil model, with Rq's 450 ohm beside it as
+* in lna_core. With the coil alone the idle current read 20 % above its
+* operating point, because nothing damps the drain node.
 vdd vdd 0 {vdd}
 xld vdd drain coil l=6n
 rq vdd drain 450
