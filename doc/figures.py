@@ -72,20 +72,33 @@ COMMANDS = {
 }
 
 # signoff writes this line into a run's cells.spice for a cell simulated from its layout
-EXTRACTED = re.compile(r"^\* lna_core, extracted", re.MULTILINE)
+EXTRACTED = re.compile(r"^\* (lna_\w+), extracted", re.MULTILINE)
 
-# source of a figure by its kind and by whether lna_core was extracted, for the datasheet and for the README
-SOURCES = {
-    ("circuit", True): ("transistors, lna_core extracted, other cells schematic", "transistors, lna_core extracted"),
-    ("circuit", False): ("transistors, every cell schematic", "transistors, schematic"),
-    ("model", True): (
-        "model, from block runs of the extracted core and the schematic cells at each corner",
-        "model, lna_core extracted",
-    ),
-    ("model", False): ("model, from block runs of the schematic cells at each corner", "model, schematic"),
-    ("core", True): ("transistors, lna_core extracted, alone", "transistors, lna_core extracted"),
-    ("core", False): ("transistors, lna_core schematic, alone", "transistors, lna_core schematic"),
-}
+# leaf cells of the whole circuit, in the order the sources name them
+LEAF_CELLS = ("lna_match", "lna_core", "lna_decap", "lna_buffer")
+
+
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def describe(kind, extracted):
+    """Long and short source of a figure by its kind and the cells simulated from their layouts."""
+    if kind == "core":
+        state = "extracted" if "lna_core" in extracted else "schematic"
+        return f"transistors, lna_core {state}, alone", f"transistors, lna_core {state}"
+    cells = [cell for cell in LEAF_CELLS if cell in extracted]
+    if len(cells) == len(LEAF_CELLS):
+        long_state, short_state = "every cell extracted", "every cell extracted"
+    elif cells:
+        long_state = f"{listing(cells)} extracted, other cells schematic"
+        short_state = f"{listing(cells)} extracted"
+    else:
+        long_state = short_state = "every cell schematic"
+    if kind == "model":
+        return f"model, from block runs at each corner, {long_state}", f"model, {short_state}"
+    return f"transistors, {long_state}", f"transistors, {short_state}"
 
 
 def rows(config):
@@ -121,15 +134,15 @@ class Runs:
         self.netlists = {}
 
     def extracted(self, run, bench):
-        """Whether every run of a bench simulated lna_core from its layout."""
+        """The cells that every run of a bench simulated from their layouts."""
         if (run, bench) not in self.netlists:
             folder = self.folder / run / "spec" / bench
             files = sorted(folder.glob("*/cells.spice"))
             if not files:
                 raise SystemExit(f"{folder}: no cells.spice, run make figures first")
-            found = {bool(EXTRACTED.search(path.read_text())) for path in files}
+            found = {frozenset(EXTRACTED.findall(path.read_text())) for path in files}
             if len(found) > 1:
-                raise SystemExit(f"{folder}: lna_core is extracted in some runs and not in others")
+                raise SystemExit(f"{folder}: cells are extracted in some runs and not in others")
             self.netlists[run, bench] = found.pop()
         return self.netlists[run, bench]
 
@@ -154,7 +167,7 @@ class Runs:
             kind = "model"
         else:
             kind = "circuit"
-        return SOURCES[kind, self.extracted(run, bench)][short]
+        return describe(kind, self.extracted(run, bench))[short]
 
 
 def gain_step(folder):

@@ -155,8 +155,27 @@ def test_source_follows_the_netlist_of_the_run(tree):
         path.write_text(SCHEMATIC.format(bench="sp"))
     figures.main(runs, datasheet, readme)
     rows = readme_rows(readme)
-    assert row_of(rows, "hg_gain")["Source"] == "transistors, schematic"
+    assert row_of(rows, "hg_gain")["Source"] == "transistors, every cell schematic"
     assert row_of(rows, "hg_nf")["Source"] == "transistors, lna_core extracted"
+
+
+def test_source_names_every_extracted_cell(tree):
+    runs, datasheet, readme = tree
+    every = "* The cells of bench {bench}\n" + "".join(
+        f"* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n"
+        for cell in ("lna_match", "lna_core", "lna_decap", "lna_buffer")
+    )
+    partial = "* The cells of bench {bench}\n" + "".join(
+        f"* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n" for cell in ("lna_core", "lna_buffer")
+    )
+    for path in (runs / "corners" / "spec" / "sp").glob("*/cells.spice"):
+        path.write_text(every.format(bench="sp"))
+    for path in (runs / "corners" / "spec" / "noise").glob("*/cells.spice"):
+        path.write_text(partial.format(bench="noise"))
+    figures.main(runs, datasheet, readme)
+    rows = readme_rows(readme)
+    assert row_of(rows, "hg_gain")["Source"] == "transistors, every cell extracted"
+    assert row_of(rows, "hg_nf")["Source"] == "transistors, lna_core and lna_buffer extracted"
 
 
 def test_mixed_netlists_fail(tree):
