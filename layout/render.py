@@ -45,6 +45,12 @@ DEVICES["lna_core"] = (
     ("Moff", ("moff",), True),
 )
 
+DEVICES["lna_decap"] = (
+    ("Cdec", ("cdec_*",), False),
+    ("Cdd", ("cdd_*",), False),
+    ("Rdd1 to Rdd16", ("rdd*",), True),
+)
+
 # Texts are drawn in KLayout's pixel font, which keeps upper and lower case (its scalable font has capitals
 # only). Size 2 of that font measured 11 pixels a character and 20 a line.
 FONT_SIZE = 2
@@ -53,6 +59,10 @@ LINE_PIXELS = 20
 
 # room around the cell for the pin names and the view's own scale bar, in um
 MARGIN = db.DBox(-16.0, -9.0, 9.0, 1.5)
+
+# A long cell is drawn at under a pixel an um, so the left margin also gets at least this many pixels
+# for the names of the pins on that edge.
+PIN_NAME_PIXELS = 50
 
 LABELS = (1000, 0)
 BACKING = (1001, 0)
@@ -213,7 +223,9 @@ def main():
     if cell.name != args.cell:
         sys.exit(f"render.py: {args.gds} holds {cell.name}, not {args.cell}")
     frame = cell.dbbox()
-    shown = db.DBox(frame.p1 + MARGIN.p1, frame.p2 + MARGIN.p2)
+    um_per_pixel = (frame.width() - MARGIN.left + MARGIN.right) / args.width
+    left = min(MARGIN.left, -PIN_NAME_PIXELS * um_per_pixel)
+    shown = db.DBox(frame.left + left, frame.bottom + MARGIN.bottom, frame.right + MARGIN.right, frame.top + MARGIN.top)
     height = round(args.width * shown.height() / shown.width())
 
     labels = Labels(cell, shown.width() / args.width)
