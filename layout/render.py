@@ -61,6 +61,12 @@ DEVICES["lna_buffer"] = (
     ("Rbd", ("rbd*",), True),
 )
 
+DEVICES["lna_decap"] = (
+    ("Cdec", ("cdec_*",), False),
+    ("Cdd", ("cdd_*",), False),
+    ("Rdd1 to Rdd16", ("rdd*",), True),
+)
+
 # Texts are drawn in KLayout's pixel font, which keeps upper and lower case (its scalable font has capitals
 # only). Size 2 of that font measured 11 pixels a character and 20 a line.
 FONT_SIZE = 2
@@ -72,6 +78,10 @@ MARGIN = db.DBox(-16.0, -9.0, 9.0, 1.5)
 
 # lna_buffer is wider and names vdd_buf at its right edge
 MARGINS = {"lna_buffer": db.DBox(-16.0, -9.0, 22.0, 1.5)}
+
+# A long cell is drawn at under a pixel an um, so the left margin also gets at least this many pixels
+# for the names of the pins on that edge.
+PIN_NAME_PIXELS = 50
 
 LABELS = (1000, 0)
 BACKING = (1001, 0)
@@ -233,7 +243,9 @@ def main():
         sys.exit(f"render.py: {args.gds} holds {cell.name}, not {args.cell}")
     frame = cell.dbbox()
     margin = MARGINS.get(args.cell, MARGIN)
-    shown = db.DBox(frame.p1 + margin.p1, frame.p2 + margin.p2)
+    um_per_pixel = (frame.width() - margin.left + margin.right) / args.width
+    left = min(margin.left, -PIN_NAME_PIXELS * um_per_pixel)
+    shown = db.DBox(frame.left + left, frame.bottom + margin.bottom, frame.right + margin.right, frame.top + margin.top)
     height = round(args.width * shown.height() / shown.width())
 
     labels = Labels(cell, shown.width() / args.width)
