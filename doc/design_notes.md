@@ -167,3 +167,182 @@ The cause is the arm's capacitance on the core's vdd node, into which M3 dumps f
 - Rarm doubled to 15 ohm: 17.4 %, -3.17 dBm, vdd Q 3.60.
 
 Rq back at 6 um gave 14.3 % and Rq at 6 um with Ct at 14.14 um 11.6 % (model bench at ss_cold). No variant met the row together with the vdd_core rows, so the design keeps the arm of 3.6 pF and 7.5 ohm with Ct at 13 um and Rq at 8 um, for the noise figure, and a3_fit stays in signoff/pending. The intercept of -3.31 dBm at ss_cold still meets the specification's -6 dBm, but the cubic fit there carries fifth-order content, and the datasheet's uncertainty of the intercept at ss_cold applies to it.
+
+## Drawn lna_match
+
+lna_match is drawn by layout/lna_match.tcl as one row along the pad edge: the three Cdc units of 25.82 by 25.82 um, then C1 (15 by 15 um) at the right end, inside a vss tap ring. The top plates of Cdc (metal 4) are joined by a metal 4 bar under the row, which leaves the cell at the bottom edge as rfin. The generator puts each bottom-plate contact on metal 4 at the right side of its unit, and these contacts rise to a metal 4 bar over the row that also takes C1's top plate and leaves the cell at the top edge as in. C1's bottom plate reaches the right side of the ring through a metal 1 to metal 3 stack. The row keeps rfin and in on opposite long edges, so the in pin faces lna_core's gate pin, which is on metal 4 at the core's bottom edge, and rfin faces the pad. The in pin is placed at x = 44.15 to 46.65 um, the span of the core's gate pin in the core's own coordinates.
+
+Cdc's bottom plates sit on in, as the schematic's pin order sets (top plate first), so their capacitance to the substrate adds to C1 and none of it lands on rfin. The rfin metal is on metal 4 only and crosses the ring only at its pin.
+
+| Port | Layer | Edge | Net |
+|---|---|---|---|
+| rfin | metal 4 | bottom, x = 44.09 to 46.59 um | top plates of Cdc |
+| in | metal 4 | top, x = 44.15 to 46.65 um | bottom plates of Cdc, top plate of C1 |
+| vss | metal 1 | left, on the ring | bottom plate of C1, ring |
+
+The cell measures 109.1 by 34.0 um inside its ring (3745 um² with the tap implant's border, as signoff gives it). Magic's DRC and the kit's KLayout deck find no error, and LVS matches 2 devices and 3 ports against build/xschem/lna_match.spice. The schematic carried no estimated wire load, so it is unchanged.
+
+### MIM spacing between the Cdc units
+
+With the units at a pitch of 28.6 um, DRC gave 258 errors of capm.11 (MIM within 1.34 um of unrelated metal 3): the MIM of each unit was 1.12 um from the bottom plate of the unit to its left. The bottom plates are joined on metal 4 only, so Magic treats the neighbour's metal 3 as unrelated. The pitch was raised to 28.9 um and C1 moved right with it, which cleared every error.
+
+### Extracted capacitances
+
+Magic extracts 186 fF from rfin to in beside the three Cdc devices (4.6 % of Cdc, the fringe of the top plates over the larger bottom plates), 66.5 fF from in to vss and 7.6 fF from rfin to vss. The 66.5 fF on in is mostly the bottom plates of Cdc, nearly twice the 35 fF of the earlier estimate. The parasitics are the same at every corner, since only the MIM devices follow the cap corner. The figures below come from the lna_match bench on the extracted layout, `signoff sim signoff/lna_match.toml lna_match --corner tt` and `signoff run signoff/lna_match.toml` for the other corners.
+
+| Figure | tt | ss_cold, ss_hot | ff_cold, ss_hot_rc_low | Unit |
+|---|---|---|---|---|
+| Capacitance from in to vss (C1, Cdc's bottom plates and wiring) | 525.5 | 584.7 | 469.9 | fF |
+| C1 of the schematic at the same corner | 459.0 | 518.3 | 403.4 | fF |
+| Capacitance from rfin to in (Cdc) | 4233 | 4731 | 3761 | fF |
+| Capacitance from rfin to vss | 7.6 | 7.6 | 7.6 | fF |
+
+The bench holds two copies of the cell between the 50 ohm source and Lg (the coil model with the 20 fF gate wire and the 0.8 ohm gate estimate), one driven from the source and one from the gate end. The two drives give the cell's admittance matrix at 2.44 GHz, from which the capacitances follow whatever the neighbours are. The schematic's units are simulated beside the cell at the same corner for the reference values, which signoff notes as kit devices that are in no layout.
+
+### Limits of the rows
+
+The match was designed around the schematic's C1, so the rows judge the extracted capacitance over the schematic's value at the same corner. The limits come from the sp bench of the whole circuit at ss_hot_rc_low, where S11 is worst, with lna_match's schematic and a capacitor added from in to vss (C1 moved) or from rfin to in (Cdc moved), in a copy of benches/sp.sp outside the project (`signoff sim` of a configuration that includes signoff/safegain.toml, `--corner ss_hot_rc_low --at c1_move=...` and `--at cdc_move=...`). Both limits keep the worse S11 of the two gain modes at or below -10 dB, 2 dB inside the specification's -8 dB.
+
+| C1 moved by (fF) | -500 | -450 | -400 | -200 | 0 | +200 | +500 | +620 | +700 |
+|---|---|---|---|---|---|---|---|---|---|
+| Worst hg_s11 (dB) | -10.56 | -11.13 | -11.76 | -14.54 | -17.12 | -18.37 | -15.51 | -13.96 | -12.99 |
+| Worst lg_s11 (dB) | -9.93 | -10.23 | -10.44 | -11.15 | -11.54 | -11.50 | -10.67 | -10.18 | -9.83 |
+
+| Cdc moved by (fF) | -1500 | -1000 | -500 | 0 | +500 | +1000 | +2000 |
+|---|---|---|---|---|---|---|---|
+| Worst hg_s11 (dB) | -13.00 | -15.13 | -16.46 | -17.12 | -17.32 | -17.27 | -16.86 |
+| Worst lg_s11 (dB) | -8.86 | -10.11 | -10.97 | -11.54 | -11.93 | -12.19 | -12.48 |
+
+S11 reaches -10 dB with C1 moved by about -488 and +662 fF and with Cdc moved by about -1043 fF, while from 0 to +2000 fF of Cdc, the largest change run, both modes stay at or below -11.5 dB. The high-gain gain moved by less than 0.3 dB over the whole C1 sweep.
+
+| Row | Figure | Limit | Extracted, every corner | Margin |
+|---|---|---|---|---|
+| match_in_extra | in_extra_ff | -450 to 600 fF | 66.5 fF | 534 fF |
+| match_cdc_change | cdc_change_ff | -1000 to 2000 fF | 186 fF | 1814 fF |
+
+`signoff run signoff/lna_match.toml` ends SIGNOFF PASS (DRC, LVS and both rows at tt, ss_cold, ss_hot, ff_cold and ss_hot_rc_low).
+
+### Whole circuit with lna_match extracted
+
+With the layout key of lna_match in signoff/safegain.toml, every bench of the whole circuit simulates lna_match and lna_core extracted, while lna_decap and lna_buffer are still schematics. Before and after come from `signoff sim signoff/safegain.toml sp noise power --corner tt --samples 0 -j 2` and `signoff sim signoff/safegain.toml sp --corner ss_hot_rc_low --samples 0 -j 2`, each run once before the key was added and once after.
+
+| Figure | Corner | lna_match schematic | lna_match extracted | Unit |
+|---|---|---|---|---|
+| hg_s11_db, worst | tt | -20.31 | -22.08 | dB |
+| lg_s11_db, worst | tt | -13.37 | -13.57 | dB |
+| hg_gain_db, least | tt | 22.56 | 22.58 | dB |
+| lg_gain_db | tt | -5.03 to -4.96 | -5.01 to -4.95 | dB |
+| hg_nf_db, worst | tt | 3.124 | 3.147 | dB |
+| hg_s11_db, worst | ss_hot_rc_low | -17.12 | -17.96 | dB |
+| lg_s11_db, worst | ss_hot_rc_low | -11.54 | -11.70 | dB |
+| hg_gain_db, least | ss_hot_rc_low | 20.42 | 20.44 | dB |
+
+Only the S11 rows (hg_s11, lg_s11 and their stretch rows) moved by more than 0.05 dB, and both improved, because the extra capacitance on in brings C1 nearer the value at which the high-gain match is best. Every row of the three benches at tt is met, the mode currents and power are unchanged, and mu is unchanged at both corners.
+
+The model's fit of lna_match stays exact with the extracted cell, because the extracted parasitics fall on the pairs of nodes that its elements already join: `signoff sim signoff/safegain.toml model_fit --corner tt --samples 0 -j 2` gives a match_residual of 1.4e-11, and the high-gain model error is 0.020 dB.
+
+## Drawn lna_decap
+
+lna_decap is drawn by layout/lna_decap.tcl as a strip 904.0 um long and 74.0 um tall, exactly the height of lna_core, so that its left edge abuts the core's vdd edge over its whole height. The 55 MIM units of 30 by 30 um stand in two rows of 28 columns at a pitch of 32.0 um across and 31.0 um up. Cdec's 22 units fill the 11 columns next to the core, because they carry the bank's impedance at 2.44 GHz, and Cdd's 33 units fill the 17 columns behind them, the last column holding one unit. The 16 Rdd units lie in a row under Cdd's first columns.
+
+The bottom plates of each bank are joined into one metal 3 sheet, vss under Cdec and dmp under Cdd, which keeps capm.11 and capm.2b from seeing separate plates. vdd is a metal 5 plane over both rows, with via4 on the face of every top plate. The generator draws the bottom plate's via3 column on metal 4 along the right edge of each unit, so no metal 4 strap can cross a row, and no metal 4 join is drawn at all. The 0.4 um rule of metal 4 beside a wide plate sets only the column pitch (0.55 um from a unit's via3 column to the next top plate).
+
+vdd enters on metal 2 at y = 35.9 to 40.0 um, where the core's vdd strap meets its edge, and climbs at once to the metal 5 plane. vss leaves Cdec's sheet along the left edge through metal 2 and metal 1 onto the ring, which meets the core's ring over the full 74 um. The vss ends of Rdd return on metal 1 to the ring and on a metal 2 strap to Cdec's sheet. The left side of the cell's ring is metal 1 only, because the core's ring taps the substrate along that edge.
+
+The vdd plane lies 1.74 um above the vss sheet, about 2.2 pH a square. Over Cdec's 5.8 squares of plane, fed from one end, that gives about 4 pH, and the spread from the 4.1 um entry into the 61 um plane and the entry itself add about 3 pH. The route inside the bank is therefore near 7 pH, well within the 0.2 nH that the top level carries for the route between the core's vdd edge and the bank (hand estimate, since extraction gives capacitance only).
+
+### Results
+
+| Check | Result |
+|---|---|
+| Size | 904.0 by 74.0 um, 66,896 um2 drawn (67,141 um2 with the tap implant that overhangs the ring, signoff's lna_decap.area_um2) |
+| DRC | 0 errors in Magic's full rules and in the kit's KLayout deck |
+| LVS | matched, 18 devices and 2 ports (Cdec 22 units, Cdd 33 units, Rdd 16 units in parallel) |
+| Extracted wiring | 5,433 fF (2.08 pF vdd to vss, 2.87 pF vdd to dmp, 0.49 pF dmp to vss) |
+| GDS | 3.7 MB in build/layout, because the unit is one cell placed 55 times |
+
+The row decap_z holds the magnitude of the bank's impedance at 2.44 GHz, with vdd driven by an ac current behind the benches' 1 nH supply feed (benches/lna_decap.sp, which also prints the cell alone, driven straight from an ac voltage). Its limit of 3.1 ohm is the impedance of the 0.2 nH route at 2.44 GHz. The bank sits in series with that route in the low-gain load, and the route moves low gain by 0.3 dB, so a bank held to the same impedance keeps the two within the 1 dB between the low-gain budget (-7 to -3 dB) and the specification's window (-8 to -2 dB). Values from `signoff run signoff/lna_decap.toml`, extracted layout:
+
+| Corner | decap_z_ohm (with feed) | decap_alone_z_ohm (no feed) |
+|---|---|---|
+| tt | 1.627 | 1.474 |
+| ss_cold | 1.466 | 1.339 |
+| ss_hot | 1.469 | 1.342 |
+| ff_cold | 1.794 | 1.611 |
+| ss_hot_rc_low | 1.801 | 1.616 |
+
+The worst value, 1.80 ohm at ss_hot_rc_low, leaves 1.30 ohm (42 %) of margin. On the schematic the same bench read 1.732 ohm at tt (`signoff sim signoff/lna_decap.toml decap --corner tt --schematic`), and the extracted wiring capacitance lowers it.
+
+With lna_decap extracted in the whole circuit (`signoff sim signoff/safegain.toml sp noise power --corner tt --samples 0 -j 2`, lna_match and lna_buffer still schematics), every row held and none moved by more than 0.05 dB or 1 % against the same run with lna_decap's schematic. Low gain rose by 0.013 dB to -4.949 dB and high gain by 0.007 dB. Runs of model_fit, vdd_core, function and pin at tt, made the same way, moved two rows by more than 1 %, both far inside their limits:
+
+| Row | Schematic lna_decap | Extracted lna_decap | Limit |
+|---|---|---|---|
+| hg_vdd_ring | 6.63e-5 | 8.36e-5 | at most 0.10 |
+| decap_fit | 1.43e-11 | 1.59e-11 | at most 1e-3 |
+
+### Failures met
+
+Separate metal 1 fingers from each Rdd head down to the ring left 0.81 um notches beside the ring, which Magic flagged 30 times as met1.3a (spacing near large metal 1). One metal 1 sheet now covers the heads and the ring between them.
+
+In the bench, `$&decap_z[0]` gave "no such variable", and `v(vdd)[0]` then "indexing a scalar", because a one-point ac run makes scalars. The deck prints the scalars by name.
+
+A DRC of the cell placed beside lna_core, both read back from GDS into Magic with its full rules, found mcon.2 and licon.2 errors along the seam, because the two rings' contact columns stood 0.1 um apart. The tap was taken off the cell's left side. The pair then showed only "Can't overlap those layers" inside the MIM units, which Magic also reports for the cell alone read back from GDS and which signoff's DRC of the cell does not.
+
+### Open
+
+The core's drain pin (metal 3, y = 32.6 to 33.9 um) is on the same edge as its vdd strap, 0.7 um from the bank's vss sheet when the two abut. The drain to Ld and lna_buffer must leave the core by another edge, or the top-level floorplan must give it a way through, and no top-level layout exists yet to decide it.
+
+## Drawn lna_buffer
+
+lna_buffer is drawn by layout/lna_buffer.tcl. Its vss ring measures 267.0 by 100.2 um, and its GDS, implants included, 26845 um2. The 21 MIM units of 28.87 um (Cout, Cdecb and Cbd) take most of it, so they form an array of seven columns and three rows at the right, and the devices sit in a strip 42 um wide at the left, close to the drain and iref pins.
+
+| Port | Edge | Layer |
+|---|---|---|
+| drain | left, at MF | metal 2 |
+| iref | left, at the foot of Rf | metal 2 |
+| vss | bottom, at MS's source riser | metal 3 |
+| rfout | bottom, under Cout | metal 3 |
+| vdd_buf | right, on the supply band | metal 4 |
+
+MS is drawn in rows of the same form as M1's rows in lna_core: one diffusion a row of 2 um fingers at L 0.26 um and 0.55 um pitch, an end dummy, 32 sink fingers, an end dummy. The two rows sit one above the other with their gate bars above, between and below them. Strips alternate vss and src, so every sink finger has sink fingers or an end dummy beside it, no sink finger lies at a row's end, and the dummies sit from src to vss with their gates at vss. They are real devices and are in the schematic as MDs (W 8, L 0.26, nf 4). sa and sb stay 0 in every netlist, so the placement alone carries the ratio to MB.
+
+MS's source buses leave the rows on metal 2 for a metal 3 riser of their own, which runs straight down to the vss pin and meets the ring only there. Cf's bottom plate sits on that riser and Rf's far head and Cf's top plate join the gate line at the left end of the rows, so the filter is taken across MS's gate and source. iref enters at the lower left and reaches Rf's head within 3.3 um, between two metal 2 vss shields tied to the ring. The drain pin and rfout are at the other end of the strip and beyond Rf respectively.
+
+MF (40 fingers of 2 um at L 0.15) lies above the sink. Its vdd_buf strips rise on metal 4 into a band along the top that joins the columns of top plates, and its src strips join the sink's drain through a metal 3 riser, from which a metal 4 strap crosses to Cout's column. Cout's bottom plates (rfout) are joined in their column and brought down to the bottom edge. Cdecb is the bottom row of the other six columns, with its bottom plates strapped to the ring along the bottom. Cbd is the two rows above it, whose bottom plates (dmpb) are joined into one plate and reach the eight Rbd units under the supply band. A vss ring surrounds the cell, and a tap bar under the MS rows keeps them within the latch-up distance of a tap.
+
+The estimated wire loads Cw1 and Cw2 left the schematic when the cell was drawn. Extraction (capacitance only) gives 14.5 fF on the drain node against the 20 fF estimate, 33 fF from src to vss against 20 fF, and 46 fF from rfout to vss from Cout's bottom plates, which the schematic did not carry.
+
+### Failures met
+
+- A bare coil at the drain made the buffer bench ring. With the drain fed only through Ld's coil model, the transient read 1.45 mA at tt against 1.22 mA at the operating point of the same deck. The follower's input conductance is negative at high frequency, and in the whole circuit Rq damps the drain node. The bench now carries Rq's 450 ohm beside the coil, and the transient and the operating point agree.
+- MB in the bench as one nf = 8 instance gave 1.358 mA at ff_cold against 1.290 mA with eight single fingers, and the same 1.235 mA at tt. The kit's model shifts a multi-finger instance, and lna_core's extraction gives MB as eight single fingers, so the bench repeats a single finger eight times. The same shift is why the extracted sink, 64 single fingers, draws more at ff_cold than the schematic's nf = 64 instance did.
+- Magic flagged capm.11 (455 marks) and KLayout capm.2b where bottom plates of different nets faced each other across 0.87 to 1.03 um. The array pitch was raised to 32.1 by 30.6 um, so plates of different nets are 1.37 um apart and each MIM is more than 1.34 um from unrelated metal 3.
+- met1.2 at the dummy hooks, where a 0.015 um notch was left between an end strip and a dummy's gate pad. The hook now covers the pad down to its lower edge.
+- met1.3a at the Rbd heads under a 5.7 um strap into the ring. Each head now reaches the ring through a 1 um strap.
+
+DRC reports 0 errors in both KLayout and Magic's full rules, and LVS matches the schematic netlist.
+
+### Figures
+
+Every figure below comes from the extracted layout.
+
+| Run | Corner | Figure |
+|---|---|---|
+| `signoff run signoff/lna_buffer.toml -j 1` | tt, ss_cold, ss_hot, ff_cold, ss_hot_rc_low | buffer_ma 1.235, 1.167, 1.191, 1.290, 1.191 mA (at most 1.5), SIGNOFF PASS |
+| same run, faults check, sink_ratio | all five | 2.31 to 2.55 mA, caught by buffer_alone_current |
+| `signoff sim signoff/safegain.toml model --corner ss_cold --samples 0` on a copy with tests/faults/sink_mirror_one.patch applied | ss_cold | lg_iip3 -7.98 dBm (at least -6), caught; a3_top_change 0.096, model_gain 0.008 dB |
+| `signoff sim signoff/safegain.toml sp noise power --corner tt --samples 0 -j 2 --out build/lna_buffer_check` | tt | every row met, see below |
+| `signoff sim signoff/safegain.toml sp --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0 -j 2` | all five | hg_mu_min 1.066 to 1.081, lg_mu_min 1.068 to 1.084, least low gain -6.52 dB at ss_hot_rc_low |
+
+The whole circuit was run with lna_core and lna_buffer extracted and lna_match and lna_decap on their schematics, and compared with the same runs on the previous revision, where lna_buffer entered as its schematic with Cw1 and Cw2. The rows at tt that moved by more than 0.05 dB or 1 % are:
+
+| Row | Schematic buffer | Extracted buffer | Unit |
+|---|---|---|---|
+| hg_gain | 22.562 to 22.697 | 22.452 to 22.551 | dB |
+| lg_gain | -5.034 to -4.961 | -5.275 to -5.196 | dB |
+| hg_s11 | -22.038 to -20.308 | -21.767 to -20.069 | dB |
+| hg_stability (mu at 10 GHz) | 1.108 | 1.074 | |
+| lg_stability (mu at 10 GHz) | 1.112 | 1.076 | |
+| buffer_current | 1.205 | 1.218 | mA |
+
+The noise figure (3.088 to 3.119 dB), lg_s11, the core and bias currents and the gate gain moved less. Over the five corners the least mu fell from 1.10 to 1.066 and the low gain by 0.18 to 0.33 dB, with 46 fF of Cout's bottom plate on rfout as the largest new load. The model bench on the clean tree, the noise and power benches at the other corners, mismatch and the crossings were not rerun with the buffer extracted.
