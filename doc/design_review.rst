@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), a review of the first cut, made from its netlists, benches and runs, added R9 to R16, a review of the drawn core, the model and its bench added R17 to R27, a review of the element model added R28 to R33, a review of the plan's changes for power-down, damping and stress added P1 to P5, and a review of the plan's changes for the model's reach and sign-off time added P6 to P10. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. R22 (the sink's mirror across cells) waits for lna_buffer's layout and P3 (a large input in power-down) for the off bench. P2 found that the stress rule rested on the kit's stress step, and its fix is part of R21. No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), a review of the first cut, made from its netlists, benches and runs, added R9 to R16, a review of the drawn core, the model and its bench added R17 to R27, a review of the element model added R28 to R33, a review of the plan's changes for power-down, damping and stress added P1 to P5, and a review of the plan's changes for the model's reach and sign-off time added P6 to P10. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. P3 (a large input in power-down) waits for the off bench. P2 found that the stress rule rested on the kit's stress step, and its fix is part of R21. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The circuit fault gave MB the wrong finger count in lna_core's schematic and was caught by core_current. With the core drawn, every bench simulates the extracted layout, so that slip no longer moves any figure.
      - test gap
      - The same patch is now planted against signoff/lna_core.toml, where LVS catches the schematic that no longer matches its layout. A second circuit fault, the buffer sink MS drawn with twice its fingers in lna_buffer's schematic, is caught by buffer_current. A layout fault (the M2 and M3 finger pattern off by one group) is caught by LVS. The fault meant to move a model figure through lg_iip3 (MS drawn with MB's 8 fingers) takes it only to -5.91 dBm at ss_cold, so it is planted and listed as a miss (design notes). The model fault is coil_q, see R17.
-     - The faults check of both configurations. sink_mirror_one was a listed miss until the tones' reduction was settled (R30), under which it fails lg_iip3 at ss_cold by 0.005 dB.
+     - The faults check of both configurations. sink_mirror_one was a listed miss until the tones' reduction was settled (R30), under which it failed lg_iip3 at ss_cold by 0.005 dB. With lna_buffer drawn, sink_ratio and sink_mirror_one make the same slip in lna_buffer's schematic and in its Magic script, so that LVS matches and the extracted buffer carries the slip (R22).
    * - R17
      - The model composed lna_core and lna_buffer from their simulated port admittances and noise correlations and solved the same network as the transistor benches, so it agreed to 0.0002 dB by construction, no slip inside a leaf cell could move model_gain, and it could not say which element sets a figure.
      - blocks the model's purpose and the model fault
@@ -142,6 +142,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - risks core_current in silicon
      - Each of M1's rows is one diffusion of 75 fingers: an end dummy, 33 M1 fingers, a dummy, four MB fingers, a dummy, 34 M1 fingers and an end dummy, with MB at the same x in both rows. The dummies between strips of two nets are in the schematic with their gates at vss. sa and sb stay 0, and the placement's reason is in the design notes.
      - LVS of lna_core (signoff/lna_core.toml). Row core_alone_current at every corner, unchanged to four digits by the redraw, and rows core_current and core_current_mismatch (20 samples at tt). The fault mb_double (MB drawn and netlisted with 16 fingers, LVS matched) runs M1 at half its current, and a run of the model bench on a patched copy gave lg_iip3 -9.47 dBm at ss_cold against at least -6.
+   * - R22
+     - The sink's ratio depends on MS and MB sharing one environment and one ground, and its bias line crosses from lna_core to lna_buffer.
+     - risks buffer_current in silicon
+     - MS is drawn in two rows of 32 fingers of W 2 and L 0.26 um at 0.55 um pitch with an end dummy at each end, the form of M1's rows, so that no sink finger lies at a row's end. The dummies are in the schematic with their gates at vss. MS's source returns to the vss pin on a metal 3 riser of its own, apart from the follower's current, Rf and Cf sit at MS's gate, and iref enters between two metal 2 vss shields. sa and sb stay 0.
+     - Rows buffer_alone_current (signoff/lna_buffer.toml, 1.167 to 1.290 mA over the five corners, lna_buffer extracted) and buffer_current and buffer_current's mismatch samples in the whole circuit with every cell extracted (figures table). The faults sink_ratio and sink_mirror_one, planted in both the schematic and the layout.
    * - R23
      - The drain band of the cascode row ran from strip 5 to 145 as fixed numbers and left the last M2 drain strip open, so the layout fault failed on open nets, not on the ratio.
      - test gap
@@ -215,7 +220,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P7
      - Five faults on 8 cores get one core each, and a fault on a long transient sets the faults phase.
      - CI time
-     - Each fault aims at the shortest bench whose row it fails: sink_ratio at the power bench, coil_q at model_fit, ld_short at model_gain as its row requires. sink_mirror_one stays on lg_iip3, since aiming a listed miss at a row that it happens to fail would stop it testing the intercept.
+     - Each fault aims at the shortest bench whose row it fails: sink_ratio at the power bench, and since lna_buffer was drawn at buffer_alone_current on the buffer alone in signoff/lna_buffer.toml, coil_q at model_fit, ld_short at model_gain as its row requires. sink_mirror_one stays on lg_iip3, since aiming a listed miss at a row that it happens to fail would stop it testing the intercept.
      - The closing note's phase times of .ci/run.
    * - P8
      - With a1 from the design and a3 from the netlist's tones, a low-gain-only slip (the route to lna_decap typed 0.4n) passes model_gain, which is high gain at tt.

@@ -32,12 +32,12 @@ safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.
   Cv decouples the core's vdd edge beside a damped arm (3.6 pF behind 7.5 ohm)
   lna_decap (40 pF direct, 60 pF behind 8 ohm) abuts the core's vdd edge
   damped MIM decoupling on vdd_buf inside lna_buffer
-  (L) is a lumped coil model with Q = 10, outside the drawn core
+  (L) is a lumped coil model with Q = 10, outside the drawn cells
 ```
 
 ## Results
 
-The table below gives every row of the specification (`signoff/safegain.limits.toml`, the stretch rows included) with its limit, its worst value over the corners or the mismatch samples, and where that value occurs. `doc/figures.py` writes it from the runs of `make figures`, which are listed under it, and fills the datasheet's figures table from the same runs. Transistor figures simulate lna_core from its extracted layout (Magic, capacitance only), the other leaf cells as schematics with estimated wire loads, the hand-written top level with its route estimates and the lumped coils. Model figures come from the model bench, whose parameters are block simulations of the same netlists at each corner.
+The table below gives every row of the specification (`signoff/safegain.limits.toml`, the stretch rows included) with its limit, its worst value over the corners or the mismatch samples, and where that value occurs. `doc/figures.py` writes it from the runs of `make figures`, which are listed under it, and fills the datasheet's figures table from the same runs. Transistor figures simulate every leaf cell (lna_match, lna_core, lna_decap and lna_buffer) from its extracted layout (Magic, capacitance only), with the hand-written top level, its route estimates and the lumped coils. Model figures come from the model bench, whose parameters are block simulations of the same netlists at each corner.
 
 <!-- results table, written by doc/figures.py from the runs of make figures -->
 
@@ -86,15 +86,15 @@ make setup
 make
 ```
 
-`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and the core's GDS from its Magic script, runs the nine benches (sp, noise, power, function, pin, m1, model, model_fit and vdd_core) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 4.5 minutes of wall time and 7.8 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
+`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and each leaf cell's GDS from its Magic script, runs the nine benches (sp, noise, power, function, pin, m1, model, model_fit and vdd_core) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 4.5 minutes of wall time and 7.8 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
 
-The Status column of that table reads "met" for a row whose bench simulated drawn cells only, from their extracted layouts, and "met on the schematic" for a row whose bench simulated at least one cell from its schematic. lna_core is drawn and always simulated from its extracted layout, while lna_match, lna_decap and lna_buffer are not drawn yet and enter as schematics. Every bench but m1, which holds lna_core alone, includes those three cells, so its rows read "met on the schematic", and the job ends with "Not a sign-off". Such a row holds for the circuit as simulated, with the estimated wire loads of the undrawn cells.
+The Status column of that table reads "met" for a row whose bench simulated drawn cells only, from their extracted layouts, and "met on the schematic" for a row whose bench simulated at least one cell from its schematic. Every leaf cell is drawn and every bench simulates it from its extracted layout. The job ends with "Not a sign-off", because only `signoff run` signs off.
 
-`make test` runs the tests and the sign-off, as CI does through `.ci/run`. `make plots` draws the datasheet's curves from the runs of `make main` and `make figures`, and the picture of the drawn core.
+`make test` runs the tests and the sign-off, as CI does through `.ci/run`. `make plots` draws the datasheet's curves from the runs of `make main` and `make figures`, and the picture of each drawn cell.
 
 ## Sign-off
 
-`signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with lna_core simulated from its extracted layout. `signoff run signoff/lna_core.toml` runs DRC, LVS and extraction of the drawn core and judges the core alone against `signoff/lna_core.limits.toml`. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
+`signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with every leaf cell simulated from its extracted layout. `signoff run signoff/CELL.toml` runs DRC, LVS and extraction of one drawn cell (lna_match, lna_core, lna_decap or lna_buffer) and judges the cell alone against its `signoff/CELL.limits.toml` and the rows that its configuration adds. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
 
 At this revision `signoff run signoff/lna_core.toml` ends SIGNOFF PASS in `.ci/run` and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.198 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
 
@@ -104,8 +104,8 @@ safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD
 |---|---|
 | xschem/ | Leaf schematics and symbols (lna_match, lna_core, lna_decap, lna_buffer) |
 | spice/ | `safegain.spice` (hand-written top level with the route estimates) and `coil.spice` |
-| layout/ | `lna_core.tcl`, the Magic script of the drawn core, and `render.py`, which draws its PNG |
-| benches/ | Plain ngspice decks sharing `harness.spice`, which also sets the band and channel count for the decks and for `safegain.band`: sp, noise, power, function, pin, m1_dc, vdd_core, core, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
+| layout/ | The Magic script of each drawn cell (`lna_match.tcl`, `lna_core.tcl`, `lna_decap.tcl`, `lna_buffer.tcl`) and `render.py`, which draws their PNGs |
+| benches/ | Plain ngspice decks sharing `harness.spice`, which also sets the band and channel count for the decks and for `safegain.band`: sp, noise, power, function, pin, m1_dc, vdd_core, the cell decks core, lna_match, lna_decap and lna_buffer, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
 | crossings/ | Configuration of the crossings run by `make crossings`, outside CI |
 | records/ | Configurations of `make views`, `make two-tone`, `make tone-records` and `make vdd-strap`, outside CI |
 | safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data, the model (`model.py`) and its bench (`modelbench.py`), the tone reductions (`tones.py`), the view writer and the two-tone reduction |
