@@ -43,26 +43,26 @@ The table below gives every row of the specification (`signoff/safegain.limits.t
 
 | Figure | Limit | Worst | Where | Unit | Source | Run |
 |---|---|---|---|---|---|---|
-| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at least 12 | 20.4 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at most 4.5 | 3.97 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| High-gain noise figure at the typical corner (stretch) | at most 3.5 (stretch), tt only | 3.12 | tt | dB | transistors, lna_core extracted | corners |
-| Input reflection in high gain, 2.405 to 2.480 GHz | at most -8 | -17.1 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Input reflection in low gain, 2.405 to 2.480 GHz | at most -8 | -11.5 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Input reflection in high gain at the worst corner (stretch) | at most -10 (stretch) | -17.1 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Input reflection in low gain at the worst corner (stretch) | at most -10 (stretch) | -11.5 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
-| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | at least -8, at most -2 | -3.40 | ss_cold | dB | transistors, lna_core extracted | corners |
-| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | at least -6 | -3.31 | ss_cold | dBm | model, lna_core extracted | corners |
-| Stability factor mu in high gain, least value from 0.1 to 10 GHz | at least 1 | 1.10 | ss_hot_rc_low |  | transistors, lna_core extracted | corners |
-| Stability factor mu in low gain, least value from 0.1 to 10 GHz | at least 1 | 1.10 | ss_hot |  | transistors, lna_core extracted | corners |
-| Power in high gain, all supplies and the reference current (transistors) | at most 17, tt only | 6.87 | tt | mW | transistors, lna_core extracted | corners |
-| Supply current of the amplifier core, in either gain mode | at most 3 | 2.62 | ff_cold | mA | transistors, lna_core extracted | corners |
-| Supply current of the output buffer in high gain | at most 1.5 | 1.22 | ss_hot_rc_low | mA | transistors, lna_core extracted | corners |
-| Current of the bias, reference included | at most 0.2 | 0.150 | tt | mA | transistors, lna_core extracted | corners |
-| Supply current of the amplifier core over 20 mismatch samples | at most 3 | 2.71 | tt sample 3 | mA | transistors, lna_core extracted | mismatch |
-| Low-gain voltage gain over 20 mismatch samples | at least -8, at most -2 | -5.64 | tt sample 1 | dB | transistors, lna_core extracted | mismatch |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | at most 0.5, tt only | 0.0199 | tt | dB | model, lna_core extracted | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | at least 12, tt only | 22.7 | tt | dB | transistors, lna_core extracted | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | at least 12 | 20.5 | ss_hot_rc_low | dB | transistors, lna_core extracted | corners |
+| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at least 12 | 20.2 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at most 4.5 | 3.99 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| High-gain noise figure at the typical corner (stretch) | at most 3.5 (stretch), tt only | 3.14 | tt | dB | transistors, every cell extracted | corners |
+| Input reflection in high gain, 2.405 to 2.480 GHz | at most -8 | -17.9 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| Input reflection in low gain, 2.405 to 2.480 GHz | at most -8 | -11.7 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| Input reflection in high gain at the worst corner (stretch) | at most -10 (stretch) | -17.9 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| Input reflection in low gain at the worst corner (stretch) | at most -10 (stretch) | -11.7 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | at least -8, at most -2 | -6.50 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | at least -6 | -3.81 | ss_cold | dBm | model, every cell extracted | corners |
+| Stability factor mu in high gain, least value from 0.1 to 10 GHz | at least 1 | 1.07 | ss_hot_rc_low |  | transistors, every cell extracted | corners |
+| Stability factor mu in low gain, least value from 0.1 to 10 GHz | at least 1 | 1.07 | ss_hot |  | transistors, every cell extracted | corners |
+| Power in high gain, all supplies and the reference current (transistors) | at most 17, tt only | 6.89 | tt | mW | transistors, every cell extracted | corners |
+| Supply current of the amplifier core, in either gain mode | at most 3 | 2.62 | ff_cold | mA | transistors, every cell extracted | corners |
+| Supply current of the output buffer in high gain | at most 1.5 | 1.27 | ff_cold | mA | transistors, every cell extracted | corners |
+| Current of the bias, reference included | at most 0.2 | 0.150 | tt | mA | transistors, every cell extracted | corners |
+| Supply current of the amplifier core over 20 mismatch samples | at most 3 | 2.68 | tt sample 7 | mA | transistors, every cell extracted | mismatch |
+| Low-gain voltage gain over 20 mismatch samples | at least -8, at most -2 | -5.62 | tt sample 10 | dB | transistors, every cell extracted | mismatch |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | at most 0.5, tt only | 0.0048 | tt | dB | model, every cell extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | at least 12, tt only | 22.5 | tt | dB | transistors, every cell extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | at least 12 | 20.3 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
 
 Runs:
 
@@ -96,7 +96,7 @@ The Status column of that table reads "met" for a row whose bench simulated draw
 
 `signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with every leaf cell simulated from its extracted layout. `signoff run signoff/CELL.toml` runs DRC, LVS and extraction of one drawn cell (lna_match, lna_core, lna_decap or lna_buffer) and judges the cell alone against its `signoff/CELL.limits.toml` and the rows that its configuration adds. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
 
-At this revision `signoff run signoff/lna_core.toml` ends SIGNOFF PASS in `.ci/run` and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.198 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
+At this revision `signoff run signoff/lna_core.toml` ends SIGNOFF PASS in `.ci/run` and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.200 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
 
 safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD flow.
 

@@ -67,45 +67,45 @@ Every figure is untrimmed, because the IP has no trim. This includes the step be
 
 | Figure | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 20.4 | 22.6 to 22.7 | 23.7 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 2.27 | 3.09 to 3.12 | 3.97 | at most 4.5 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| High-gain noise figure at the typical corner (stretch) | 3.09 | 3.09 to 3.12 | 3.12 | at most 3.5 (stretch), tt only | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Input reflection in high gain, 2.405 to 2.480 GHz | -25.7 | -22.0 to -20.3 | -17.1 | at most -8 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Input reflection in low gain, 2.405 to 2.480 GHz | -18.8 | -16.6 to -13.4 | -11.5 | at most -8 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Input reflection in high gain at the worst corner (stretch) | -25.7 | -22.0 to -20.3 | -17.1 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Input reflection in low gain at the worst corner (stretch) | -18.8 | -16.6 to -13.4 | -11.5 | at most -10 (stretch) | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | -6.19 | -5.03 to -4.96 | -3.40 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | -3.31 | -2.10 | -1.67 | at least -6 | dBm | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Stability factor mu in high gain, least value from 0.1 to 10 GHz | 1.10 | 1.11 | 1.11 | at least 1 |  | transistors, lna_core extracted, other cells schematic | corners |
-| Stability factor mu in low gain, least value from 0.1 to 10 GHz | 1.10 | 1.11 | 1.12 | at least 1 |  | transistors, lna_core extracted, other cells schematic | corners |
-| Power in high gain, all supplies and the reference current (transistors) | 6.87 | 6.87 | 6.87 | at most 17, tt only | mW | transistors, lna_core extracted, other cells schematic | corners |
-| Supply current of the amplifier core, in either gain mode | 2.31 | 2.46 to 2.53 | 2.62 | at most 3 | mA | transistors, lna_core extracted, other cells schematic | corners |
-| Supply current of the output buffer in high gain | 1.18 | 1.21 | 1.22 | at most 1.5 | mA | transistors, lna_core extracted, other cells schematic | corners |
-| Current of the bias, reference included | 0.150 | 0.150 | 0.150 | at most 0.2 | mA | transistors, lna_core extracted, other cells schematic | corners |
-| Supply current of the amplifier core over 20 mismatch samples | 2.22 |  | 2.71 | at most 3 | mA | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
-| Low-gain voltage gain over 20 mismatch samples | -5.64 |  | -4.59 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic, 20 mismatch samples at tt | mismatch |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0199 | 0.0199 | 0.0199 | at most 0.5, tt only | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | 22.7 | 22.7 | 22.7 | at least 12, tt only | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | 20.5 | 22.7 | 23.5 | at least 12 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Transient gain in low gain, judged after the mode pin has risen | -6.12 | -4.95 | -3.39 | at least -8, at most -2 | dB | transistors, lna_core extracted, other cells schematic | corners |
-| Settling of the low-gain output to 0.1 dB after the mode pin rises | 53.3 | 65.2 | 80.3 | at most 150 | ns | transistors, lna_core extracted, other cells schematic | corners |
-| Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.12 | 2.12 | 2.12 | at most 2.3, tt only |  | transistors, lna_core extracted, other cells schematic | corners |
-| Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.05 | 2.12 | 2.25 | at most 2.5 |  | transistors, lna_core extracted, other cells schematic | corners |
-| Relative change of the low-gain cubic coefficient when the highest tone level is left out of the fit | 0.0020 | 0.0035 | 0.198 | at most 0.1 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model low-gain gain at 2.44 GHz against the linear term of the tones, absolute difference | 0.0145 | 0.0213 | 0.0302 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0102 | 0.0199 | 0.0324 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model low-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0109 | 0.0179 | 0.0267 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model high-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0776 | 0.106 | 0.141 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Model low-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0849 | 0.114 | 0.152 | at most 0.5 | dB | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Part of lna_core's admittance data that its elements leave unexplained, worse gain mode | 3.07e-04 | 3.31e-04 | 3.77e-04 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Part of lna_buffer's admittance data that its elements leave unexplained, worse gain mode | 4.19e-05 | 4.60e-05 | 6.73e-05 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Part of lna_match's admittance data that its elements leave unexplained | 1.43e-11 | 1.43e-11 | 1.50e-11 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Part of lna_decap's admittance data that its elements leave unexplained | 1.43e-11 | 1.43e-11 | 1.59e-11 | at most 0.001 |  | model, from block runs of the extracted core and the schematic cells at each corner | corners |
-| Shift of the low-gain gain with the mode pin driven from the other end of the supply range | 0 | 0 to 1.00e-04 | 1.00e-04 | at most 0.2 | dB | transistors, lna_core extracted, other cells schematic | corners |
+| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 20.2 | 22.5 to 22.6 | 23.6 | at least 12 | dB | transistors, every cell extracted | corners |
+| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | 2.29 | 3.12 to 3.14 | 3.99 | at most 4.5 | dB | transistors, every cell extracted | corners |
+| High-gain noise figure at the typical corner (stretch) | 3.12 | 3.12 to 3.14 | 3.14 | at most 3.5 (stretch), tt only | dB | transistors, every cell extracted | corners |
+| Input reflection in high gain, 2.405 to 2.480 GHz | -30.9 | -24.9 to -21.8 | -17.9 | at most -8 | dB | transistors, every cell extracted | corners |
+| Input reflection in low gain, 2.405 to 2.480 GHz | -20.2 | -17.5 to -13.6 | -11.7 | at most -8 | dB | transistors, every cell extracted | corners |
+| Input reflection in high gain at the worst corner (stretch) | -30.9 | -24.9 to -21.8 | -17.9 | at most -10 (stretch) | dB | transistors, every cell extracted | corners |
+| Input reflection in low gain at the worst corner (stretch) | -20.2 | -17.5 to -13.6 | -11.7 | at most -10 (stretch) | dB | transistors, every cell extracted | corners |
+| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | -6.50 | -5.24 to -5.17 | -3.62 | at least -8, at most -2 | dB | transistors, every cell extracted | corners |
+| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | -3.81 | -2.49 | -2.06 | at least -6 | dBm | model, from block runs at each corner, every cell extracted | corners |
+| Stability factor mu in high gain, least value from 0.1 to 10 GHz | 1.07 | 1.07 | 1.08 | at least 1 |  | transistors, every cell extracted | corners |
+| Stability factor mu in low gain, least value from 0.1 to 10 GHz | 1.07 | 1.08 | 1.08 | at least 1 |  | transistors, every cell extracted | corners |
+| Power in high gain, all supplies and the reference current (transistors) | 6.89 | 6.89 to 6.89 | 6.89 | at most 17, tt only | mW | transistors, every cell extracted | corners |
+| Supply current of the amplifier core, in either gain mode | 2.31 | 2.46 to 2.53 | 2.62 | at most 3 | mA | transistors, every cell extracted | corners |
+| Supply current of the output buffer in high gain | 1.15 | 1.22 | 1.27 | at most 1.5 | mA | transistors, every cell extracted | corners |
+| Current of the bias, reference included | 0.150 | 0.150 | 0.150 | at most 0.2 | mA | transistors, every cell extracted | corners |
+| Supply current of the amplifier core over 20 mismatch samples | 2.32 |  | 2.68 | at most 3 | mA | transistors, every cell extracted, 20 mismatch samples at tt | mismatch |
+| Low-gain voltage gain over 20 mismatch samples | -5.62 |  | -4.84 | at least -8, at most -2 | dB | transistors, every cell extracted, 20 mismatch samples at tt | mismatch |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0048 | 0.0048 | 0.0048 | at most 0.5, tt only | dB | model, from block runs at each corner, every cell extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | 22.5 | 22.5 | 22.5 | at least 12, tt only | dB | transistors, every cell extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | 20.3 | 22.5 | 23.4 | at least 12 | dB | transistors, every cell extracted | corners |
+| Transient gain in low gain, judged after the mode pin has risen | -6.43 | -5.16 | -3.62 | at least -8, at most -2 | dB | transistors, every cell extracted | corners |
+| Settling of the low-gain output to 0.1 dB after the mode pin rises | 52.5 | 64.8 | 79.9 | at most 150 | ns | transistors, every cell extracted | corners |
+| Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.13 | 2.13 | 2.13 | at most 2.3, tt only |  | transistors, every cell extracted | corners |
+| Gate voltage over the available source voltage at 2.44 GHz, high gain | 2.06 | 2.13 | 2.25 | at most 2.5 |  | transistors, every cell extracted | corners |
+| Relative change of the low-gain cubic coefficient when the highest tone level is left out of the fit | 9.77e-05 | 0.0058 | 0.200 | at most 0.1 |  | model, from block runs at each corner, every cell extracted | corners |
+| Model low-gain gain at 2.44 GHz against the linear term of the tones, absolute difference | 0.0085 | 0.0116 | 0.0156 | at most 0.5 | dB | model, from block runs at each corner, every cell extracted | corners |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | 1.91e-04 | 0.0048 | 0.0112 | at most 0.5 | dB | model, from block runs at each corner, every cell extracted | corners |
+| Model low-gain gain against the transistors at 2.44 GHz, absolute difference | 0.0050 | 0.0083 | 0.0122 | at most 0.5 | dB | model, from block runs at each corner, every cell extracted | corners |
+| Model high-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0164 | 0.0209 | 0.0276 | at most 0.5 | dB | model, from block runs at each corner, every cell extracted | corners |
+| Model low-gain gain against the transistors, worst from 0.1 to 10 GHz | 0.0221 | 0.0247 | 0.0340 | at most 0.5 | dB | model, from block runs at each corner, every cell extracted | corners |
+| Part of lna_core's admittance data that its elements leave unexplained, worse gain mode | 3.07e-04 | 3.31e-04 | 3.77e-04 | at most 0.001 |  | model, from block runs at each corner, every cell extracted | corners |
+| Part of lna_buffer's admittance data that its elements leave unexplained, worse gain mode | 6.72e-06 | 7.14e-06 | 8.40e-06 | at most 0.001 |  | model, from block runs at each corner, every cell extracted | corners |
+| Part of lna_match's admittance data that its elements leave unexplained | 1.35e-11 | 1.40e-11 | 1.57e-11 | at most 0.001 |  | model, from block runs at each corner, every cell extracted | corners |
+| Part of lna_decap's admittance data that its elements leave unexplained | 1.54e-11 | 1.59e-11 | 1.84e-11 | at most 0.001 |  | model, from block runs at each corner, every cell extracted | corners |
+| Shift of the low-gain gain with the mode pin driven from the other end of the supply range | 0 | 0 to 1.00e-04 | 1.00e-04 | at most 0.2 | dB | transistors, every cell extracted | corners |
 | Gate-referred third-order intercept of M1 in its cell under the cascode, least from 2.2 to 2.9 mA of bias | 0.618 | 0.729 | 0.872 | at least 0.5 | V | transistors, lna_core extracted, other cells schematic | corners |
-| Q of the sharpest peak of the core's vdd impedance above 2 GHz in high gain, from its -3 dB width | 3.16 | 3.43 | 3.90 | at most 4 |  | transistors, lna_core extracted, other cells schematic | corners |
-| Q of the sharpest peak of the core's vdd impedance above 2 GHz in low gain, from its -3 dB width | 3.07 | 3.32 | 3.76 | at most 4 |  | transistors, lna_core extracted, other cells schematic | corners |
-| Ring of the core's vdd node 10 ns after the first peak of a 1 mA, 20 ps current step into it, over that peak, high gain | 4.56e-05 | 6.63e-05 | 1.82e-04 | at most 0.1 |  | transistors, lna_core extracted, other cells schematic | corners |
+| Q of the sharpest peak of the core's vdd impedance above 2 GHz in high gain, from its -3 dB width | 3.15 | 3.44 | 3.92 | at most 4 |  | transistors, every cell extracted | corners |
+| Q of the sharpest peak of the core's vdd impedance above 2 GHz in low gain, from its -3 dB width | 3.07 | 3.33 | 3.79 | at most 4 |  | transistors, every cell extracted | corners |
+| Ring of the core's vdd node 10 ns after the first peak of a 1 mA, 20 ps current step into it, over that peak, high gain | 5.01e-05 | 8.35e-05 | 2.32e-04 | at most 0.1 |  | transistors, every cell extracted | corners |
 | Supply current of the drawn amplifier core alone, extracted, greater of the two gain modes | 2.31 | 2.46 to 2.53 | 2.62 | at most 3 | mA | transistors, lna_core extracted, alone | core |
 
 Runs:
@@ -126,12 +126,12 @@ The step is the high-gain gain less the low-gain gain at each point of the band,
 
 | Where | Least step | Greatest step | Unit |
 |---|---|---|---|
-| tt | 27.60 | 27.67 | dB |
-| ss_cold | 26.67 | 27.10 | dB |
-| ss_hot | 26.42 | 26.92 | dB |
-| ff_cold | 27.76 | 27.92 | dB |
-| ss_hot_rc_low | 26.57 | 26.78 | dB |
-| tt, 20 mismatch samples | 27.45 | 27.98 | dB |
+| tt | 27.71 | 27.76 | dB |
+| ss_cold | 26.83 | 27.23 | dB |
+| ss_hot | 26.58 | 27.06 | dB |
+| ff_cold | 27.80 | 27.99 | dB |
+| ss_hot_rc_low | 26.63 | 26.88 | dB |
+| tt, 20 mismatch samples | 27.43 | 28.06 | dB |
 
 <!-- end of the step table -->
 
@@ -153,7 +153,7 @@ Ls with the source strap, Ld, the drain route, the route to lna_decap, both supp
 
 The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/safegain.toml`) fits every element at the corner it runs, and bench `model_fit` does the same without the tones. An operating point of the whole circuit in each mode gives the node voltages. ac runs of lna_core (extracted), lna_buffer, lna_match and lna_decap at those voltages, with every inner node of the element list held as a port, give the cells' admittances at 13 points from 2.3 to 2.6 GHz and at 41 points from 0.1 to 10 GHz, and noise runs give their noise correlations at the 13 band points. Linear least squares then fit each element as one constant over all 54 points, each frequency weighing alike, and each noise density over the band. The part of each cell's admittance data that its elements leave unexplained is printed as `core_residual`, `buffer_residual`, `match_residual` and `decap_residual` and held to 1e-3 at every corner by the rows core_fit, buffer_fit, match_fit and decap_fit, so that a cell changed beyond its elements fails a named row. The bench also runs the whole circuit in ac over the band and over 0.1 to 10 GHz, and in noise over the band, to compare the model with the transistors. The gain error of both modes at 2.44 GHz is held to the specification's 0.5 dB at every corner by rows hg_model_error and lg_model_error, and the worst error over 0.1 to 10 GHz by rows hg_model_span and lg_model_span. The model refuses frequencies outside 0.1 to 10 GHz, the span over which it is judged. The bench runs its decks one after another, so one sign-off job is one ngspice thread. It takes about 4 minutes of CPU at a corner with lna_core extracted, most of it in the five tones, and model_fit about 25 seconds (model and model_fit at the five corners, core extracted, tones at 4 ps).
 
-The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 4 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and the last whole window (52.7 to 56.8 ns) is kept as the tone's settled phasor. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. At ss_cold the row is missed since Cv's damped arm was drawn (0.198 in the corners run), so the fit there reaches past the cubic region and the row is listed in signoff/pending (design notes). The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz. Because a1 comes from the model and a3 from the tones, the model's low-gain gain is held against the tones' own linear term to 0.5 dB at every corner by row lg_a1_agreement.
+The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 4 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and the last whole window (52.7 to 56.8 ns) is kept as the tone's settled phasor. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. At ss_cold the row is missed since Cv's damped arm was drawn (0.200 in the corners run), so the fit there reaches past the cubic region and the row is listed in signoff/pending (design notes). The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz. Because a1 comes from the model and a3 from the tones, the model's low-gain gain is held against the tones' own linear term to 0.5 dB at every corner by row lg_a1_agreement.
 
 The intercept is uncertain by about 0.3 dB at tt and by up to 1.5 dB at ss_cold, from the runs of `make tone-records` (doc/records/tones.txt, lna_core extracted, other cells schematic). Those runs were made on the core drawn before Cv's damped arm and have not been repeated since. Long tones of 840 ns at -48, -42 and -36 dBm at tt, run with reltol 1e-6, vntol 1e-10 and abstol 1e-15 so that the gate bias settles, give -1.83 dBm from the tones alone over their last 140 ns. The model bench's own tones at the same three levels give -1.89 dBm from the last window, -1.89 dBm from the mean of the windows and -1.71 dBm from a regression on the voltage across the gate bias resistor. With all five levels and the model's a1 the last window gives -1.93 dBm at tt and -2.26 dBm at ss_cold, and the regression 0.24 dB and 0.17 dB more. These records were made with the bench's tones at a 2 ps step and the regression as its reduction. The bench now keeps the last window and steps its tones by 4 ps, which moved the intercept at tt by 0.04 dB in a rerun of the same tones (design notes). Two tones 1 MHz apart give -1.80 dBm at -40 dBm per tone and -1.62 dBm at -30 dBm per tone at tt (the record of `make two-tone`). At ss_cold they give -3.77 dBm at -40 dBm per tone (`make tone-records`) and -1.99 dBm at -30 dBm per tone (`signoff sim records/two_tone.toml two_tone --corner ss_cold --at pin_dbm=-30 --samples 0`), so the two-tone intercept there depends on the level and lies up to 1.5 dB below the single tones. The -40 dBm run at ss_cold gave the same figure with the deck's tolerances tightened to reltol 1e-6, vntol 1e-10 and abstol 1e-15. The cause of that level dependence was not established. The two tones are 1 MHz apart, close to the corner of M1's gate feed, and no run separated that path.
 
@@ -163,28 +163,28 @@ The table below holds the figures that the model bench printed in the corners ru
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low | Unit |
 |---|---|---|---|---|---|---|
-| Low-gain IIP3 | -2.10 | -3.31 | -2.26 | -1.67 | -2.44 | dBm |
-| Low-gain IIP3 from the tones alone | -2.11 | -3.32 | -2.28 | -1.68 | -2.45 | dBm |
-| Change of a3 without the top level | 0.0035 | 0.198 | 0.0102 | 0.0020 | 0.0068 |  |
-| Low-gain gain, model against the tones' linear term | 0.0213 | 0.0269 | 0.0302 | 0.0145 | 0.0253 | dB |
-| High gain at 2.44 GHz | 22.7 | 23.5 | 21.9 | 23.0 | 20.6 | dB |
-| High gain, model against transistors | 0.0199 | 0.0269 | 0.0324 | 0.0102 | 0.0235 | dB |
-| High gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0247 | 0.0312 | 0.0366 | 0.0139 | 0.0302 | dB |
-| High gain, model against transistors, worst over 0.1 to 10 GHz | 0.106 | 0.136 | 0.136 | 0.0776 | 0.141 | dB |
+| Low-gain IIP3 | -2.49 | -3.81 | -2.64 | -2.06 | -2.89 | dBm |
+| Low-gain IIP3 from the tones alone | -2.50 | -3.82 | -2.65 | -2.06 | -2.90 | dBm |
+| Change of a3 without the top level | 0.0058 | 0.200 | 0.0097 | 9.77e-05 | 0.0064 |  |
+| Low-gain gain, model against the tones' linear term | 0.0116 | 0.0145 | 0.0156 | 0.0085 | 0.0109 | dB |
+| High gain at 2.44 GHz | 22.6 | 23.4 | 21.7 | 22.9 | 20.3 | dB |
+| High gain, model against transistors | 0.0048 | 0.0082 | 0.0112 | 1.91e-04 | 0.0042 | dB |
+| High gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0077 | 0.0113 | 0.0139 | 0.0018 | 0.0071 | dB |
+| High gain, model against transistors, worst over 0.1 to 10 GHz | 0.0209 | 0.0251 | 0.0257 | 0.0164 | 0.0276 | dB |
 | Where that worst high-gain difference lies | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | GHz |
-| Low gain at 2.44 GHz | -4.97 | -3.41 | -4.86 | -4.85 | -6.13 | dB |
-| Low gain, model against transistors | 0.0179 | 0.0230 | 0.0267 | 0.0109 | 0.0221 | dB |
-| Low gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0207 | 0.0263 | 0.0305 | 0.0130 | 0.0257 | dB |
-| Low gain, model against transistors, worst over 0.1 to 10 GHz | 0.114 | 0.143 | 0.145 | 0.0849 | 0.152 | dB |
-| Where that worst low-gain difference lies | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | GHz |
-| High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate | 3.09 | 2.45 | 3.91 | 2.27 | 3.95 | dB |
-| High-gain NF at 2.44 GHz, without it | 3.01 | 2.38 | 3.82 | 2.20 | 3.86 | dB |
-| High-gain NF, model against transistors | 0.0115 | 0.0121 | 0.0157 | 0.0080 | 0.0110 | dB |
-| Peak of the drain node's impedance in high gain | 2.47 | 2.39 | 2.38 | 2.56 | 2.55 | GHz |
+| Low gain at 2.44 GHz | -5.19 | -3.65 | -5.15 | -5.02 | -6.46 | dB |
+| Low gain, model against transistors | 0.0083 | 0.0106 | 0.0122 | 0.0050 | 0.0078 | dB |
+| Low gain, model against transistors, worst over 2.3 to 2.6 GHz | 0.0098 | 0.0122 | 0.0140 | 0.0062 | 0.0095 | dB |
+| Low gain, model against transistors, worst over 0.1 to 10 GHz | 0.0247 | 0.0290 | 0.0315 | 0.0221 | 0.0340 | dB |
+| Where that worst low-gain difference lies | 10.0 | 10.0 | 10.0 | 5.01 | 10.0 | GHz |
+| High-gain NF at 2.44 GHz, with the 0.8 ohm gate estimate | 3.11 | 2.47 | 3.94 | 2.29 | 3.97 | dB |
+| High-gain NF at 2.44 GHz, without it | 3.03 | 2.40 | 3.84 | 2.21 | 3.88 | dB |
+| High-gain NF, model against transistors | 0.0103 | 0.0111 | 0.0141 | 0.0070 | 0.0092 | dB |
+| Peak of the drain node's impedance in high gain | 2.48 | 2.40 | 2.39 | 2.57 | 2.56 | GHz |
 | lna_core admittance data left unexplained by its elements | 3.31e-04 | 3.35e-04 | 3.46e-04 | 3.07e-04 | 3.77e-04 |  |
-| lna_buffer admittance data left unexplained by its elements | 4.60e-05 | 5.34e-05 | 5.33e-05 | 4.19e-05 | 6.73e-05 |  |
-| lna_match admittance data left unexplained by its elements | 1.43e-11 | 1.45e-11 | 1.45e-11 | 1.50e-11 | 1.50e-11 |  |
-| lna_decap admittance data left unexplained by its elements | 1.43e-11 | 1.59e-11 | 1.59e-11 | 1.53e-11 | 1.52e-11 |  |
+| lna_buffer admittance data left unexplained by its elements | 7.14e-06 | 7.12e-06 | 6.72e-06 | 7.95e-06 | 8.40e-06 |  |
+| lna_match admittance data left unexplained by its elements | 1.40e-11 | 1.35e-11 | 1.35e-11 | 1.57e-11 | 1.57e-11 |  |
+| lna_decap admittance data left unexplained by its elements | 1.59e-11 | 1.84e-11 | 1.84e-11 | 1.59e-11 | 1.54e-11 |  |
 
 <!-- end of the model table -->
 
@@ -194,15 +194,15 @@ The high-gain noise figure's excess (F - 1) at 2.44 GHz divides among the model'
 
 | Source | tt | ss_cold | ss_hot | ff_cold | ss_hot_rc_low |
 |---|---|---|---|---|---|
-| M1 channel | 42.8 % | 40.7 % | 42.7 % | 40.8 % | 42.8 % |
-| Lg | 30.0 % | 32.8 % | 26.1 % | 34.5 % | 24.5 % |
-| M2 through node x | 11.5 % | 11.9 % | 14.3 % | 9.3 % | 14.0 % |
-| buffer (MF, MS and the vdd_buf damping) | 5.5 % | 4.7 % | 7.0 % | 4.7 % | 7.8 % |
-| Rq and Ld | 5.9 % | 5.5 % | 6.1 % | 5.6 % | 7.0 % |
-| 0.8 ohm gate estimate | 2.1 % | 2.2 % | 1.8 % | 2.4 % | 1.7 % |
-| Ls | 1.1 % | 1.2 % | 0.9 % | 1.2 % | 0.9 % |
-| Rg, MB and M1's induced gate noise | 0.8 % | 0.8 % | 0.6 % | 1.2 % | 0.8 % |
-| mixer's 500 ohm | 0.2 % | 0.2 % | 0.3 % | 0.2 % | 0.3 % |
+| M1 channel | 41.8 % | 39.5 % | 41.7 % | 39.7 % | 41.8 % |
+| Lg | 31.2 % | 34.0 % | 27.2 % | 35.9 % | 25.5 % |
+| M2 through node x | 11.5 % | 11.9 % | 14.4 % | 9.3 % | 14.1 % |
+| buffer (MF, MS and the vdd_buf damping) | 5.3 % | 4.6 % | 6.9 % | 4.4 % | 7.8 % |
+| Rq and Ld | 5.8 % | 5.4 % | 6.1 % | 5.5 % | 6.9 % |
+| 0.8 ohm gate estimate | 2.1 % | 2.3 % | 1.9 % | 2.5 % | 1.7 % |
+| Ls | 1.1 % | 1.2 % | 1.0 % | 1.3 % | 0.9 % |
+| Rg, MB and M1's induced gate noise | 0.9 % | 0.8 % | 0.6 % | 1.2 % | 0.8 % |
+| mixer's 500 ohm | 0.2 % | 0.2 % | 0.3 % | 0.2 % | 0.4 % |
 | R2, R3 and the mode inverters | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.1 % |
 | lna_decap's damping | 0.0 % | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
 
@@ -214,8 +214,9 @@ The fitted elements of both modes at tt and ss_hot, from the same runs, are list
 
 | Cell | Element | What | tt hg | tt lg | ss_hot hg | ss_hot lg | Unit |
 |---|---|---|---|---|---|---|---|
-| lna_match | cdc | Cdc | 4.05 | 4.05 | 4.55 | 4.55 | pF |
-| lna_match | c1 | C1 | 459 | 459 | 518 | 518 | fF |
+| lna_match | cdc | Cdc | 4.23 | 4.23 | 4.73 | 4.73 | pF |
+| lna_match | c1 | C1 | 526 | 526 | 585 | 585 | fF |
+| lna_match | w_rfin_vss | wiring from rfin to vss | 7.62 | 7.62 | 7.62 | 7.62 | fF |
 | lna_core | mb | MB, the mirror diode | 1.88 | 1.88 | 1.68 | 1.68 | mS |
 | lna_core | cb | Cb and MB's gate | 889 | 889 | 992 | 992 | fF |
 | lna_core | rg | Rg, from the bias line to the gate | 0.0321 | 0.0318 | 0.0273 | 0.0270 | mS |
@@ -295,38 +296,42 @@ The fitted elements of both modes at tt and ss_hot, from the same runs, are list
 | lna_core | noise arm | the arm's resistor, noise current density | 2174 | 2174 | 2264 | 2264 | pA^2/Hz |
 | lna_core | noise m3 | M3 channel, noise current density |  | 615 |  | 712 | pA^2/Hz |
 | lna_core | noise switch | Msh channel, noise current density |  | 653 |  | 616 | pA^2/Hz |
-| lna_buffer | mf_cgs | MF gate to source | 59.9 | 60.0 | 59.6 | 59.6 | fF |
-| lna_buffer | mf_cgd | MF gate to drain | 21.2 | 21.2 | 20.1 | 20.1 | fF |
-| lna_buffer | cin | MF gate to vss | 33.8 | 33.8 | 33.9 | 33.8 | fF |
-| lna_buffer | mf_gm | MF transconductance | 14.4 | 14.4 | 12.8 | 12.9 | mS |
-| lna_buffer | mf_gmb | MF body transconductance | 1.18 | 1.17 | 1.42 | 1.41 | mS |
-| lna_buffer | mf_gds | MF output conductance | 0.895 | 0.907 | 0.681 | 0.688 | mS |
-| lna_buffer | mf_cm | MF transcapacitance, Cdg less Cgd | 17.0 | 17.0 | 17.2 | 17.2 | fF |
-| lna_buffer | mf_cmb | MF body transcapacitance | -5.52 | -5.47 | -6.03 | -5.98 | fF |
-| lna_buffer | mf_cgx | MF gate charge set by its drain | 1.92 | 1.91 | 1.34 | 1.33 | fF |
-| lna_buffer | cout | Cout | 5.05 | 5.05 | 5.67 | 5.67 | pF |
-| lna_buffer | csrc | MF source to vss, the sink's drain included | 33.6 | 33.3 | 43.6 | 43.1 | fF |
-| lna_buffer | ms_gm | MS transconductance | 14.7 | 14.7 | 13.2 | 13.2 | mS |
-| lna_buffer | ms_gds | MS output conductance | 0.226 | 0.225 | 0.232 | 0.230 | mS |
-| lna_buffer | ms_cm | MS transcapacitance, Cdg less Cgd | 0.126 | 0.168 | -6.15 | -6.10 | fF |
-| lna_buffer | ms_cgx | MS gate charge set by its drain | 54.1 | 54.0 | 59.6 | 59.5 | fF |
-| lna_buffer | ms_cgs | Cf and MS's gate to source | 360 | 360 | 379 | 379 | fF |
-| lna_buffer | ms_cgd | MS gate to drain | 84.9 | 84.8 | 89.3 | 89.2 | fF |
-| lna_buffer | rf | Rf, from the bias line to MS's gate | 0.0417 | 0.0417 | 0.0360 | 0.0360 | mS |
-| lna_buffer | cdecb | Cdecb, the direct vdd_buf decoupling | 10.1 | 10.1 | 11.4 | 11.4 | pF |
-| lna_buffer | cbd | Cbd, the damped vdd_buf decoupling | 20.2 | 20.2 | 22.7 | 22.7 | pF |
+| lna_buffer | mf_cgs | MF gate to source | 63.7 | 63.8 | 63.1 | 63.2 | fF |
+| lna_buffer | mf_cgd | MF gate to drain | 25.3 | 25.3 | 24.2 | 24.2 | fF |
+| lna_buffer | cin | MF gate to vss | 20.9 | 20.9 | 21.0 | 21.0 | fF |
+| lna_buffer | mf_gm | MF transconductance | 14.8 | 14.8 | 12.7 | 12.7 | mS |
+| lna_buffer | mf_gmb | MF body transconductance | 1.21 | 1.20 | 1.41 | 1.40 | mS |
+| lna_buffer | mf_gds | MF output conductance | 0.916 | 0.928 | 0.670 | 0.678 | mS |
+| lna_buffer | mf_cm | MF transcapacitance, Cdg less Cgd | 16.5 | 16.6 | 16.7 | 16.7 | fF |
+| lna_buffer | mf_cmb | MF body transcapacitance | -4.12 | -4.09 | -4.16 | -4.13 | fF |
+| lna_buffer | mf_cgx | MF gate charge set by its drain | 2.03 | 2.02 | 1.46 | 1.46 | fF |
+| lna_buffer | cout | Cout | 5.28 | 5.28 | 5.90 | 5.90 | pF |
+| lna_buffer | csrc | MF source to vss, the sink's drain included | 48.8 | 48.5 | 59.6 | 59.2 | fF |
+| lna_buffer | ms_gm | MS transconductance | 15.0 | 15.0 | 13.0 | 13.0 | mS |
+| lna_buffer | ms_gds | MS output conductance | 0.229 | 0.228 | 0.226 | 0.224 | mS |
+| lna_buffer | ms_cm | MS transcapacitance, Cdg less Cgd | -0.277 | -0.227 | -7.08 | -7.02 | fF |
+| lna_buffer | ms_cgx | MS gate charge set by its drain | 56.8 | 56.8 | 62.2 | 62.2 | fF |
+| lna_buffer | ms_cgs | Cf and MS's gate to source | 393 | 393 | 412 | 412 | fF |
+| lna_buffer | ms_cgd | MS gate to drain | 96.2 | 96.2 | 101 | 101 | fF |
+| lna_buffer | rf | Rf, from the bias line to MS's gate | 0.0416 | 0.0416 | 0.0359 | 0.0359 | mS |
+| lna_buffer | cdecb | Cdecb, the direct vdd_buf decoupling | 10.6 | 10.6 | 11.9 | 11.9 | pF |
+| lna_buffer | cbd | Cbd, the damped vdd_buf decoupling | 21.2 | 21.2 | 23.6 | 23.6 | pF |
 | lna_buffer | rbd | Rbd units in parallel | 61.8 | 61.8 | 53.7 | 53.7 | mS |
-| lna_buffer | w_dmpb_vss | wiring from dmpb to vss | 7.48 | 7.48 | 8.92 | 8.92 | fF |
-| lna_buffer | w_iref_vss | wiring from iref to vss | 1.90 | 1.90 | 2.30 | 2.30 | fF |
-| lna_buffer | noise mf | MF channel, noise current density | 324 | 325 | 381 | 382 | pA^2/Hz |
-| lna_buffer | noise ms | MS channel, noise current density | 489 | 490 | 548 | 549 | pA^2/Hz |
-| lna_buffer | noise mf_gate | MF induced gate noise, noise current density | 0.0339 | 0.0338 | 0.0369 | 0.0368 | pA^2/Hz |
-| lna_buffer | noise rf | Rf, noise current density | 0.723 | 0.723 | 0.747 | 0.747 | pA^2/Hz |
+| lna_buffer | w_rfout_vdd_buf | wiring from rfout to vdd_buf | 4.66 | 4.66 | 4.66 | 4.66 | fF |
+| lna_buffer | w_rfout_dmpb | wiring from rfout to dmpb | 2.72 | 2.72 | 2.72 | 2.72 | fF |
+| lna_buffer | w_rfout_vss | wiring from rfout to vss | 45.9 | 45.9 | 45.9 | 45.9 | fF |
+| lna_buffer | w_vdd_buf_src | wiring from vdd_buf to src | 18.0 | 18.0 | 17.9 | 17.9 | fF |
+| lna_buffer | w_dmpb_vss | wiring from dmpb to vss | 187 | 187 | 188 | 188 | fF |
+| lna_buffer | w_iref_vss | wiring from iref to vss | 3.36 | 3.36 | 3.76 | 3.76 | fF |
+| lna_buffer | noise mf | MF channel, noise current density | 336 | 336 | 379 | 380 | pA^2/Hz |
+| lna_buffer | noise ms | MS channel, noise current density | 497 | 499 | 539 | 541 | pA^2/Hz |
+| lna_buffer | noise mf_gate | MF induced gate noise, noise current density | 0.0038 | 0.0038 | 0.0039 | 0.0039 | pA^2/Hz |
+| lna_buffer | noise rf | Rf, noise current density | 0.691 | 0.691 | 0.712 | 0.712 | pA^2/Hz |
 | lna_buffer | noise decoupling | Rbd, the vdd_buf damping, noise current density | 1025 | 1025 | 1062 | 1062 | pA^2/Hz |
-| lna_decap | cdd | lna_decap, direct bank | 40.0 | 40.0 | 44.9 | 44.9 | pF |
-| lna_decap | cdamp | lna_decap, damped bank | 60.0 | 60.0 | 67.3 | 67.3 | pF |
+| lna_decap | cdd | lna_decap, direct bank | 42.1 | 42.1 | 47.0 | 47.0 | pF |
+| lna_decap | cdamp | lna_decap, damped bank | 62.9 | 62.9 | 70.2 | 70.2 | pF |
 | lna_decap | rdd | Rdd units in parallel | 124 | 124 | 107 | 107 | mS |
-| lna_decap | w_dmp_vss | wiring from dmp to vss | 15.0 | 15.0 | 17.8 | 17.8 | fF |
+| lna_decap | w_dmp_vss | wiring from dmp to vss | 502 | 502 | 505 | 505 | fF |
 | lna_core | m1_gamma | M1 drain-noise factor, density over 4kT gm | 2.01 | 2.01 | 2.10 | 2.10 |  |
 | lna_core | m2_gamma | M2 drain-noise factor, density over 4kT gm | 1.48 | 1.26 | 1.55 | 1.42 |  |
 

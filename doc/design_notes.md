@@ -166,7 +166,7 @@ The cause is the arm's capacitance on the core's vdd node, into which M3 dumps f
 - Rarm halved to 3.8 ohm: 21.0 %, -3.13 dBm, vdd Q 5.14;
 - Rarm doubled to 15 ohm: 17.4 %, -3.17 dBm, vdd Q 3.60.
 
-Rq back at 6 um gave 14.3 % and Rq at 6 um with Ct at 14.14 um 11.6 % (model bench at ss_cold). No variant met the row together with the vdd_core rows, so the design keeps the arm of 3.6 pF and 7.5 ohm with Ct at 13 um and Rq at 8 um, for the noise figure, and a3_fit stays in signoff/pending. The intercept of -3.31 dBm at ss_cold still meets the specification's -6 dBm, but the cubic fit there carries fifth-order content, and the datasheet's uncertainty of the intercept at ss_cold applies to it.
+Rq back at 6 um gave 14.3 % and Rq at 6 um with Ct at 14.14 um 11.6 % (model bench at ss_cold). No variant met the row together with the vdd_core rows, so the design keeps the arm of 3.6 pF and 7.5 ohm with Ct at 13 um and Rq at 8 um, for the noise figure, and a3_fit stays in signoff/pending. The intercept of -3.31 dBm at ss_cold still meets the specification's -6 dBm, but the cubic fit there carries fifth-order content, and the datasheet's uncertainty of the intercept at ss_cold applies to it. With every leaf cell extracted, the figures run gave a3_fit 0.200 and lg_iip3 -3.81 dBm at ss_cold.
 
 ## Drawn lna_match
 
