@@ -1,6 +1,6 @@
 # safegain datasheet
 
-safegain is a single-ended 2.4 GHz low-noise amplifier for IEEE 802.15.4 receivers in SKY130, with two gain ranges selected by a static pin and a power-down pin. It draws about 6.9 mW from 1.8 V in high gain at tt (power bench, core extracted, the corners run of the figures table) and drives a mixer input of 500 ohm in parallel with 150 fF.
+safegain is a single-ended 2.4 GHz low-noise amplifier for IEEE 802.15.4 receivers in SKY130, with two gain ranges selected by a static pin and a power-down pin. It draws about 6.9 mW from 1.8 V in high gain at tt (power bench, every cell extracted, the corners run of the figures table) and drives a mixer input of 500 ohm in parallel with 150 fF.
 
 ## Design
 
@@ -351,7 +351,7 @@ The gain, S11 and noise-figure curves come from the sp and noise benches at the 
 
 ## Views and records
 
-`make views` writes Touchstone files of each mode at tt with the core extracted into build/views/: S-parameters from 0.1 to 10 GHz at 50 ohm on both ports with the mixer's 150 fF included and its 500 ohm left out, and noise parameters from 2.3 to 2.6 GHz fitted to noise runs from eight source admittances, with the figures at 50 ohm in a file of their own. `make two-tone` runs two tones 1 MHz apart (2.4400 and 2.4410 GHz) in low gain at tt and ff_cold, 1.8 us each with the first 600 ns left to settle, and writes doc/records/two_tone.txt with the model bench's intercept at the same corners beside it. The two-tone intercepts in that record (-1.80 dBm at tt and -1.24 dBm at ff_cold at -40 dBm per tone, lna_core extracted) were run beside the model bench of the time, before the model was fitted by elements, and the record has not been run again since. The model's intercept of today is in the model table above. `make crossings` runs the crossings of the specification's ranges and writes doc/records/crossings_extracted.txt.
+`make views` writes Touchstone files of each mode at tt with every cell extracted into build/views/: S-parameters from 0.1 to 10 GHz at 50 ohm on both ports with the mixer's 150 fF included and its 500 ohm left out, and noise parameters from 2.3 to 2.6 GHz fitted to noise runs from eight source admittances, with the figures at 50 ohm in a file of their own. `make two-tone` runs two tones 1 MHz apart (2.4400 and 2.4410 GHz) in low gain at tt and ff_cold, 1.8 us each with the first 600 ns left to settle, and writes doc/records/two_tone.txt with the model bench's intercept at the same corners beside it. The two-tone intercepts in that record (-1.80 dBm at tt and -1.24 dBm at ff_cold at -40 dBm per tone, lna_core extracted) were run beside the model bench of the time, before the model was fitted by elements, and the record has not been run again since. The model's intercept of today is in the model table above. `make crossings` runs the crossings of the specification's ranges and writes doc/records/crossings_extracted.txt.
 
 ## Power-down
 
@@ -359,6 +359,6 @@ With enable low, the nfet Moff (W 4, L 0.15 um) pulls the bias line to vss and s
 
 ## Integration
 
-The pad and its ESD protection belong to the pad ring. Their capacitance lands in parallel with C1 (0.45 pF), so the integrator takes it out of C1. With 0.3 pF of pad at rfin and C1 reduced by the same amount, S11 stays below -11 dB in both modes at ss_hot, ss_cold and ff_cold (`make crossings`, core extracted).
+The pad and its ESD protection belong to the pad ring. Their capacitance lands in parallel with C1 (0.45 pF), so the integrator takes it out of C1. With 0.3 pF of pad at rfin and C1 reduced by the same amount, S11 stays below -11 dB in both modes at ss_hot, ss_cold and ff_cold (`make crossings`, every cell extracted).
 
 The vdd decoupling is the cell lna_decap, which must abut the core's vdd edge. lna_decap is as tall as the core and, once abutted, covers the core's drain pin (metal 3 at the same edge, y = 32.6 to 33.9 um), which then lies 0.7 um from the bank's vss sheet. The drain's route to Ld and lna_buffer therefore needs a way out that no drawn cell gives yet: a gap left in the top-level floorplan, or a drain pin on another edge of the core. Its capacitance adds to the 30 fF of drain wiring that the top level assumes. M3 dumps about four fifths of the signal current into vdd in low gain, and the drain load is referred to the same node, so the impedance between the core and lna_decap adds to the low-gain gain. The figures assume at most 0.2 nH of route there. Against no route at all, 0.4 nH raised low gain by 1.5 to 1.9 dB at ss_cold and ff_cold in sp runs of the schematic before the core was drawn (see the design notes). The core's own 3.6 pF (Cv) holds its vdd edge at high frequencies, where the route would otherwise ring with the core near 18 GHz. Beside it a damped arm of another 3.6 pF in series with 7.5 ohm (14 res_high_po units in parallel) damps the resonance of Cv with the route near 5 to 6 GHz, where the core's vdd node has a negative real part in high gain. The vdd_core bench holds every peak of that node's impedance above 2 GHz to a Q of 4 and the ring after a 1 mA current step to 10 % (figures table). The testbenches feed each supply through 1 nH, and the figures assume at most that.
