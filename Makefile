@@ -92,7 +92,7 @@ records: netlists layout setup
 	@$(call checked_sim,$(PIN_SIM) --out $(RECORDS_OUT)/pin,doc/records/mode_pin_level.txt,pin record run)
 	@: > doc/records/core_current_vdd.txt
 	@$(call checked_sim,$(POWER_SIM) --out $(RECORDS_OUT)/power,doc/records/core_current_vdd.txt,power record run)
-	@echo "Least mu of each gain mode from 10 MHz to 30 GHz in 5 MHz steps, whole circuit with lna_core" \
+	@echo "Least mu of each gain mode from 10 MHz to 30 GHz in 5 MHz steps, whole circuit with every leaf cell" \
 		"extracted (hg_mu_min at hg_mu_min_ghz, lg_mu_min at lg_mu_min_ghz): $(MU_WIDE_SIM)" > doc/records/mu_wide.txt
 	@$(call checked_sim,$(MU_WIDE_SIM) --out $(RECORDS_OUT)/mu_wide,doc/records/mu_wide.txt,mu_wide record run)
 
@@ -106,7 +106,7 @@ POWER_DOWN_RECORD := doc/records/power_down_tt.txt
 power-down-record: netlists layout setup
 	@mkdir -p doc/records
 	@echo "make power-down-record: $(POWER_DOWN_SIM), enable driven to 0 V through its 100 ohm driver," \
-		"whole circuit with lna_core extracted (core_ma is the vdd current, buffer_ma the vdd_buf current)" > $(POWER_DOWN_RECORD)
+		"whole circuit with every leaf cell extracted (core_ma is the vdd current, buffer_ma the vdd_buf current)" > $(POWER_DOWN_RECORD)
 	@$(call checked_sim,$(POWER_DOWN_SIM) --out $(RECORDS_OUT)/power_down,$(POWER_DOWN_RECORD),power-down run)
 
 # crossings outside CI
@@ -164,7 +164,7 @@ TWO_TONE_RECORD := doc/records/two_tone.txt
 
 two-tone: netlists layout setup
 	@mkdir -p doc/records
-	@echo "Two tones at 2.4400 and 2.4410 GHz in low gain, whole circuit with lna_core extracted: $(TWO_TONE_SIM)" \
+	@echo "Two tones at 2.4400 and 2.4410 GHz in low gain, whole circuit with every leaf cell extracted: $(TWO_TONE_SIM)" \
 		> $(TWO_TONE_RECORD)
 	@$(call checked_sim,$(TWO_TONE_SIM) -j 4 --out $(TWO_TONE_OUT),$(TWO_TONE_RECORD),two-tone run)
 	@for corner in tt ff_cold; do \
@@ -217,7 +217,7 @@ endef
 tone-records: netlists layout setup
 	@mkdir -p doc/records
 	@echo "Low-gain single tones reduced to their settled phasors by each reduction, and two tones," \
-		"whole circuit with lna_core extracted" > $(TONES_RECORD)
+		"whole circuit with every leaf cell extracted" > $(TONES_RECORD)
 	@$(call tones_sim,long tones,$(LONG_TONE_SIM),$(TONES_OUT)/long)
 	@for bench in long_tone long_tone_tight; do \
 		$(call tones_step,$$bench from 700 ns,$(TONES_FIT) --start-ns 700 $(TONES_OUT)/long/spec/$$bench/tt_*); \
@@ -243,7 +243,7 @@ tone-records: netlists layout setup
 
 # Cv's strap on the extracted core, outside CI
 # --schematic keeps signoff off lna_core's layout, so that it simulates the edited copy that
-# records/vdd_strap.toml names, and the cells without a layout run from their schematics as always
+# records/vdd_strap.toml names, and lna_match, lna_decap and lna_buffer run from their schematics
 VDD_STRAP_OUT := build/vdd_strap
 VDD_STRAP_RECORD := doc/records/vdd_strap.txt
 VDD_STRAP_SIM := signoff sim records/vdd_strap.toml vdd_core --schematic --corner tt --samples 0
@@ -254,7 +254,7 @@ vdd-strap: netlists layout setup
 	@mkdir -p doc/records $(VDD_STRAP_OUT)
 	signoff extract signoff/safegain.toml lna_core --out $(VDD_STRAP_OUT)/extract --to $(VDD_STRAP_OUT)/extracted
 	@echo "make vdd-strap: $(VDD_STRAP_SIM), whole circuit with lna_core extracted and 30 pH" \
-		"from its vdd to the top plates of Cv" > $(VDD_STRAP_RECORD)
+		"from its vdd to the top plates of Cv, the other leaf cells from their schematics" > $(VDD_STRAP_RECORD)
 	@python3 -m safegain.strap $(VDD_STRAP_OUT)/extracted/lna_core.spice $(VDD_STRAP_OUT)/lna_core.spice \
 		--henry 30e-12 | tee -a $(VDD_STRAP_RECORD)
 	@$(call checked_sim,$(VDD_STRAP_SIM) --out $(VDD_STRAP_OUT)/run,$(VDD_STRAP_RECORD),vdd-strap run)

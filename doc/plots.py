@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from figures import EXTRACTED
+from figures import EXTRACTED, LEAF_CELLS, listing
 from safegain import iip3, noise, sparams, tran
 from safegain.touchstone import read_touchstone
 
@@ -32,11 +32,17 @@ def need(path):
 
 
 def source(bench, runs, corners):
-    """Where a bench's runs put lna_core, from the cells.spice that signoff wrote for each."""
-    found = {bool(EXTRACTED.search(need(runs / bench / corner / "cells.spice").read_text())) for corner in corners}
+    """Which leaf cells a bench's runs simulated from their layouts, from the cells.spice that signoff wrote for each."""
+    found = {frozenset(EXTRACTED.findall(need(runs / bench / corner / "cells.spice").read_text())) for corner in corners}
     if len(found) > 1:
-        raise SystemExit(f"{runs / bench}: lna_core is extracted in some runs and not in others")
-    return "lna_core extracted, other cells schematic" if found.pop() else "every cell schematic"
+        raise SystemExit(f"{runs / bench}: cells are extracted in some runs and not in others")
+    extracted = found.pop()
+    cells = [cell for cell in LEAF_CELLS if cell in extracted]
+    if len(cells) == len(LEAF_CELLS):
+        return "every cell extracted"
+    if cells:
+        return f"{listing(cells)} extracted, other cells schematic"
+    return "every cell schematic"
 
 
 def read_table(path, columns):

@@ -86,7 +86,7 @@ make setup
 make
 ```
 
-`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and each leaf cell's GDS from its Magic script, runs the nine benches (sp, noise, power, function, pin, m1, model, model_fit and vdd_core) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, `make` took 4.5 minutes of wall time and 7.8 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
+`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and each leaf cell's GDS from its Magic script, runs the nine benches (sp, noise, power, function, pin, m1, model, model_fit and vdd_core) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, with all four leaf cells drawn, `make` took 5.5 minutes of wall time and 9.3 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
 
 The Status column of that table reads "met" for a row whose bench simulated drawn cells only, from their extracted layouts, and "met on the schematic" for a row whose bench simulated at least one cell from its schematic. Every leaf cell is drawn and every bench simulates it from its extracted layout. The job ends with "Not a sign-off", because only `signoff run` signs off.
 
