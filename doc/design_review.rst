@@ -206,7 +206,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A minimum inverter on vdd at 1.98 V with its input at 1.62 V draws about 4 uA at ff and 85 C, against 1 uA in power-down.
      - risks the power-down current
      - The first stage on low_gain and on enable is an input stage with a 0.42 by 2 um pfet, followed by a full-size inverter.
-     - At tt with enable low the vdd current was 2.4 nA and the vdd_buf current 0.025 nA (``make power-down-record``). The off bench at 85 C and 1.98 V with the pins from 1.62 V is not built yet.
+     - At tt with enable low the vdd current was 2.4 nA and the vdd_buf current 0.25 nA (``make power-down-record``, every leaf cell extracted). The off bench at 85 C and 1.98 V with the pins from 1.62 V is not built yet.
    * - P5
      - Drawing the core once for the mirror and the arm and again for the power-down devices would leave LVS failing in between and the enable pin undriven in the earlier decks.
      - plan

@@ -355,7 +355,7 @@ The gain, S11 and noise-figure curves come from the sp and noise benches at the 
 
 ## Power-down
 
-With enable low, the nfet Moff (W 4, L 0.15 um) pulls the bias line to vss and sinks the whole reference current, so M1 through Rg and the buffer's sink through its filter turn off. At tt with enable driven low and iref applied, the vdd current was 2.4 nA and the vdd_buf current 0.025 nA (`make power-down-record`, doc/records/power_down_tt.txt, lna_core extracted). Both pins enter through an input stage whose pfet is 0.42 by 2 um, so a pin driven from a 1.62 V logic level on a 1.98 V supply draws no crowbar current in the full-size stage behind it. With enable low the path from rfin to rfout is capacitive only and the input match is not held. The off current at 85 C and 1.98 V, the largest input in power-down and the turn-on time are not characterized yet.
+With enable low, the nfet Moff (W 4, L 0.15 um) pulls the bias line to vss and sinks the whole reference current, so M1 through Rg and the buffer's sink through its filter turn off. At tt with enable driven low and iref applied, the vdd current was 2.4 nA and the vdd_buf current 0.25 nA (`make power-down-record`, doc/records/power_down_tt.txt, every leaf cell extracted). Both pins enter through an input stage whose pfet is 0.42 by 2 um, so a pin driven from a 1.62 V logic level on a 1.98 V supply draws no crowbar current in the full-size stage behind it. With enable low the path from rfin to rfout is capacitive only and the input match is not held. The off current at 85 C and 1.98 V, the largest input in power-down and the turn-on time are not characterized yet.
 
 ## Integration
 
