@@ -138,7 +138,7 @@ The drain band of the cascode row ran from strip 5 to strip 145 as fixed numbers
 
 ## Supply loop of the core's vdd edge
 
-In high gain the core's vdd node has a negative real part from about 8 to 30 GHz, and Cv with the 0.2 nH route to lna_decap resonated near 5.8 GHz. The vdd_core bench at tt, with lna_core extracted before the arm was drawn, gave a Q of 123 in high gain and 45 in low gain, and 19 % of the first peak left 10 ns after a 1 mA current step. A step on the supply pin cannot show this mode, because the feed and lna_decap filter it. Cv was given a damped arm of two more 30 um MIM units (3.6 pF) in series with 14 res_high_po units of 5.73 by 0.6 um in parallel, 7.55 ohm at tt and 6.61 to 8.49 ohm at the resistor corners. The same bench then gave a Q of 3.44 and 3.33 and a ring of 6.6e-5 of the first peak. With 30 pH in series with Cv's direct units, for the strap that extraction leaves out, the Q rose to 3.92 in high gain and 3.79 in low gain at 4.6 GHz (`make vdd-strap`, doc/records/vdd_strap.txt).
+In high gain the core's vdd node has a negative real part from about 8 to 30 GHz, and Cv with the 0.2 nH route to lna_decap resonated near 5.8 GHz. The vdd_core bench at tt, with lna_core extracted before the arm was drawn, gave a Q of 123 in high gain and 45 in low gain, and 19 % of the first peak left 10 ns after a 1 mA current step. A step on the supply pin cannot show this mode, because the feed and lna_decap filter it. Cv was given a damped arm of two more 30 um MIM units (3.6 pF) in series with 14 res_high_po units of 5.73 by 0.6 um in parallel, 7.55 ohm at tt and 6.61 to 8.49 ohm at the resistor corners. The same bench then gave a Q of 3.44 and 3.33 and a ring of 6.6e-5 of the first peak. With 30 pH in series with Cv's direct units, for the strap that extraction leaves out, the Q rose to 3.92 in high gain and 3.79 in low gain at 4.6 GHz (`make vdd-strap`, doc/records/vdd_strap.txt, before Ct and Rq were changed for the noise figure). The same record made again after that change, with the other leaf cells from their schematics, gave 3.91 and 3.79.
 
 ## Noise figure at ss_hot over its budget
 
