@@ -166,7 +166,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The design notes read the least mu as 1.14 or more on either side of the Cv resonance, while from 0.1 to 10 GHz the least sits at the 10 GHz end at every corner and mu falls toward 1 beyond it.
      - wrong record
      - The note was corrected. ``make records`` runs the sp bench from 10 MHz to 30 GHz in both modes at the five corners and records the least mu and where it sits, with the same failure check as the other record targets.
-     - doc/records/mu_wide.txt, core extracted.
+     - doc/records/mu_wide.txt, every leaf cell extracted.
    * - R27
      - Figures were typed in several places (README, datasheet, notes), and the design notes gave superseded values as current.
      - wrong record

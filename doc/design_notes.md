@@ -53,7 +53,7 @@ A res_high_po unit of 5.73 by 1 um measures 129 ohm at tt, of which about 72 ohm
 ## Oscillation near 18 GHz with the extracted core
 
 The first extracted core oscillated at 17.9 GHz in high gain. The function bench read 5.3 to 14.4 dB of transient gain over the five corners while the sp bench read 19 to 22 dB and a least mu of 1.10 up to 10 GHz, because the loop closes inside the amplifier and never shows at its ports. The core's vdd swung by 1.7 V. The 0.2 nH route estimate between the core and lna_decap resonated with the core's own vdd capacitance, and the loop closed through the extracted 53 fF from vdd to node x (M3's drain strips beside the x strips), M2 as a common-gate stage and Ct from the drain back to vdd. With the route shorted the oscillation stopped. A local decoupling MIM, Cv, of two 30 um units (3.6 pF) on the core's vdd edge now holds that node. In runs with an ideal capacitor there, 1 pF still let a ring of 14 mV through, 1.8 pF held the oscillation off, and with 3.6 pF a route of 0.4 nH left 1.4 mV at the core's vdd. The transient and sp gains now agree within 0.3 dB at every corner.
-Cv and the route resonate near 5.5 to 6.1 GHz over the corners. An earlier version of this note read mu as 1.14 or more on either side of that resonance, which was wrong. From 0.1 to 10 GHz the least mu sits at the 10 GHz end of the span at every corner (1.100 to 1.116). A sweep from 10 MHz to 30 GHz in both modes at the five corners (`make records`, doc/records/mu_wide.txt, core extracted) finds mu falling toward 1 at both ends, where the ports become reactive: the least over that span is 1.004 to 1.008 at 10 MHz, and the same runs' Touchstone files read from 10 to 30 GHz give a least of 1.020 to 1.025 at 30 GHz. mu never reaches 1 in either mode.
+Cv and the route resonate near 5.5 to 6.1 GHz over the corners. An earlier version of this note read mu as 1.14 or more on either side of that resonance, which was wrong. From 0.1 to 10 GHz the least mu sits at the 10 GHz end of the span at every corner. A sweep from 10 MHz to 30 GHz in both modes at the five corners (`make records`, doc/records/mu_wide.txt, every leaf cell extracted) finds mu falling toward 1 at both ends, where the ports become reactive: the least over that span is 1.004 to 1.009 at 10 MHz. The same runs' Touchstone files, read with the project's mu reduction, give 1.066 to 1.084 at 10 GHz and a least of 1.009 to 1.014 at 30 GHz. mu never reaches 1 in either mode.
 
 ## Gate bias walking in the single-tone transients
 
