@@ -83,19 +83,30 @@ def listing(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def cell_states(extracted):
+    """Long and short wording of which leaf cells a run simulated from their layouts."""
+    cells = [cell for cell in LEAF_CELLS if cell in extracted]
+    if len(cells) == len(LEAF_CELLS):
+        return "every cell extracted", "every cell extracted"
+    if cells:
+        return f"{listing(cells)} extracted, other cells schematic", f"{listing(cells)} extracted"
+    return "every cell schematic", "every cell schematic"
+
+
+def extracted_cells(folder, paths):
+    """The cells that the runs of one bench, named by their cells.spice, simulated from their layouts."""
+    found = {frozenset(EXTRACTED.findall(path.read_text())) for path in paths}
+    if len(found) > 1:
+        raise SystemExit(f"{folder}: cells are extracted in some runs and not in others")
+    return found.pop()
+
+
 def describe(kind, extracted):
     """Long and short source of a figure by its kind and the cells simulated from their layouts."""
     if kind == "core":
         state = "extracted" if "lna_core" in extracted else "schematic"
         return f"transistors, lna_core {state}, alone", f"transistors, lna_core {state}"
-    cells = [cell for cell in LEAF_CELLS if cell in extracted]
-    if len(cells) == len(LEAF_CELLS):
-        long_state, short_state = "every cell extracted", "every cell extracted"
-    elif cells:
-        long_state = f"{listing(cells)} extracted, other cells schematic"
-        short_state = f"{listing(cells)} extracted"
-    else:
-        long_state = short_state = "every cell schematic"
+    long_state, short_state = cell_states(extracted)
     if kind == "model":
         return f"model, from block runs at each corner, {long_state}", f"model, {short_state}"
     return f"transistors, {long_state}", f"transistors, {short_state}"
@@ -140,10 +151,7 @@ class Runs:
             files = sorted(folder.glob("*/cells.spice"))
             if not files:
                 raise SystemExit(f"{folder}: no cells.spice, run make figures first")
-            found = {frozenset(EXTRACTED.findall(path.read_text())) for path in files}
-            if len(found) > 1:
-                raise SystemExit(f"{folder}: cells are extracted in some runs and not in others")
-            self.netlists[run, bench] = found.pop()
+            self.netlists[run, bench] = extracted_cells(folder, files)
         return self.netlists[run, bench]
 
     def measured(self, spec, config):

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from figures import EXTRACTED, LEAF_CELLS, listing
+from figures import cell_states, extracted_cells
 from safegain import iip3, noise, sparams, tran
 from safegain.touchstone import read_touchstone
 
@@ -33,16 +33,8 @@ def need(path):
 
 def source(bench, runs, corners):
     """Which leaf cells a bench's runs simulated from their layouts, from the cells.spice that signoff wrote for each."""
-    found = {frozenset(EXTRACTED.findall(need(runs / bench / corner / "cells.spice").read_text())) for corner in corners}
-    if len(found) > 1:
-        raise SystemExit(f"{runs / bench}: cells are extracted in some runs and not in others")
-    extracted = found.pop()
-    cells = [cell for cell in LEAF_CELLS if cell in extracted]
-    if len(cells) == len(LEAF_CELLS):
-        return "every cell extracted"
-    if cells:
-        return f"{listing(cells)} extracted, other cells schematic"
-    return "every cell schematic"
+    paths = [need(runs / bench / corner / "cells.spice") for corner in corners]
+    return cell_states(extracted_cells(runs / bench, paths))[0]
 
 
 def read_table(path, columns):
