@@ -47,7 +47,7 @@ DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/lna_*.tcl))
 # magic exits 0 when its script fails, so the gds must be fresh
 layout: kit $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl | kit
+build/layout/%.gds: layout/%.tcl layout/paint.tcl | kit
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<

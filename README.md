@@ -104,7 +104,7 @@ safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD
 |---|---|
 | xschem/ | Leaf schematics and symbols (lna_match, lna_core, lna_decap, lna_buffer) |
 | spice/ | `safegain.spice` (hand-written top level with the route estimates) and `coil.spice` |
-| layout/ | The Magic script of each drawn cell (`lna_match.tcl`, `lna_core.tcl`, `lna_decap.tcl`, `lna_buffer.tcl`) and `render.py`, which draws their PNGs |
+| layout/ | The Magic script of each drawn cell (`lna_match.tcl`, `lna_core.tcl`, `lna_decap.tcl`, `lna_buffer.tcl`), `paint.tcl` with the painting, via, placement, pin and tap procedures that each script sources, and `render.py`, which draws their PNGs |
 | benches/ | Plain ngspice decks sharing `harness.spice`, which also sets the band and channel count for the decks and for `safegain.band`: sp, noise, power, function, pin, m1_dc, vdd_core, the cell decks core, lna_match, lna_decap and lna_buffer, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
 | crossings/ | Configuration of the crossings run by `make crossings`, outside CI |
 | records/ | Configurations of `make views`, `make two-tone`, `make tone-records` and `make vdd-strap`, outside CI |
