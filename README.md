@@ -96,7 +96,7 @@ The Status column of that table reads "met" for a row whose bench simulated draw
 
 `signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with every leaf cell simulated from its extracted layout. `signoff run signoff/CELL.toml` runs DRC, LVS and extraction of one drawn cell (lna_match, lna_core, lna_decap or lna_buffer) and judges the cell alone against its `signoff/CELL.limits.toml` and the rows that its configuration adds. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
 
-At this revision the runs of lna_match, lna_core, lna_decap and lna_buffer end SIGNOFF PASS in `.ci/run`, and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.200 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. On the 8-core build machine with no other job running, `.ci/run` took 36 minutes from a fresh clone, of which the whole circuit's spec phase took 10 minutes and its faults phase 22 minutes. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
+At this revision the runs of lna_match, lna_core, lna_decap and lna_buffer end SIGNOFF PASS in `.ci/run`, and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.200 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. On the 8-core build machine with no other job running, `.ci/run` took 35 minutes from a fresh clone, of which the whole circuit's spec phase took 11 minutes and its faults phase 20 minutes. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
 
 safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD flow.
 
