@@ -36,6 +36,60 @@ def reduce_pin(folder):
     return [("lg_pin_shift_db", shift)]
 
 
+def read_feeds(path):
+    """Supply feeds in henry, in the order of the files lg_0.s2p, lg_1.s2p and on.
+
+    benches/feed.sp prints 'steps = N' and then 'feed = value' once for each of
+    its N + 2 runs, so a sweep cut short is refused.
+    """
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+
+    values = []
+    for number, line in enumerate(lines, start=1):
+        name, equals, text = line.partition("=")
+        expected = "steps" if number == 1 else "feed"
+        if not equals or name.strip() != expected:
+            raise ValueError(f"{path}:{number}: '{expected} = value' expected, not {line.strip()!r}")
+        try:
+            values.append(parse_number(text.strip()))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number: {text.strip()!r}") from None
+    if not values:
+        raise ValueError(f"{path}: no data")
+
+    steps, feeds = values[0], values[1:]
+    if steps != int(steps) or steps < 1:
+        raise ValueError(f"{path}: steps must be a whole number of 1 or more, not {steps:g}")
+    if len(feeds) != steps + 2:
+        raise ValueError(f"{path}: {len(feeds)} feeds, {int(steps) + 2} expected")
+    if feeds[0] != 0 or any(later <= earlier for earlier, later in zip(feeds, feeds[1:])):
+        raise ValueError(f"{path}: feeds must start at 0 and increase")
+    return feeds
+
+
+def reduce_feed(folder):
+    feeds = read_feeds(folder / "feeds.txt")
+    extremes = []
+    for index, feed in enumerate(feeds):
+        network = sparams.renormalize(read_touchstone(folder / f"lg_{index}.s2p"))
+        least, greatest = sparams.band_extremes(network.f, sparams.voltage_gain_db(network))
+        extremes.append((least, greatest, feed))
+
+    low = min(extremes, key=lambda item: item[0])
+    high = max(extremes, key=lambda item: item[1])
+    return [
+        ("lg_feed_gain_db", low[0]),
+        ("lg_feed_gain_db", high[1]),
+        ("lg_feed_least_ph", low[2] * 1e12),
+        ("lg_feed_greatest_ph", high[2] * 1e12),
+    ]
+
+
 def reduce_m1(folder, currents):
     gate, current = dcsweep.read_sweep(folder / "m1_dc.txt")
     least = min(dcsweep.gate_intercept(gate, current, bias * 1e-3) for bias in currents)
@@ -112,6 +166,7 @@ def _parser():
     sp = benches.add_parser("sp", help="hg.s2p and lg.s2p")
     sp.add_argument("--modes", nargs="+", choices=("hg", "lg"), default=["hg", "lg"], help="gain modes to read")
     benches.add_parser("pin", help="lg_ref.s2p and lg_pin.s2p")
+    benches.add_parser("feed", help="feeds.txt and lg_N.s2p for each feed")
     m1 = benches.add_parser("m1", help="m1_dc.txt")
     m1.add_argument("--bias-ma", type=parse_number, nargs="+", required=True, help="bias currents to judge (mA)")
 
@@ -145,6 +200,8 @@ def main(argv=None):
                 figures = reduce_sp(folder, dict.fromkeys(options.modes))
             elif options.bench == "pin":
                 figures = reduce_pin(folder)
+            elif options.bench == "feed":
+                figures = reduce_feed(folder)
             elif options.bench == "m1":
                 figures = reduce_m1(folder, options.bias_ma)
             elif options.bench == "noise":

@@ -212,6 +212,80 @@ def test_pin_fails_on_missing_file(tmp_path, write_s2p, monkeypatch, capsys, mis
     assert_failed(*run(["pin"], tmp_path, monkeypatch, capsys))
 
 
+# supply feed
+
+FEED_GAINS = {1e8: (-1.0, -2.0, 1.1), 2.405e9: (-5.0, -12.0, 2.0), 2.44e9: (-5.0, -12.0, 2.0),
+              2.48e9: (-5.0, -12.0, 2.0), 6e9: (-20.0, -30.0, 2.5)}
+
+
+def write_feeds(write_s2p, folder, feeds, peaks, steps=None):
+    """feeds.txt as benches/feed.sp prints it, and one lg_N.s2p a feed with its in-band gain at 2.44 GHz from peaks."""
+    lines = [f"steps = {len(feeds) - 2 if steps is None else steps}"] + [f"feed = {feed:.10e}" for feed in feeds]
+    (folder / "feeds.txt").write_text("\n".join(lines) + "\n")
+    for index, peak in enumerate(peaks):
+        table = dict(FEED_GAINS)
+        table[2.44e9] = (peak, -12.0, 2.0)
+        # out of band gains are not judged
+        table[6e9] = (peak + 10.0, -30.0, 2.5)
+        write_mode(write_s2p, folder / f"lg_{index}.s2p", table)
+
+
+@pytest.mark.parametrize("peaks", [(-4.0, -1.0, -7.0, -5.0), (-5.0, -7.0, -1.0, -4.0)])
+def test_feed_extremes_and_their_feeds(tmp_path, write_s2p, monkeypatch, capsys, peaks):
+    feeds = (0.0, 1e-11, 1e-10, 1e-9)
+    write_feeds(write_s2p, tmp_path, feeds, peaks)
+    code, out, err = run(["feed"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0, err
+    high = feeds[peaks.index(-1.0)]
+    low = feeds[peaks.index(-7.0)]
+    expected = [("lg_feed_gain_db", -7.0), ("lg_feed_gain_db", -1.0),
+                ("lg_feed_least_ph", low * 1e12), ("lg_feed_greatest_ph", high * 1e12)]
+    result = figures(out)
+    assert [name for name, _ in result] == [name for name, _ in expected]
+    np.testing.assert_allclose([value for _, value in result], [value for _, value in expected], atol=1e-4)
+
+
+def test_feed_band_edges_count(tmp_path, write_s2p, monkeypatch, capsys):
+    # every feed at -6 dB mid-band, one at -3 dB at the band's lower edge
+    feeds = (0.0, 1e-11, 1e-10)
+    write_feeds(write_s2p, tmp_path, feeds, (-6.0, -6.0, -6.0))
+    table = dict(FEED_GAINS)
+    table[2.405e9] = (-3.0, -12.0, 2.0)
+    write_mode(write_s2p, tmp_path / "lg_1.s2p", table)
+    code, out, err = run(["feed"], tmp_path, monkeypatch, capsys)
+
+    assert code == 0, err
+    assert figures(out)[1] == ("lg_feed_gain_db", pytest.approx(-3.0, abs=1e-4))
+    assert figures(out)[3] == ("lg_feed_greatest_ph", pytest.approx(10.0, abs=1e-6))
+
+
+def test_feed_fails_on_a_missing_run(tmp_path, write_s2p, monkeypatch, capsys):
+    write_feeds(write_s2p, tmp_path, (0.0, 1e-11, 1e-10), (-5.0, -5.0, -5.0))
+    (tmp_path / "lg_2.s2p").unlink()
+    assert_failed(*run(["feed"], tmp_path, monkeypatch, capsys))
+
+
+@pytest.mark.parametrize("steps", [2, 0, 1.5])
+def test_feed_fails_on_a_sweep_cut_short(tmp_path, write_s2p, monkeypatch, capsys, steps):
+    # feeds.txt names three runs, so any other count of steps is a sweep that did not finish
+    write_feeds(write_s2p, tmp_path, (0.0, 1e-11, 1e-10), (-5.0, -5.0, -5.0), steps=steps)
+    assert_failed(*run(["feed"], tmp_path, monkeypatch, capsys))
+
+
+@pytest.mark.parametrize("text", [
+    "steps = 1\nfeed = 1e-11\nfeed = 2e-11\nfeed = 3e-11\n",
+    "steps = 1\nfeed = 0\nfeed = 2e-11\nfeed = 1e-11\n",
+    "steps = 1\nfeed = 0\nfeed = 1_0e-12\nfeed = 3e-11\n",
+    "steps = 1\nfeed = 0\nfeeds = 1e-11\nfeed = 3e-11\n",
+    "",
+])
+def test_feed_fails_on_garbled_feeds(tmp_path, write_s2p, monkeypatch, capsys, text):
+    write_feeds(write_s2p, tmp_path, (0.0, 1e-11, 3e-11), (-5.0, -5.0, -5.0))
+    (tmp_path / "feeds.txt").write_text(text)
+    assert_failed(*run(["feed"], tmp_path, monkeypatch, capsys))
+
+
 # m1 intercept
 
 @pytest.mark.parametrize("order", [(2.2, 2.9), (2.9, 2.2)])
