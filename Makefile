@@ -1,7 +1,7 @@
 CELLS := lna_match lna_core lna_decap lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp noise power function pin m1 model model_fit vdd_core
+BENCHES := sp noise power function pin m1 model model_fit vdd_core feed
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

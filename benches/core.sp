@@ -1,13 +1,14 @@
 lna_core alone, supply current in both gain modes
 * coils outside the drawn core
 * Ls is reduced to the 0.613 ohm of its Q = 10 model, and Ld keeps 6 nH with its 9.2 ohm.
-xdut gate source drain iref low_gain enable vdd vss lna_core
+xdut gate source drain iref low_gain enable vdd dump vss lna_core
 vgnd vss 0 0
 
-* supply feed, 100 pF for lna_decap
+* supply feed, lna_decap's 80 pF on vdd and 20 pF on dump
 vsup vdd_ext 0 {vdd}
 lfeed vdd_ext vdd 1n
-cdecap vdd vss 100p
+cdecap vdd vss 80p
+cdump dump vss 20p
 
 * bias current
 vref vref 0 {vdd}

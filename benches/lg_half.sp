@@ -9,19 +9,13 @@ vmode low_gain 0 {vdd}
 
 * top level without lna_decap
 xmatch rfin in 0 lna_match
-xamp in rfout low_gain enable iref vdd vdd_buf 0 safegain_amp
+xamp in rfout low_gain enable iref vdd dump vdd_buf 0 safegain_amp
 
-* half of lna_decap
+* half of lna_decap, Cdump as eleven half units
 xcdec vdd 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
-xcdd vdd damp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=16 m=16
-xrdd1 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
-xrdd2 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
-xrdd3 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
-xrdd4 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
-xrdd5 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
-xrdd6 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
-xrdd7 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
-xrdd8 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=1 m=1
+xcdd vdd damp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
+xrdd 0 damp 0 sky130_fd_pr__res_high_po W=5.73 L=1 mult=16 m=16
+xcdump dump 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=15 MF=11 m=11
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ vgate gate 0 0.7
 venable enable_drive 0 {vdd}
 renable enable_drive enable 100
 
-xcore gate 0 drain iref 0 enable vdd 0 lna_core
+xcore gate 0 drain iref 0 enable vdd dump 0 lna_core
 
 .control
 set num_threads=1

@@ -59,14 +59,14 @@ NOISE_SHARES = (
     ("gate", "Rg, MB and M1's induced gate noise"),
     ("mixer", "mixer's 500 ohm"),
     ("cascode_gates", "R2, R3 and the mode inverters"),
-    ("supply", "lna_decap's damping"),
+    ("supply", "Rdd, Rdump and Cv's damped arm"),
 )
 
 # corners of the element table
 ELEMENT_CORNERS = ("tt", "ss_hot")
 COMMANDS = {
-    "corners": f"signoff sim signoff/safegain.toml sp noise power function pin m1 model model_fit --corner {CORNERS}"
-    " --samples 0",
+    "corners": f"signoff sim signoff/safegain.toml sp noise power function pin m1 model model_fit vdd_core feed"
+    f" --corner {CORNERS} --samples 0",
     "mismatch": "signoff sim signoff/safegain.toml sp power --corner tt --samples 20",
     "core": f"signoff sim signoff/lna_core.toml core --corner {CORNERS} --samples 0",
 }

@@ -27,6 +27,9 @@ set decap_y 16.2
 set drain_y 32.6
 set cv_edge 119.3
 set arm_x 137.1
+set dump_y0 31.4
+set dump_y1 35.6
+set rdump_y 27.3
 
 # devices
 set row_fingers [expr {$input_left + $input_right + $mirror_fingers + 4}]
@@ -50,6 +53,7 @@ set input_n [device nfet_01v8 w 0.42 l 0.15 nf 1 guard 0]
 set stage_p [device pfet_01v8 w 2 l 0.15 nf 1 guard 0]
 set off [device nfet_01v8 w 4 l 0.15 nf 1 guard 0]
 set arm_unit [device res_high_po_5p73 w 5.73 l 0.6 guard 0]
+set dump_unit [device res_high_po_5p73 w 5.73 l 1 guard 0]
 load lna_core
 
 # M1 and MB share two rows, each one diffusion of 2 um fingers:
@@ -302,7 +306,7 @@ for {set i 0} {$i <= 150} {incr i} {
 rect m2 [expr {[cascode_strip 0] - 0.16}] [expr {$cascode_y - 0.25}] [expr {[cascode_strip 150] + 0.16}] [expr {$cascode_y + 0.25}]
 rect m2 [expr {[cascode_strip [lindex $drain_strips 0]] - 0.16}] [expr {$cascode_y + 0.45}] \
     [expr {[cascode_strip [lindex $drain_strips end]] + 0.16}] [expr {$cascode_y + 0.95}]
-rect m2 [expr {[cascode_strip 1] - 0.16}] [expr {$cascode_y - 0.95}] 84.2 [expr {$cascode_y - 0.45}]
+rect m2 [expr {[cascode_strip 1] - 0.16}] [expr {$cascode_y - 0.95}] 82.9 [expr {$cascode_y - 0.45}]
 rect m3 [expr {[cascode_strip 0] - 0.13}] [expr {$cascode_y - 0.165}] [expr {[cascode_strip 150] + 0.13}] [expr {$cascode_y + 0.165}]
 rect via2 [expr {[cascode_strip 0] - 0.08}] [expr {$cascode_y - 0.14}] [expr {[cascode_strip 150] + 0.08}] [expr {$cascode_y + 0.14}]
 
@@ -643,6 +647,24 @@ foreach y {3.6 9.6 15.6} count {5 5 4} {
     rect m1 [expr {$arm_x - 17.45}] [expr {$y + 0.275}] $last [expr {$y + 2.32}]
 }
 
+# M3's drains leave the row at its right end for dump, which hops the vdd
+# strap on metal 1 and runs under the drain to its pin
+rect m2 81.9 [expr {$cascode_y - 0.95}] 82.9 $dump_y1
+via 1 82.0 [expr {$dump_y0 + 0.2}] 82.8 [expr {$dump_y1 - 0.2}] x
+rect m1 81.9 $dump_y0 85.5 $dump_y1
+via 1 84.6 [expr {$dump_y0 + 0.2}] 85.4 [expr {$dump_y1 - 0.2}] x
+rect m2 84.5 $dump_y0 $width $dump_y1
+
+# Rdump under Cv, dump heads onto the strap, vdd heads up to the rail plate on metal 1
+foreach k {0 1 2 3} {
+    set x [expr {92.0 + 6.5 * $k}]
+    place rdump[expr {$k + 1}] $dump_unit $x $rdump_y
+    rect via1 [expr {$x - 2.6}] [expr {$rdump_y - 2.35}] [expr {$x + 2.6}] [expr {$rdump_y - 0.65}]
+    rect m1 [expr {$x - 1.0}] [expr {$rdump_y + 0.65}] [expr {$x + 1.0}] 36.7
+    via 1 [expr {$x - 0.9}] 36.1 [expr {$x + 0.9}] 36.6
+}
+rect m2 [expr {92.0 - 2.8}] [expr {$rdump_y - 2.5}] [expr {92.0 + 19.5 + 2.8}] $dump_y0
+
 # The cascode row would be more than 15 um from a tap (latch-up rule LU.2),
 # so a tap bar crosses the cell under it.
 tap 0 0 $width 0.33
@@ -670,6 +692,7 @@ pin low_gain 5 m2 0 31.2 0.3 31.6
 pin enable 8 m4 0 35.55 0.3 36.05
 pin vdd 6 m2 [expr {$width - 0.3}] $rail_y $width [expr {$rail_y + 0.7}]
 pin vss 7 m1 0 20.0 0.3 21.0
+pin dump 9 m2 [expr {$width - 0.3}] $dump_y0 $width $dump_y1
 
 file mkdir build/layout
 select top cell

@@ -42,6 +42,7 @@ DEVICES["lna_core"] = (
     ("Carm", ("carm_a",), False),
     ("Carm", ("carm_b",), False),
     ("Rarm", ("arm_r*",), False),
+    ("Rdump", ("rdump*",), False),
     ("Moff", ("moff",), True),
 )
 
@@ -62,9 +63,11 @@ DEVICES["lna_buffer"] = (
 )
 
 DEVICES["lna_decap"] = (
-    ("Cdec", ("cdec_*",), False),
+    ("Cdec", ("cdec_hi_*",), False),
+    ("Cdec", ("cdec_lo_*",), False),
+    ("Cdump", ("cdump_*",), False),
     ("Cdd", ("cdd_*",), False),
-    ("Rdd1 to Rdd16", ("rdd*",), True),
+    ("Rdd1 to Rdd32", ("rdd*",), True),
 )
 
 # Texts are drawn in KLayout's pixel font, which keeps upper and lower case (its scalable font has capitals
@@ -76,12 +79,20 @@ LINE_PIXELS = 20
 # room around the cell for the pin names and the view's own scale bar, in um
 MARGIN = db.DBox(-16.0, -9.0, 9.0, 1.5)
 
-# lna_buffer is wider and names vdd_buf at its right edge
-MARGINS = {"lna_buffer": db.DBox(-16.0, -9.0, 22.0, 1.5)}
+# lna_buffer is wider and names vdd_buf at its right edge, and lna_decap's three pins on its left edge
+# need room for the leaders to their names
+MARGINS = {
+    "lna_buffer": db.DBox(-16.0, -9.0, 22.0, 1.5),
+    "lna_decap": db.DBox(-52.0, -9.0, 9.0, 1.5),
+    "lna_core": db.DBox(-16.0, -9.0, 16.0, 1.5),
+}
 
 # A long cell is drawn at under a pixel an um, so the left margin also gets at least this many pixels
 # for the names of the pins on that edge.
 PIN_NAME_PIXELS = 50
+
+# horizontal run of the leader from a side pin to its moved name
+ELBOW_PIXELS = 12
 
 LABELS = (1000, 0)
 BACKING = (1001, 0)
@@ -167,12 +178,51 @@ def label_devices(labels, cell):
         labels.text(name, box.center().x, y)
 
 
+def spread(heights, pitch):
+    # Names on a side edge closer than a line are moved apart as a group, centred on their pins.
+    groups = []
+    for index in sorted(range(len(heights)), key=lambda index: heights[index]):
+        groups.append([index])
+        while len(groups) > 1:
+            lower, upper = groups[-2], groups[-1]
+            lower_top = sum(heights[i] for i in lower) / len(lower) + (len(lower) - 1) * pitch / 2
+            upper_bottom = sum(heights[i] for i in upper) / len(upper) - (len(upper) - 1) * pitch / 2
+            if upper_bottom - lower_top >= pitch:
+                break
+            groups[-2:] = [lower + upper]
+    placed = list(heights)
+    for group in groups:
+        bottom = sum(heights[i] for i in group) / len(group) - (len(group) - 1) * pitch / 2
+        for step, index in enumerate(group):
+            placed[index] = bottom + step * pitch
+    return placed
+
+
+def label_side(labels, x, direction, pins, pitch):
+    # A moved name is joined to its pin by a leader with an elbow in the margin.
+    gap = 0.8
+    elbow = ELBOW_PIXELS * labels.um_per_pixel
+    align = "right" if direction < 0 else "left"
+    placed = spread([point.y for _, point in pins], pitch)
+    for (name, point), y in zip(pins, placed):
+        if abs(y - point.y) < 1e-6:
+            labels.text(name, x + direction * gap, point.y, align)
+            continue
+        bend = x + direction * elbow / 2
+        end = x + direction * elbow
+        labels.line(min(x, bend), point.y - 0.1, max(x, bend), point.y + 0.1)
+        labels.line(bend - 0.1, min(y, point.y), bend + 0.1, max(y, point.y))
+        labels.line(min(bend, end), y - 0.1, max(bend, end), y + 0.1)
+        labels.text(name, end + direction * gap, y, align)
+
+
 def label_pins(labels, cell, frame, names):
     # Pins on the bottom edge sit closer than their names are wide, so a name that would overlap
     # the one before it drops to a second row, joined to its pin by a line.
     gap = 0.8
     row_pitch = 1.2 * LINE_PIXELS * labels.um_per_pixel
     last_end = {0: -float("inf"), 1: -float("inf")}
+    sides = {"left": [], "right": []}
     for name, point in pins(cell, names):
         distances = {
             "left": point.x - frame.left,
@@ -181,10 +231,8 @@ def label_pins(labels, cell, frame, names):
             "top": frame.top - point.y,
         }
         edge = min(distances, key=distances.get)
-        if edge == "left":
-            labels.text(name, frame.left - gap, point.y, "right")
-        elif edge == "right":
-            labels.text(name, frame.right + gap, point.y, "left")
+        if edge in sides:
+            sides[edge].append((name, point))
         elif edge == "top":
             labels.text(name, point.x, frame.top + gap)
         else:
@@ -194,6 +242,9 @@ def label_pins(labels, cell, frame, names):
             y = frame.bottom - gap - (row + 0.5) * row_pitch
             labels.line(point.x - 0.1, y + row_pitch / 2.4, point.x + 0.1, frame.bottom)
             labels.text(name, point.x, y)
+    line_pitch = LINE_PIXELS * labels.um_per_pixel
+    label_side(labels, frame.left, -1, sides["left"], line_pitch)
+    label_side(labels, frame.right, 1, sides["right"], line_pitch)
 
 
 def add_layer(view, layer, colour):

@@ -38,6 +38,7 @@ class TopLevel:
     rgate: float
     lsource: float
     lroute: float
+    lroute_dump: float
     cw_gate: float
     cw_source: float
     cw_drain: float
@@ -60,6 +61,7 @@ DESIGN = TopLevel(
     rgate=gate_resistance(fingers=134, width=2.0, length=0.26),
     lsource=20e-12,
     lroute=0.2e-9,
+    lroute_dump=0.2e-9,
     cw_gate=20e-15,
     cw_source=20e-15,
     cw_drain=30e-15,
@@ -286,12 +288,13 @@ def core_topology(mode):
 
     In low gain the first mode inverter holds Msh's gate (nlg) to vss and the
     second holds R3's far end (lgb) to vdd, in high gain the reverse. M3 and
-    Msh are off in high gain, where only their capacitances stay.
+    Msh are off in high gain, where only their capacitances stay. M3's drain
+    is the port dump, which Rdump feeds from vdd.
     """
     low = mode == "lg"
     first_rail, second_rail = ("vss", "vdd") if low else ("vdd", "vss")
     steering = (
-        *transistor("m3", "M3", "vdd", "g3", "x"),
+        *transistor("m3", "M3", "dump", "g3", "x"),
         Element("msh_gm", "gm", ("vdd", "shd", "vdd", "nlg"), "Msh transconductance"),
         Element("msh", "G", ("shd", "vdd"), "Msh channel"),
         Element("msh_cm", "cm", ("vdd", "shd", "nlg", "vdd"), "Msh transcapacitance, Cdg less Cgd"),
@@ -299,7 +302,7 @@ def core_topology(mode):
     ) if low else ()
     return Topology(
         "lna_core",
-        ("gate", "source", "x", "drain", "vdd", "g2", "g3", "shd", "nlg", "lgb", "iref", "arm"),
+        ("gate", "source", "x", "drain", "vdd", "dump", "g2", "g3", "shd", "nlg", "lgb", "iref", "arm"),
         (
             # bias
             Element("mb", "G", ("iref", "vss"), "MB, the mirror diode"),
@@ -328,11 +331,12 @@ def core_topology(mode):
             Element("c2", "C", ("g2", "vss"), "C2 and M2's gate wiring"),
             *steering,
             Element("c3s", "C", ("g3", "x"), "M3 gate to source"),
-            Element("c3d", "C", ("g3", "vdd"), "M3 gate to drain"),
+            Element("c3d", "C", ("g3", "dump"), "M3 gate to drain"),
             Element("c3x", "C", ("g3", "drain"), "M3 gate wiring to the drain"),
             Element("c23", "C", ("g2", "g3"), "between the cascode gates"),
             Element("r3", "G", ("g3", "lgb"), "R3, M3's gate feed"),
             Element("c3", "C", ("g3", "vss"), "C3 and M3's gate wiring"),
+            Element("rdump", "G", ("vdd", "dump"), "Rdump units in parallel, M3's own supply"),
 
             # drain tank and shunt
             Element("cd", "C", ("drain", "vss"), "drain to vss"),
@@ -363,12 +367,13 @@ def core_topology(mode):
             NoiseSource("gate", ("gate", "iref"), "Rg and M1's induced gate noise"),
             NoiseSource("mirror", ("iref", "vss"), "MB channel"),
             NoiseSource("m2", ("drain", "x"), "M2 channel"),
-            *((NoiseSource("m3", ("vdd", "x"), "M3 channel"),
+            *((NoiseSource("m3", ("dump", "x"), "M3 channel"),
                NoiseSource("switch", ("shd", "vdd"), "Msh channel")) if low else ()),
             NoiseSource("load", ("drain", "vdd"), "Rq"),
             NoiseSource("shunt", ("drain", "shd"), "Rsh"),
             NoiseSource("r2", ("vdd", "g2"), "R2"),
             NoiseSource("r3", ("g3", "lgb"), "R3"),
+            NoiseSource("rdump", ("vdd", "dump"), "Rdump"),
             NoiseSource("inv1", ("nlg", first_rail), "first mode inverter"),
             NoiseSource("inv2", ("lgb", second_rail), "second mode inverter"),
             NoiseSource("arm", ("arm", "vss"), "the arm's resistor"),
@@ -433,11 +438,12 @@ MATCH = with_wiring(Topology(
 
 DECAP = with_wiring(Topology(
     "lna_decap",
-    ("vdd", "dmp"),
+    ("vdd", "dmp", "dump"),
     (
         Element("cdd", "C", ("vdd", "vss"), "lna_decap, direct bank"),
         Element("cdamp", "C", ("vdd", "dmp"), "lna_decap, damped bank"),
         Element("rdd", "G", ("dmp", "vss"), "Rdd units in parallel"),
+        Element("cdump", "C", ("dump", "vss"), "Cdump, the decoupling of M3's supply"),
     ),
     thermal=("rdd",),
 ))
@@ -630,13 +636,13 @@ def norton_source(network, kelvin, source=SOURCE_RESISTANCE):
 GATE_SHORT = 1e3
 
 NODES = (
-    "lg_out", "gate", "source", "source_pin", "x", "drain", "vdd_core", "g2", "g3", "shd", "nlg", "lgb", "iref",
-    "arm", "vdd", "dmp", "rfout", "vdd_buf", "src", "dmpb", "gs",
+    "lg_out", "gate", "source", "source_pin", "x", "drain", "vdd_core", "dump_core", "g2", "g3", "shd", "nlg", "lgb",
+    "iref", "arm", "vdd", "dmp", "dump", "rfout", "vdd_buf", "src", "dmpb", "gs",
 )
 
 NOISE_GROUPS = {
     "r2": "cascode_gates", "r3": "cascode_gates", "inv1": "cascode_gates", "inv2": "cascode_gates",
-    "rdd": "supply", "arm": "supply", "shunt": "load", "switch": "load",
+    "rdd": "supply", "arm": "supply", "rdump": "supply", "shunt": "load", "switch": "load",
     "mirror": "gate",
 }
 
@@ -675,15 +681,16 @@ def respond(fits, top, frequency):
         circuit.admittance("lg_out", "gate", GATE_SHORT)
 
     # core, Ls and the source strap, Ld
-    place_cell(circuit, fits.core, {"vdd": "vdd_core"}, _core_group)
+    place_cell(circuit, fits.core, {"vdd": "vdd_core", "dump": "dump_core"}, _core_group)
     circuit.branch("source", "source_pin", 1 / (1j * omega * top.lsource))
     circuit.capacitor("source_pin", "vss", top.cw_source)
     circuit.branch("source_pin", "vss", coil(omega, top.ls), kelvin, "ls")
     circuit.branch("vdd_core", "drain", coil(omega, top.ld), kelvin, "load")
     circuit.capacitor("drain", "vss", top.cw_drain)
 
-    # supply route, lna_decap and feed
+    # supply routes, lna_decap and feed
     circuit.branch("vdd_core", "vdd", 1 / (1j * omega * top.lroute))
+    circuit.branch("dump_core", "dump", 1 / (1j * omega * top.lroute_dump))
     place_cell(circuit, fits.decap, {}, _core_group, kelvin)
     circuit.branch("vdd", "vss", 1 / (1j * omega * SUPPLY_FEED))
 

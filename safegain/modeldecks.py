@@ -38,8 +38,8 @@ MODES = {"hg": 0, "lg": 1}
 # whole-circuit nodes read at the operating point
 PROBES = {
     "gate": "xdut.xamp.gate", "source": "xdut.xamp.source", "x": "xdut.xamp.xcore.x",
-    "drain": "xdut.xamp.drain", "vdd_core": "xdut.xamp.vdd_core", "iref": "iref",
-    "vdd_buf": "vdd_buf", "src": "xdut.xamp.xbuf.src", "rfout": "rfout",
+    "drain": "xdut.xamp.drain", "vdd_core": "xdut.xamp.vdd_core", "dump_core": "xdut.xamp.dump_core",
+    "iref": "iref", "vdd_buf": "vdd_buf", "src": "xdut.xamp.xbuf.src", "rfout": "rfout",
     "g2": "xdut.xamp.xcore.g2", "g3": "xdut.xamp.xcore.g3", "shd": "xdut.xamp.xcore.shd",
     "nlg": "xdut.xamp.xcore.nlg", "lgb": "xdut.xamp.xcore.lgb", "arm": "xdut.xamp.xcore.arm",
     "dmpb": "xdut.xamp.xbuf.dmpb", "gs": "xdut.xamp.xbuf.gs",
@@ -119,11 +119,12 @@ def cells(points, mode, vdd):
     return [
         Cell(
             f"core_{mode}",
-            "xcore gate source drain iref low_gain enable vdd_core 0 lna_core",
+            "xcore gate source drain iref low_gain enable vdd_core dump_core 0 lna_core",
             (("gate", points["gate"]), ("source", points["source"]), ("xcore.x", points["x"]),
-             ("drain", points["drain"]), ("vdd_core", points["vdd_core"]), ("xcore.g2", points["g2"]),
-             ("xcore.g3", points["g3"]), ("xcore.shd", points["shd"]), ("xcore.nlg", points["nlg"]),
-             ("xcore.lgb", points["lgb"]), ("iref", points["iref"]), ("xcore.arm", points["arm"])),
+             ("drain", points["drain"]), ("vdd_core", points["vdd_core"]), ("dump_core", points["dump_core"]),
+             ("xcore.g2", points["g2"]), ("xcore.g3", points["g3"]), ("xcore.shd", points["shd"]),
+             ("xcore.nlg", points["nlg"]), ("xcore.lgb", points["lgb"]), ("iref", points["iref"]),
+             ("xcore.arm", points["arm"])),
             (f"vlg low_gain 0 dc {low_gain:.10g}", f"venable enable_drive 0 dc {vdd:.10g}", "renable enable_drive enable 100"),
         ),
         Cell(
@@ -139,7 +140,7 @@ def cells(points, mode, vdd):
 def passive_cells(vdd):
     return [
         Cell("match", "xmatch rfin in 0 lna_match", (("rfin", 0.0), ("in", 0.0)), noise=False),
-        Cell("decap", "xdecap vdd 0 lna_decap", (("vdd", vdd), ("xdecap.dmp", 0.0)), noise=False),
+        Cell("decap", "xdecap vdd dump 0 lna_decap", (("vdd", vdd), ("xdecap.dmp", 0.0), ("dump", vdd)), noise=False),
     ]
 
 

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 import skrf
@@ -91,6 +93,12 @@ def test_top_level_values_are_read(tmp_path):
     assert found["lg"] == pytest.approx(7.2e-9)
     assert found["rgate"] == pytest.approx(0.8)
     assert found["lroute"] == pytest.approx(0.2e-9)
+    assert found["lroute_dump"] == pytest.approx(0.2e-9)
+
+
+def test_every_top_level_value_is_in_the_netlist():
+    _, missing = model.top_level_changes(model.Path(__file__).resolve().parents[1] / "spice" / "safegain.spice")
+    assert missing == []
 
 
 def test_top_level_slip_is_a_figure_not_an_error(tmp_path):
@@ -205,14 +213,29 @@ def test_transcapacitance_takes_the_sign_of_the_charge_model():
 
 def test_passive_cell_makes_thermal_noise_at_its_temperature():
     frequency = np.array([1e9])
-    fit = model.CellFit(model.DECAP, {"cdd": 40e-12, "cdamp": 60e-12, "rdd": 0.125, "w_dmp_vss": 1e-15}, {}, 0.0, 0.0)
-    circuit = model.Circuit(frequency, ("vdd", "dmp"))
+    values = {element.name: 1e-15 for element in model.DECAP.elements}
+    values.update(cdd=40e-12, cdamp=40e-12, rdd=0.25, cdump=20e-12)
+    fit = model.CellFit(model.DECAP, values, {}, 0.0, 0.0)
+    circuit = model.Circuit(frequency, model.DECAP.nodes)
 
     model.place_cell(circuit, fit, {}, kelvin=400.0)
 
-    assert circuit.noise["rdd"][0, 1, 1] == pytest.approx(4 * BOLTZMANN * 400.0 * 0.125)
+    dmp = circuit.index["dmp"]
+    assert circuit.noise["rdd"][0, dmp, dmp] == pytest.approx(4 * BOLTZMANN * 400.0 * 0.25)
     with pytest.raises(ValueError, match="temperature"):
-        model.place_cell(model.Circuit(frequency, ("vdd", "dmp")), fit, {})
+        model.place_cell(model.Circuit(frequency, model.DECAP.nodes), fit, {})
+
+
+def test_m3_returns_to_its_own_node():
+    for topology in model.CORES.values():
+        elements = {element.name: element for element in topology.elements}
+        assert "dump" in topology.nodes
+        assert elements["rdump"].nodes == ("vdd", "dump")
+        assert elements["c3d"].nodes == ("g3", "dump")
+    steering = {element.name: element for element in model.CORES["lg"].elements}
+    assert steering["m3_gm"].nodes == ("dump", "x", "g3", "x")
+    assert {source.name: source.nodes for source in model.CORES["lg"].noise}["m3"] == ("dump", "x")
+    assert "cdump" in {element.name for element in model.DECAP.elements}
 
 
 def test_transconductance_draws_current_from_its_drain():
@@ -229,10 +252,10 @@ def test_model_coils_keep_the_specified_q():
     assert impedance.imag / impedance.real == pytest.approx([10.0])
 
 
-def synthetic_fits(span):
+def synthetic_fits(span, mode="hg"):
     frequency = np.geomspace(*span, 9)
     cells = []
-    for topology in (model.MATCH, model.CORES["hg"], model.BUFFER, model.DECAP):
+    for topology in (model.MATCH, model.CORES[mode], model.BUFFER, model.DECAP):
         values, densities, _, _ = synthetic(topology, frequency, 5)
         cells.append(model.CellFit(topology, values, densities, 0.0, 0.0))
     return model.Fits(27.0, *cells, span)
@@ -247,3 +270,13 @@ def test_model_refuses_frequencies_outside_its_span():
         model.respond(fits, model.DESIGN, [2.44e9, 12e9])
     with pytest.raises(ValueError, match="only"):
         model.respond(fits, model.DESIGN, [50e6])
+
+
+def test_dump_route_joins_the_core_to_lna_decap():
+    fits = synthetic_fits((0.1e9, 10e9), "lg")
+
+    near = model.respond(fits, model.DESIGN, [2.44e9])
+    far = model.respond(fits, replace(model.DESIGN, lroute_dump=2e-9), [2.44e9])
+
+    assert np.all(np.isfinite(near.gain))
+    assert abs(far.gain[0] / near.gain[0] - 1) > 1e-3

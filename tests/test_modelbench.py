@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from safegain import modeldecks, modelbench
+from safegain import model, modeldecks, modelbench
 from safegain.noise import BOLTZMANN, ZERO_CELSIUS
 
 
@@ -55,3 +55,19 @@ def test_failed_ngspice_run_is_reported(tmp_path):
     deck = "broken deck\nr1 a 0 nonsense_model_value\n.control\nop\n.endc\n.end\n"
     with pytest.raises(modelbench.BenchError, match="failed"):
         modelbench.run(tmp_path, "broken", deck)
+
+
+def test_cell_ports_follow_the_model_nodes():
+    points = {name: 0.5 for name in modeldecks.PROBES}
+    renamed = {"vdd_core": "vdd", "dump_core": "dump"}
+
+    def nodes(cell):
+        return tuple(renamed.get(port, port.split(".")[-1]) for port, _ in cell.ports)
+
+    for mode in modeldecks.MODES:
+        core, buffer = modeldecks.cells(points, mode, 1.8)
+        assert nodes(core) == model.CORES[mode].nodes
+        assert nodes(buffer) == model.BUFFER.nodes
+    match, decap = modeldecks.passive_cells(1.8)
+    assert nodes(match) == model.MATCH.nodes
+    assert nodes(decap) == model.DECAP.nodes

@@ -69,7 +69,10 @@ N 760 -160 760 -130 {}
 N 760 -70 760 -50 {}
 N 760 -160 960 -160 {}
 N 1000 -160 1120 -160 {}
-N 1000 -190 1000 -560 {}
+N 1000 -190 1000 -300 {}
+N 1000 -300 1000 -370 {}
+N 1000 -430 1000 -560 {}
+N 880 -300 1000 -300 {}
 N 1000 -130 1000 -20 {}
 N 1000 -20 1480 -20 {}
 N 1300 -320 1300 -560 {}
@@ -170,6 +173,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 520 -280 0 0 {name=Mi2n W=1 L=0.15 nf=1 model=nfe
 C {sky130_fd_pr/res_high_po.sym} 760 -310 0 0 {name=R3 W=0.69 L=5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -100 0 0 {name=C3 W=30.0 L=30.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -160 0 0 {name=M3 W=240 L=0.15 nf=120 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=Rdump W=5.73 L=1 model=res_high_po spiceprefix=X mult=4}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} 880 -300 0 1 {name=p9 lab=dump}
+T {M3's own supply, 4 units
+in parallel, 32 ohm at tt} 1015 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -290 0 0 {name=R2 W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -100 0 0 {name=C2 W=30.0 L=30.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -160 0 0 {name=M2 W=60 L=0.15 nf=30 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}

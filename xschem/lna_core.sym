@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 160 {}
+B 4 -60 -20 60 180 {}
 T {@symname} -50 -40 0 0 0.3 0.3 {}
-T {@name} -50 165 0 0 0.2 0.2 {}
+T {@name} -50 185 0 0 0.2 0.2 {}
 L 7 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=gate dir=inout}
 T {gate} -55 -6 0 0 0.2 0.2 {}
@@ -32,5 +32,8 @@ L 7 -80 120 -60 120 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=vdd dir=inout}
 T {vdd} -55 114 0 0 0.2 0.2 {}
 L 7 -80 140 -60 140 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vss dir=inout}
-T {vss} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=dump dir=inout}
+T {dump} -55 134 0 0 0.2 0.2 {}
+L 7 -80 160 -60 160 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=vss dir=inout}
+T {vss} -55 154 0 0 0.2 0.2 {}
