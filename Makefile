@@ -124,7 +124,7 @@ crossing = $(call checked_sim,$(CROSSINGS_SIM) $(1) --out $(CROSSINGS_OUT)/$(2),
 crossings: netlists layout setup
 	@mkdir -p doc/records
 	@: > $(CROSSINGS_RECORD)
-	@$(call crossing,sp noise power --corner ff_cold_rc_high$(comma)ff_hot_vdd_low$(comma)ff_hot --samples 0,corners)
+	@$(call crossing,sp noise power feed --corner ff_cold_rc_high$(comma)ff_hot_vdd_low$(comma)ff_hot --samples 0,corners)
 	@$(call crossing,pad --corner ss_hot$(comma)ss_cold$(comma)ff_cold --samples 0,pad)
 	@$(call crossing,lg_half --corner ss_cold$(comma)ff_cold$(comma)ff_cold_rc_high --samples 0,lg_half)
 	@$(call crossing,sp --corner ss_hot_rc_low --samples 20,sp_mismatch)

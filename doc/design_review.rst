@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), a review of the first cut, made from its netlists, benches and runs, added R9 to R16, a review of the drawn core, the model and its bench added R17 to R27, a review of the element model added R28 to R33, a review of the plan's changes for power-down, damping and stress added P1 to P5, and a review of the plan's changes for the model's reach and sign-off time added P6 to P10. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. P3 (a large input in power-down) waits for the off bench. P2 found that the stress rule rested on the kit's stress step, and its fix is part of R21. No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. A second review of the plan added three cases (S1 to S3), a review of the first cut, made from its netlists, benches and runs, added R9 to R16, a review of the drawn core, the model and its bench added R17 to R27, a review of the element model added R28 to R33, a review of the plan's changes for power-down, damping and stress added P1 to P5, a review of the plan's changes for the model's reach and sign-off time added P6 to P10, and a fault found in the drawn circuit added F1. Each finding below keeps its failing case, its severity, the fix taken and the test or run that covers it. Figures of the current design are in the README's Results table and in doc/records. P3 (a large input in power-down) waits for the off bench. P2 found that the stress rule rested on the kit's stress step, and its fix is part of R21. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -65,17 +65,22 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S2
      - In low gain the whole signal current returns through vdd, which is also the load's reference. A 1 nH feed with no decoupling adds its 15 ohm to the 14 ohm of wanted drain impedance.
      - blocked lg_gain
-     - The case held. With a 1 nH feed and no decoupling the low-gain gain at tt was +0.8 dB. lna_decap (40 pF of MIM and 60 pF damped) decouples vdd beside the core, and 10 pF plus 20 pF damped decouple vdd_buf inside lna_buffer. The gates of M2 and M3 are filtered to vss so that the feed's resonance cannot reach them. The datasheet allows at most 1 nH of feed.
-     - Every bench feeds vdd and vdd_buf through 1 nH, so rows lg_gain, lg_gain_tran and the mu rows cover it.
+     - The case held. With a 1 nH feed and no decoupling the low-gain gain at tt was +0.8 dB. lna_decap (40 pF of MIM direct and 40 pF damped) decouples vdd beside the core, and 10 pF plus 20 pF damped decouple vdd_buf inside lna_buffer. The gates of M2 and M3 are filtered to vss so that the feed's resonance cannot reach them. The datasheet allows at most 1 nH of feed.
+     - Row lg_feed_gain (feed bench, 0 to 1 nH on both supplies, low gain, every corner). The other benches feed each supply through 1 nH.
    * - S3
      - In low gain M3 joins M2, node x rises and M1 draws more current, while core_ma was judged in high gain only.
      - risks core_current
      - The case held in sign. The power bench prints core_ma in both modes, and the row judges both. The rise is about 70 uA at tt, since M1 has a high output resistance.
      - Rows core_current at every corner and core_current_mismatch over 20 samples, both modes. The core bench of signoff/lna_core.toml judges the drawn core alone in both modes (row core_alone_current).
+   * - F1
+     - A feed of 25 to 120 pH resonated with lna_decap in band while M3 dumped into vdd, the load's reference: low gain reached +2.8 dB.
+     - blocked lg_gain
+     - M3 dumps into dump (Rdump, Cdump), and Rdd is halved.
+     - Row lg_feed_gain, every corner.
    * - R9
      - Low gain is least at ss, 1.62 V, 85 C with the passives low, outside the four locked corners, and with the core's layout capacitance and mismatch it reached -7.93 dB against -8.
      - blocks lg_gain and lg_s11
-     - The crossing is the fifth locked corner, ss_hot_rc_low. The step was left as it was and checked only after the match was re-centred (R10) and again on the extracted core, where the two edges are -7.00 dB (ss_hot_rc_low, 20 samples) and -3.31 dB (ff, 1.98 V, -40 C, passives high, half the decoupling, 20 samples), so the window's centre lies 0.2 dB below its middle.
+     - The crossing is the fifth locked corner, ss_hot_rc_low. The step was left as it was and checked only after the match was re-centred (R10) and again on the extracted core, where the two edges are -7.41 dB (ss_hot_rc_low, 20 samples) and -3.40 dB (ff, 1.98 V, -40 C, passives high, half the decoupling, 20 samples), so the window's centre lies 0.4 dB below its middle.
      - Every row at ss_hot_rc_low in CI. ``make crossings`` runs both edges with 20 samples, on the schematic and with the core extracted (doc/records/crossings_*.txt).
    * - R10
      - The core's layout capacitance at the gate (to vss, to the source and to x) takes the noise-figure margin at ss_hot, 4.84 dB on the first cut with the estimate.
@@ -85,7 +90,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R11
      - The first cut's 100 pF of vdd decoupling sat in lna_core as 70.71 um MIM arrays and 30 um resistors, which the kit's generators do not draw, and at 18 pF low gain rises above -2 dB at the cold corners.
      - blocks lg_gain in the chip
-     - The decoupling is the cell lna_decap, 22 plus 33 MIM units of 30 um and 16 res_high_po units of 5.73 by 1 um, at the same 100 pF and damping. The MIMs of lna_match and lna_buffer are split into units of at most 30 um too. The datasheet states the decoupling and the 1 nH feed.
+     - The decoupling is the cell lna_decap, made of MIM units of 30 um and res_high_po units of 5.73 by 1 um (the datasheet gives its units). The MIMs of lna_match and lna_buffer are split into units of at most 30 um too. The datasheet states the decoupling and the 1 nH feed.
      - ``make crossings`` runs the low-gain sp bench with half of lna_decap at ss_cold, ff_cold and ff, 1.98 V, -40 C, passives high (rows half_lg_gain and half_lg_s11 of crossings/crossings.toml).
    * - R12
      - A Touchstone file that stops inside the band, a sweep short of 0.1 to 10 GHz, a number such as ``1_5`` and a last row cut mid-number all gave figures with no error.

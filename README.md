@@ -1,11 +1,11 @@
 # safegain
 
-safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.4 transceiver in SKY130. A cascode common-source stage with inductive source degeneration amplifies the antenna signal, and a pi network (a MIM capacitor at the pad side, the series gate coil and the input capacitance of M1 with its gate-source MIM) matches the input to 50 ohm. A source follower drives the mixer input, which is modelled as 500 ohm in parallel with 150 fF. A static pin selects one of two gain ranges, and a second one powers the amplifier down. In low gain a steering cascode diverts four fifths of the signal current to vdd and a switched resistor shunts the load, while M1 keeps its bias and therefore its match.
+safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.4 transceiver in SKY130. A cascode common-source stage with inductive source degeneration amplifies the antenna signal, and a pi network (a MIM capacitor at the pad side, the series gate coil and the input capacitance of M1 with its gate-source MIM) matches the input to 50 ohm. A source follower drives the mixer input, which is modelled as 500 ohm in parallel with 150 fF. A static pin selects one of two gain ranges, and a second one powers the amplifier down. In low gain a steering cascode diverts four fifths of the signal current into a supply node of its own and a switched resistor shunts the load, while M1 keeps its bias and therefore its match.
 
 ```
-  vdd ----+-------------+---------------+               vdd_buf
+  vdd ----+-------------+------ Rdump --+               vdd_buf
           |             |               |                  |
-        (Ld)       Msh + Rsh            |                 MF ---- Cout ---- rfout
+        (Ld)       Msh + Rsh          dump -- Cdump       MF ---- Cout ---- rfout
           |             |               |                  |                  |
   drain --+-------------+---------------|---- MF gate     MS           mixer model
           |                             |                  |          500 ohm || 150 fF
@@ -30,7 +30,8 @@ safegain is a 2.4 GHz low-noise amplifier IP for the receiver of an IEEE 802.15.
   enable --> input stage --> inverter --> inverter --> Moff, which pulls the MB gate to vss when low
   Rq and Ct from drain to vdd, beside Ld
   Cv decouples the core's vdd edge beside a damped arm (3.6 pF behind 7.5 ohm)
-  lna_decap (40 pF direct, 60 pF behind 8 ohm) abuts the core's vdd edge
+  Rdump (32 ohm) feeds M3's drain node dump, which Cdump (20 pF) in lna_decap holds
+  lna_decap (40 pF direct, 40 pF behind 4 ohm, and Cdump) abuts the core's vdd edge
   damped MIM decoupling on vdd_buf inside lna_buffer
   (L) is a lumped coil model with Q = 10, outside the drawn cells
 ```
@@ -43,30 +44,30 @@ The table below gives every row of the specification (`signoff/safegain.limits.t
 
 | Figure | Limit | Worst | Where | Unit | Source | Run |
 |---|---|---|---|---|---|---|
-| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at least 12 | 20.2 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
-| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at most 4.5 | 3.99 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| High-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at least 12 | 20.3 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| High-gain noise figure, 50 ohm source at 290 K, 2.405 to 2.480 GHz (transistors, drawn cells extracted) | at most 4.5 | 4.00 | ss_hot | dB | transistors, every cell extracted | corners |
 | High-gain noise figure at the typical corner (stretch) | at most 3.5 (stretch), tt only | 3.14 | tt | dB | transistors, every cell extracted | corners |
-| Input reflection in high gain, 2.405 to 2.480 GHz | at most -8 | -17.9 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| Input reflection in high gain, 2.405 to 2.480 GHz | at most -8 | -18.1 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
 | Input reflection in low gain, 2.405 to 2.480 GHz | at most -8 | -11.7 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
-| Input reflection in high gain at the worst corner (stretch) | at most -10 (stretch) | -17.9 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| Input reflection in high gain at the worst corner (stretch) | at most -10 (stretch) | -18.1 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
 | Input reflection in low gain at the worst corner (stretch) | at most -10 (stretch) | -11.7 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
-| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | at least -8, at most -2 | -6.50 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
-| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | at least -6 | -3.81 | ss_cold | dBm | model, every cell extracted | corners |
+| Low-gain voltage gain, available source voltage to mixer input, 2.405 to 2.480 GHz | at least -8, at most -2 | -6.93 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| Low-gain input third-order intercept at 2.44 GHz (model, cubic term from transistor transients at the same corner) | at least -6 | -2.58 | ss_cold | dBm | model, every cell extracted | corners |
 | Stability factor mu in high gain, least value from 0.1 to 10 GHz | at least 1 | 1.07 | ss_hot_rc_low |  | transistors, every cell extracted | corners |
 | Stability factor mu in low gain, least value from 0.1 to 10 GHz | at least 1 | 1.07 | ss_hot |  | transistors, every cell extracted | corners |
 | Power in high gain, all supplies and the reference current (transistors) | at most 17, tt only | 6.89 | tt | mW | transistors, every cell extracted | corners |
 | Supply current of the amplifier core, in either gain mode | at most 3 | 2.62 | ff_cold | mA | transistors, every cell extracted | corners |
 | Supply current of the output buffer in high gain | at most 1.5 | 1.27 | ff_cold | mA | transistors, every cell extracted | corners |
 | Current of the bias, reference included | at most 0.2 | 0.150 | tt | mA | transistors, every cell extracted | corners |
-| Supply current of the amplifier core over 20 mismatch samples | at most 3 | 2.68 | tt sample 7 | mA | transistors, every cell extracted | mismatch |
-| Low-gain voltage gain over 20 mismatch samples | at least -8, at most -2 | -5.62 | tt sample 10 | dB | transistors, every cell extracted | mismatch |
-| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | at most 0.5, tt only | 0.0048 | tt | dB | model, every cell extracted | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | at least 12, tt only | 22.5 | tt | dB | transistors, every cell extracted | corners |
-| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | at least 12 | 20.3 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
+| Supply current of the amplifier core over 20 mismatch samples | at most 3 | 2.69 | tt sample 8 | mA | transistors, every cell extracted | mismatch |
+| Low-gain voltage gain over 20 mismatch samples | at least -8, at most -2 | -6.09 | tt sample 6 | dB | transistors, every cell extracted | mismatch |
+| Model high-gain gain against the transistors at 2.44 GHz, absolute difference | at most 0.5, tt only | 0.0061 | tt | dB | model, every cell extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain, typical corner | at least 12, tt only | 22.6 | tt | dB | transistors, every cell extracted | corners |
+| Transient gain of a 2.44 GHz tone through the whole circuit in high gain | at least 12 | 20.4 | ss_hot_rc_low | dB | transistors, every cell extracted | corners |
 
 Runs:
 
-- corners: `signoff sim signoff/safegain.toml sp noise power function pin m1 model model_fit --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`
+- corners: `signoff sim signoff/safegain.toml sp noise power function pin m1 model model_fit vdd_core feed --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_rc_low --samples 0`
 - mismatch: `signoff sim signoff/safegain.toml sp power --corner tt --samples 20`
 
 <!-- end of the results table -->
@@ -86,7 +87,7 @@ make setup
 make
 ```
 
-`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and each leaf cell's GDS from its Magic script, runs the nine benches (sp, noise, power, function, pin, m1, model, model_fit and vdd_core) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, with all four leaf cells drawn, `make` took 5.5 minutes of wall time and 9.3 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
+`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and each leaf cell's GDS from its Magic script, runs the ten benches (sp, noise, power, function, pin, m1, model, model_fit, vdd_core and feed) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, with all four leaf cells drawn, `make` took 5.5 minutes of wall time and 9.3 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
 
 The Status column of that table reads "met" for a row whose bench simulated drawn cells only, from their extracted layouts, and "met on the schematic" for a row whose bench simulated at least one cell from its schematic. Every leaf cell is drawn and every bench simulates it from its extracted layout. The job ends with "Not a sign-off", because only `signoff run` signs off.
 
@@ -96,7 +97,7 @@ The Status column of that table reads "met" for a row whose bench simulated draw
 
 `signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with every leaf cell simulated from its extracted layout. `signoff run signoff/CELL.toml` runs DRC, LVS and extraction of one drawn cell (lna_match, lna_core, lna_decap or lna_buffer) and judges the cell alone against its `signoff/CELL.limits.toml` and the rows that its configuration adds. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
 
-At this revision the runs of lna_match, lna_core, lna_decap and lna_buffer end SIGNOFF PASS in `.ci/run`, and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.200 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. On the 8-core build machine with no other job running, `.ci/run` took 35 minutes from a fresh clone, of which the whole circuit's spec phase took 11 minutes and its faults phase 20 minutes. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
+At this revision the runs of lna_match, lna_core, lna_decap and lna_buffer end SIGNOFF PASS in `.ci/run`, and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.167 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. On the 8-core build machine with no other job running, `.ci/run` took 35 minutes from a fresh clone, of which the whole circuit's spec phase took 11 minutes and its faults phase 20 minutes. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
 
 safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD flow.
 
@@ -105,7 +106,7 @@ safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD
 | xschem/ | Leaf schematics and symbols (lna_match, lna_core, lna_decap, lna_buffer) |
 | spice/ | `safegain.spice` (hand-written top level with the route estimates) and `coil.spice` |
 | layout/ | The Magic script of each drawn cell (`lna_match.tcl`, `lna_core.tcl`, `lna_decap.tcl`, `lna_buffer.tcl`), `paint.tcl` with the painting, via, placement, pin and tap procedures that each script sources, and `render.py`, which draws their PNGs |
-| benches/ | Plain ngspice decks sharing `harness.spice`, which also sets the band and channel count for the decks and for `safegain.band`: sp, noise, power, function, pin, m1_dc, vdd_core, the cell decks core, lna_match, lna_decap and lna_buffer, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
+| benches/ | Plain ngspice decks sharing `harness.spice`, which also sets the band and channel count for the decks and for `safegain.band`: sp, noise, power, function, pin, m1_dc, vdd_core, feed, the cell decks core, lna_match, lna_decap and lna_buffer, the crossing deck lg_half, and the record decks views_noise and two_tone. The sp deck also serves the pad crossing and views_sp through its parameters (pad capacitance, sweep span and point count). The model bench writes its own decks from the same harness |
 | crossings/ | Configuration of the crossings run by `make crossings`, outside CI |
 | records/ | Configurations of `make views`, `make two-tone`, `make tone-records` and `make vdd-strap`, outside CI |
 | safegain/ | Python reductions of Touchstone, noise, transient and DC sweep data, the model (`model.py`) and its bench (`modelbench.py`), the tone reductions (`tones.py`), the view writer and the two-tone reduction |

@@ -346,3 +346,25 @@ The whole circuit was run with lna_core and lna_buffer extracted and lna_match a
 | buffer_current | 1.205 | 1.218 | mA |
 
 The noise figure (3.088 to 3.119 dB), lg_s11, the core and bias currents and the gate gain moved less. Over the five corners the least mu fell from 1.10 to 1.066 and the low gain by 0.18 to 0.33 dB, with 46 fF of Cout's bottom plate on rfout as the largest new load. The model bench on the clean tree, the noise and power benches at the other corners, mismatch and the crossings were not rerun with the buffer extracted.
+
+## Low gain raised by a short supply feed
+
+Every bench fed vdd and vdd_buf through exactly 1 nH, whose 15 ohm at 2.44 GHz is ten times the impedance of lna_decap, so the vdd pin looked like the bank alone. A feed of 25 to 120 pH has about the reactance of the 40 pF direct bank and resonates with it inside the band, and the pin then shows up to the damping resistor's 8 ohm. In low gain M3 returned four fifths of the signal current into vdd, the node to which the drain load returns, so that impedance added to the low-gain load. The feed bench (no feed, then 10 pH to 1 nH at 20 points a decade on both supplies, every cell extracted) found the low-gain gain outside the window at every corner, up to +2.81 dB at ss_cold with 71 pH and +0.24 dB at ss_hot_rc_low with 79 pH. Damping alone was not enough, because tripling the damped bank's conductance still left +0.3 dB at ss_cold.
+
+M3's drain now has a node of its own, dump, fed from vdd through Rdump and held to vss by Cdump, so only M2's fifth of the current returns through the load's supply. The values were screened on copies of the extracted netlists (Rdump and Cdump ideal and inside the core, lna_decap's extracted netlist, feed bench at ss_cold and ss_hot_rc_low, where low gain is highest and lowest):
+
+| Rdump | Cdump | lna_decap | Least low gain | Greatest low gain |
+|---|---|---|---|---|
+| 129 ohm | 7.2 pF | as drawn | -6.40 dB | -1.54 dB |
+| 60 ohm | 20 pF | as drawn | -6.82 dB | -2.22 dB |
+| 30 ohm | 20 pF | as drawn | -6.99 dB | -2.54 dB |
+| 30 ohm | 20 pF | 11 units of Cdd taken for Cdump | -7.00 dB | -2.54 dB |
+| 20 ohm | 20 pF | Cdd as above | -7.08 dB | -2.68 dB |
+| 30 ohm | 1 nF | Cdd as above | -7.04 dB | -2.74 dB |
+| 30 ohm | 20 pF | Cdd as above, Rdd halved | -6.89 dB | -2.79 dB |
+
+A larger Rdump drops more of M3's 2 mA, which lowers M3's drain voltage and moves signal current back into M2, and its resistor corner adds to the spread of the low gain. With an ideal 1 nF the feed still moves the low gain by 1.4 dB through M2's share, which Rdd halved reduces. The design takes four res_high_po units of 5.73 by 1 um in parallel for Rdump (32 ohm at tt, 64 mV at 2 mA), 11 of Cdd's 33 MIM units for Cdump (20 pF), 32 Rdd units for 4 ohm, and a 0.2 nH estimate for the route from the core's dump pin to Cdump beside the vdd route. A series 2 to 5 ohm in that route, about what the drawn strap gives, moved the greatest low gain by 0.05 to 0.1 dB in the same screening.
+
+lna_core draws Rdump under Cv's lower unit. M3's drain bar stops short of R2's vdd strap, rises on metal 2, hops that strap on metal 1 and runs on metal 2 under the drain's metal 3 to the dump pin on the vdd edge, through the one gap that Cv's and Carm's bottom-plate columns leave. DRC and LVS passed on the first build. The extracted netlist puts the 53 fF that M3's drain strips couple to x on dump now, where it was on vdd. lna_decap puts Cdump in the lower row of the 11 columns next to the core with a metal 5 island of its own, Cdec in the upper row there and in the next six columns, and Cdd in the last 11 columns with the 32 Rdd units under them. Cdd starts 1.2 um beyond the column pitch so that the two bottom-plate sheets keep 1.34 um from each other's MIM. The dump feed's metal 3 and metal 4 first ended 0.3 um from the vdd feed's, and both pads are wider than 3 um, which needs 0.4 um (met3.3d and met4.5b), so they stop 0.1 um short of its metal 2. decap_z fell from 1.80 to 1.51 ohm at its worst corner, because Rdd is now 4 ohm.
+
+With both cells extracted, the feed bench gives -6.94 to -2.86 dB over the five corners, the sp bench -6.93 dB at its least (ss_hot_rc_low), 20 mismatch samples at tt -6.09 dB at their least, and every other row holds (`make figures`). The noise figure at ss_hot moved from 3.99 to 4.00 dB. The vdd_core ring rose from about 1e-4 to 4e-3 of the first peak with Rdd halved, far inside 0.10, and the peaks' Q fell to about 2. `make vdd-strap` gives a Q of 2.36 in high gain and 2.31 in low gain with Cv's 30 pH strap. The crossings of `make crossings`, the feed bench among them, miss no binding row, and low gain reaches -2.58 dB at ff, 1.98 V, -40 C with the passives high and 63 pH of feed. a3_fit at ss_cold fell from 0.200 to 0.167 and the low-gain intercept there rose from -3.81 to -2.58 dBm, since the dumped current no longer flows into Cv's damped arm, but the row stays missed.
