@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R11
      - The first cut's 100 pF of vdd decoupling sat in lna_core as 70.71 um MIM arrays and 30 um resistors, which the kit's generators do not draw, and at 18 pF low gain rises above -2 dB at the cold corners.
      - blocks lg_gain in the chip
-     - The decoupling is the cell lna_decap, made of MIM units of 30 um and res_high_po units of 5.73 by 1 um (the datasheet gives its units). The MIMs of lna_match and lna_buffer are split into units of at most 30 um too. The datasheet states the decoupling and the 1 nH feed.
+     - The decoupling is the cell lna_decap, made of MIM units of 30 um and res_high_po units of 5.73 by 1 um (the datasheet gives its units). The MIMs of lna_match and lna_buffer are split into units of at most 30 um too. The datasheet states the decoupling and the range of supply feed.
      - ``make crossings`` runs the low-gain sp bench with half of lna_decap at ss_cold, ff_cold and ff, 1.98 V, -40 C, passives high (rows half_lg_gain and half_lg_s11 of crossings/crossings.toml).
    * - R12
      - A Touchstone file that stops inside the band, a sweep short of 0.1 to 10 GHz, a number such as ``1_5`` and a last row cut mid-number all gave figures with no error.

@@ -42,7 +42,7 @@ Every other leaf cell is drawn by a Magic script of its own in layout/, and ever
 
 ## Operating conditions
 
-Every figure of this datasheet assumes the conditions below, which the testbenches apply.
+The IP must meet the specification over the conditions below, which the testbenches apply. The supply feed is run at 1 nH in every testbench but the feed bench (see Figures).
 
 | Quantity | Value |
 |---|---|
@@ -53,7 +53,7 @@ Every figure of this datasheet assumes the conditions below, which the testbench
 | Band | 2.405 to 2.480 GHz |
 | Source | 50 ohm at rfin, no pad capacitance (see Integration) |
 | Load | 500 ohm in parallel with 150 fF at rfout |
-| Supply feed | 1 nH in series with each of vdd and vdd_buf, at most |
+| Supply feed | 0 to 1 nH in series with each of vdd and vdd_buf |
 | vdd decoupling | lna_decap abutting the core's vdd edge, 40 pF of MIM direct and 40 pF behind 4 ohm |
 | dump decoupling | 20 pF of MIM in lna_decap (Cdump) |
 | Routes from the core's vdd and dump pins to lna_decap | 0.2 nH each, at most |
@@ -62,7 +62,7 @@ Every figure of this datasheet assumes the conditions below, which the testbench
 
 ## Figures
 
-Every figure is untrimmed, because the IP has no trim. This includes the step between the two gain modes. The table gives each row of the specification and the project's own rows with the least, typical and greatest value, the limit and the source of the figure. Transistor figures come from lna_core's extracted layout (Magic, capacitance only) with the other leaf cells as schematics, the hand-written top level with its route estimates, and the lumped coils. Model figures come from the Python model, whose parameters are block simulations made at the same corner. A band figure gives its least and greatest value over the channels at each corner, and Typ is the typical corner. Corners are tt, ss_cold, ss_hot, ff_cold and ss_hot_rc_low (ss, 1.62 V, 85 C, passives low).
+Every figure is untrimmed, because the IP has no trim. This includes the step between the two gain modes. The table gives each row of the specification and the project's own rows with the least, typical and greatest value, the limit and the source of the figure. Transistor figures come from the extracted layouts (Magic, capacitance only) that each row's Source column names, the hand-written top level with its route estimates, and the lumped coils. Row lg_feed_gain sweeps the feed of both supplies from 0 to 1 nH, and every other figure was run with 1 nH of feed on each supply. With less feed the low-gain gain is higher than the other rows give, by up to 1.0 dB at ss_cold with 63 pH (feed bench). The gain step and the other figures were not run at another feed. Model figures come from the Python model, whose parameters are block simulations made at the same corner. A band figure gives its least and greatest value over the channels at each corner, and Typ is the typical corner. Corners are tt, ss_cold, ss_hot, ff_cold and ss_hot_rc_low (ss, 1.62 V, 85 C, passives low).
 
 <!-- figures table, written by doc/figures.py from the runs of make figures -->
 
