@@ -157,7 +157,7 @@ The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/saf
 
 The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 4 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and the last whole window (52.7 to 56.8 ns) is kept as the tone's settled phasor. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. At ss_cold the row is missed since Cv's damped arm was drawn (model table), so the fit there reaches past the cubic region and the row is listed in signoff/pending (design notes). The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz. Because a1 comes from the model and a3 from the tones, the model's low-gain gain is held against the tones' own linear term to 0.5 dB at every corner by row lg_a1_agreement.
 
-The intercept is uncertain by about 0.3 dB at tt and by up to 1.5 dB at ss_cold, from the runs of `make tone-records` (doc/records/tones.txt, lna_core extracted, other cells schematic). Those runs were made on the core drawn before Cv's damped arm and have not been repeated since. Long tones of 840 ns at -48, -42 and -36 dBm at tt, run with reltol 1e-6, vntol 1e-10 and abstol 1e-15 so that the gate bias settles, give -1.83 dBm from the tones alone over their last 140 ns. The model bench's own tones at the same three levels give -1.89 dBm from the last window, -1.89 dBm from the mean of the windows and -1.71 dBm from a regression on the voltage across the gate bias resistor. With all five levels and the model's a1 the last window gives -1.93 dBm at tt and -2.26 dBm at ss_cold, and the regression 0.24 dB and 0.17 dB more. These records were made with the bench's tones at a 2 ps step and the regression as its reduction. The bench now keeps the last window and steps its tones by 4 ps, which moved the intercept at tt by 0.04 dB in a rerun of the same tones (design notes). Two tones 1 MHz apart, on the design of today with every leaf cell extracted, give -2.74 dBm at -40 dBm per tone and -2.44 dBm at -30 dBm per tone at tt, 0.25 dB and 0.05 dB from the model's -2.49 dBm (the record of `make two-tone`). At ss_cold they give -3.77 dBm at -40 dBm per tone (`make tone-records`) and -1.99 dBm at -30 dBm per tone (`signoff sim records/two_tone.toml two_tone --corner ss_cold --at pin_dbm=-30 --samples 0`), so the two-tone intercept there depends on the level and lies up to 1.5 dB below the single tones. The -40 dBm run at ss_cold gave the same figure with the deck's tolerances tightened to reltol 1e-6, vntol 1e-10 and abstol 1e-15. The cause of that level dependence was not established. The two tones are 1 MHz apart, close to the corner of M1's gate feed, and no run separated that path.
+The intercept is uncertain by about 0.3 dB at tt and by up to 1.5 dB at ss_cold, from the runs of `make tone-records` (doc/records/tones.txt, lna_core extracted, other cells schematic). Those runs were made on the core drawn before Cv's damped arm and have not been repeated since. Long tones of 840 ns at -48, -42 and -36 dBm at tt, run with reltol 1e-6, vntol 1e-10 and abstol 1e-15 so that the gate bias settles, give -1.83 dBm from the tones alone over their last 140 ns. The model bench's own tones at the same three levels give -1.89 dBm from the last window, -1.89 dBm from the mean of the windows and -1.71 dBm from a regression on the voltage across the gate bias resistor. With all five levels and the model's a1 the last window gives -1.93 dBm at tt and -2.26 dBm at ss_cold, and the regression 0.24 dB and 0.17 dB more. These records were made with the bench's tones at a 2 ps step and the regression as its reduction. The bench now keeps the last window and steps its tones by 4 ps, which moved the intercept at tt by 0.04 dB in a rerun of the same tones (design notes). Two tones 1 MHz apart, on the design of today with every leaf cell extracted, give -1.54 dBm at -40 dBm per tone and -1.29 dBm at -30 dBm per tone at tt, 0.15 dB below and 0.10 dB above the model's -1.39 dBm (the record of `make two-tone`). At ss_cold, on the design before M3 had a supply node of its own, they gave -3.77 dBm at -40 dBm per tone (`make tone-records`) and -1.99 dBm at -30 dBm per tone (`signoff sim records/two_tone.toml two_tone --corner ss_cold --at pin_dbm=-30 --samples 0`), so the two-tone intercept there depended on the level and lay up to 1.5 dB below the single tones. Neither ss_cold run was repeated on the design of today. The -40 dBm run at ss_cold gave the same figure with the deck's tolerances tightened to reltol 1e-6, vntol 1e-10 and abstol 1e-15. The cause of that level dependence was not established. The two tones are 1 MHz apart, close to the corner of M1's gate feed, and no run separated that path.
 
 The table below holds the figures that the model bench printed in the corners run of the figures table.
 
@@ -362,7 +362,7 @@ The gain, S11 and noise-figure curves come from the sp and noise benches at the 
 
 ## Views and records
 
-`make views` writes Touchstone files of each mode at tt with every cell extracted into build/views/: S-parameters from 0.1 to 10 GHz at 50 ohm on both ports with the mixer's 150 fF included and its 500 ohm left out, and noise parameters from 2.3 to 2.6 GHz fitted to noise runs from eight source admittances, with the figures at 50 ohm in a file of their own. `make two-tone` runs two tones 1 MHz apart (2.4400 and 2.4410 GHz) in low gain at tt and ff_cold, 1.8 us each with the first 600 ns left to settle, and writes doc/records/two_tone.txt with the model bench's intercept at the same corners beside it. With every leaf cell extracted, the two-tone intercepts in that record are -2.74 dBm at tt and -2.02 dBm at ff_cold at -40 dBm per tone, and -2.44 dBm and -1.82 dBm at -30 dBm per tone, against -2.49 dBm and -2.06 dBm from the model bench in the same record. The IM3 products rose by 2.94 dB per dB at tt and 2.96 dB per dB at ff_cold between the two levels. `make crossings` runs the crossings of the specification's ranges and writes doc/records/crossings_extracted.txt.
+`make views` writes Touchstone files of each mode at tt with every cell extracted into build/views/: S-parameters from 0.1 to 10 GHz at 50 ohm on both ports with the mixer's 150 fF included and its 500 ohm left out, and noise parameters from 2.3 to 2.6 GHz fitted to noise runs from eight source admittances, with the figures at 50 ohm in a file of their own. `make two-tone` runs two tones 1 MHz apart (2.4400 and 2.4410 GHz) in low gain at tt and ff_cold, 1.8 us each with the first 600 ns left to settle, and writes doc/records/two_tone.txt with the model bench's intercept at the same corners beside it. With every leaf cell extracted, the two-tone intercepts in that record are -1.54 dBm at tt and -0.19 dBm at ff_cold at -40 dBm per tone, and -1.29 dBm and +0.10 dBm at -30 dBm per tone, against -1.39 dBm and -0.34 dBm from the model bench in the same record. The IM3 products rose by 2.95 dB per dB at tt and 2.94 dB per dB at ff_cold between the two levels. `make crossings` runs the crossings of the specification's ranges and writes doc/records/crossings_extracted.txt.
 
 ## Power-down
 
