@@ -74,7 +74,7 @@ Runs:
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins and the operating conditions, every figure with its least, typical and greatest value and its source, the gain step between the modes, the model with its own figures against the transistors, and the integration notes. It also defines the stability factor and the gate-resistance estimate that the noise figure includes.
 
-`make two-tone` runs two tones through the whole circuit in low gain and records the intercept beside the model's in doc/records/two_tone.txt. `make tone-records` runs long single tones at tt and two tones at ss_cold with and without the planted fault sink_mirror_one, reduces the tones by each of the bench's reductions, and writes doc/records/tones.txt, from which the datasheet states the intercept's uncertainty. `make vdd-strap` runs the vdd_core bench at tt with 30 pH in series with Cv's direct units, the strap that extraction leaves out (doc/records/vdd_strap.txt), and `make power-down-record` runs the power bench at tt with enable low (doc/records/power_down_tt.txt). doc/records/redraw_tt.txt sets the rows at tt before and after the core's redraw side by side. The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with every cell extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. No crossing misses a binding row. The stretch noise-figure row, which the specification sets at tt only, is missed at the two ff crossings at 85 C.
+`make two-tone` runs two tones through the whole circuit in low gain and records the intercept beside the model's in doc/records/two_tone.txt. `make tone-records` runs long single tones at tt and two tones at ss_cold with and without the planted fault sink_mirror_one, reduces the tones by each of the bench's reductions, and writes doc/records/tones.txt, from which the datasheet states the intercept's uncertainty. `make vdd-strap` runs the vdd_core bench at tt with 30 pH in series with Cv's direct units, the strap that extraction leaves out (doc/records/vdd_strap.txt), and `make power-down-record` runs the power bench at tt with enable low (doc/records/power_down_tt.txt). doc/records/redraw_tt.txt sets the rows at tt before and after the core's redraw side by side. The crossings that the specification's ranges allow are run outside CI by `make crossings`, which writes doc/records/crossings_extracted.txt with every cell extracted. doc/records/crossings_schematic.txt holds the same runs, less the idle currents and the feed bench, made before the core was drawn, on its schematic with the in-core wire-load estimates that extraction has since replaced. No crossing misses a binding row. The stretch noise-figure row, which the specification sets at tt only, is missed at the two ff crossings at 85 C.
 
 `make views` writes Touchstone and noise files of both modes for system simulation into build/views/. The review of the plan and its cases are in [doc/design_review.rst](doc/design_review.rst), and the failures met during design are in [doc/design_notes.md](doc/design_notes.md).
 
@@ -87,7 +87,7 @@ make setup
 make
 ```
 
-`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and each leaf cell's GDS from its Magic script, runs the ten benches (sp, noise, power, function, pin, m1, model, model_fit, vdd_core and feed) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, with all four leaf cells drawn, `make` took 5.5 minutes of wall time and 9.3 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
+`make setup` puts numpy, scipy, scikit-rf, pytest and matplotlib into `build/venv` from `requirements.txt`. `make` writes the netlists from the schematics and each leaf cell's GDS from its Magic script, runs the ten benches (sp, noise, power, function, pin, m1, model, model_fit, vdd_core and feed) at the typical corner into build/main, and prints the table of results that `signoff sim` leaves in build/main/spec/table.md. The benches start together, and the model bench alone sets the length of the job. From a build/ that held only the venv, with all four leaf cells drawn, `make` took 4.9 minutes of wall time and 8.8 minutes of CPU time (user plus system) on the 8-core build machine with no other job running.
 
 The Status column of that table reads "met" for a row whose bench simulated drawn cells only, from their extracted layouts, and "met on the schematic" for a row whose bench simulated at least one cell from its schematic. Every leaf cell is drawn and every bench simulates it from its extracted layout. The job ends with "Not a sign-off", because only `signoff run` signs off.
 
@@ -97,7 +97,7 @@ The Status column of that table reads "met" for a row whose bench simulated draw
 
 `signoff` is the project's sign-off command. It is installed on the build machine and is not part of this repository. `signoff run signoff/safegain.toml` judges the whole circuit against the locked limits in `signoff/safegain.limits.toml` at the five corners of the specification and over fixed-seed mismatch samples, with every leaf cell simulated from its extracted layout. `signoff run signoff/CELL.toml` runs DRC, LVS and extraction of one drawn cell (lna_match, lna_core, lna_decap or lna_buffer) and judges the cell alone against its `signoff/CELL.limits.toml` and the rows that its configuration adds. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints. While that list has rows, no release is cut.
 
-At this revision the runs of lna_match, lna_core, lna_decap and lna_buffer end SIGNOFF PASS in `.ci/run`, and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.167 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. On the 8-core build machine with no other job running, `.ci/run` took 35 minutes from a fresh clone, of which the whole circuit's spec phase took 11 minutes and its faults phase 20 minutes. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
+At this revision the runs of lna_match, lna_core, lna_decap and lna_buffer end SIGNOFF PASS in `.ci/run`, and `signoff run signoff/safegain.toml` ends SIGNOFF OPEN, because row a3_fit is missed at ss_cold (0.167 against at most 0.10, design notes) and stands in `signoff/pending`. Every planted fault is caught. On the 8-core build machine with no other job running, `.ci/run` took 27 minutes from a fresh clone, of which the whole circuit's spec phase took 8 minutes and its faults phase 16 minutes. `signoff/pending` also holds two listed misses of the tests, the known-answer cases of two of the tone reductions, so no release is cut while they stand.
 
 safegain has no logic, so there is no logic bench, Icarus reset test or OpenROAD flow.
 
