@@ -62,7 +62,7 @@ The IP must meet the specification over the conditions below, which the testbenc
 
 ## Figures
 
-Every figure is untrimmed, because the IP has no trim. This includes the step between the two gain modes. The table gives each row of the specification and the project's own rows with the least, typical and greatest value, the limit and the source of the figure. Transistor figures come from the extracted layouts (Magic, capacitance only) that each row's Source column names, the hand-written top level with its route estimates, and the lumped coils. Row lg_feed_gain sweeps the feed of both supplies from 0 to 1 nH, and every other figure was run with 1 nH of feed on each supply. With less feed the low-gain gain is higher than the other rows give, by up to 1.0 dB at ss_cold with 63 pH (feed bench). The gain step and the other figures were not run at another feed. Model figures come from the Python model, whose parameters are block simulations made at the same corner. A band figure gives its least and greatest value over the channels at each corner, and Typ is the typical corner. Corners are tt, ss_cold, ss_hot, ff_cold and ss_hot_rc_low (ss, 1.62 V, 85 C, passives low).
+Every figure is untrimmed, because the IP has no trim. This includes the step between the two gain modes. The table gives each row of the specification and the project's own rows with the least, typical and greatest value, the limit and the source of the figure. Transistor figures come from the extracted layouts (Magic, capacitance only) that each row's Source column names, the hand-written top level with its route estimates, and the lumped coils. Row lg_feed_gain sweeps the feed of both supplies from 0 to 1 nH, and every other figure was run with 1 nH of feed on each supply. With less feed the low-gain gain is higher than the other rows give, by up to 1.0 dB at ss_cold with 63 pH (feed bench, corners run). The gain step and the other figures were not run at another feed. Model figures come from the Python model, whose parameters are block simulations made at the same corner. A band figure gives its least and greatest value over the channels at each corner, and Typ is the typical corner. Corners are tt, ss_cold, ss_hot, ff_cold and ss_hot_rc_low (ss, 1.62 V, 85 C, passives low).
 
 <!-- figures table, written by doc/figures.py from the runs of make figures -->
 
@@ -157,7 +157,7 @@ The model bench (`python3 -m safegain.modelbench`, bench `model` of `signoff/saf
 
 The cubic coefficient a3 comes from single-tone transients of the whole circuit in low gain at -48, -45, -42, -39 and -36 dBm, 60 ns each with a fixed 4 ps step and reltol 1e-5. The fundamental is taken as a complex phasor over windows of ten periods from 24 ns on, and the last whole window (52.7 to 56.8 ns) is kept as the tone's settled phasor. a1 and a3 are fitted to the complex phasors, because a cubic term in quadrature with the linear one hardly changes the magnitude. The change of a3 when the -36 dBm level is left out is printed as a3_top_change and held to 0.10 at every corner by row a3_fit, so that a fit reaching past the cubic region fails a named row. At ss_cold the row is missed since Cv's damped arm was drawn (model table), so the fit there reaches past the cubic region and the row is listed in signoff/pending (design notes). The intercept is the available input power at A = sqrt(4/3 |a1/a3|), with a1 from the model's low-gain gain at 2.44 GHz. Because a1 comes from the model and a3 from the tones, the model's low-gain gain is held against the tones' own linear term to 0.5 dB at every corner by row lg_a1_agreement.
 
-The intercept is uncertain by about 0.3 dB at tt and by up to 1.5 dB at ss_cold, from the runs of `make tone-records` (doc/records/tones.txt, lna_core extracted, other cells schematic). Those runs were made on the core drawn before Cv's damped arm and have not been repeated since. Long tones of 840 ns at -48, -42 and -36 dBm at tt, run with reltol 1e-6, vntol 1e-10 and abstol 1e-15 so that the gate bias settles, give -1.83 dBm from the tones alone over their last 140 ns. The model bench's own tones at the same three levels give -1.89 dBm from the last window, -1.89 dBm from the mean of the windows and -1.71 dBm from a regression on the voltage across the gate bias resistor. With all five levels and the model's a1 the last window gives -1.93 dBm at tt and -2.26 dBm at ss_cold, and the regression 0.24 dB and 0.17 dB more. These records were made with the bench's tones at a 2 ps step and the regression as its reduction. The bench now keeps the last window and steps its tones by 4 ps, which moved the intercept at tt by 0.04 dB in a rerun of the same tones (design notes). Two tones 1 MHz apart, on the design of today with every leaf cell extracted, give -1.54 dBm at -40 dBm per tone and -1.29 dBm at -30 dBm per tone at tt, 0.15 dB below and 0.10 dB above the model's -1.39 dBm (the record of `make two-tone`). At ss_cold, on the design before M3 had a supply node of its own, they gave -3.77 dBm at -40 dBm per tone (`make tone-records`) and -1.99 dBm at -30 dBm per tone (`signoff sim records/two_tone.toml two_tone --corner ss_cold --at pin_dbm=-30 --samples 0`), so the two-tone intercept there depended on the level and lay up to 1.5 dB below the single tones. Neither ss_cold run was repeated on the design of today. The -40 dBm run at ss_cold gave the same figure with the deck's tolerances tightened to reltol 1e-6, vntol 1e-10 and abstol 1e-15. The cause of that level dependence was not established. The two tones are 1 MHz apart, close to the corner of M1's gate feed, and no run separated that path.
+The intercept is uncertain by about 0.3 dB at tt and by up to 1.5 dB at ss_cold, from the runs of `make tone-records` (doc/records/tones.txt, lna_core extracted, other cells schematic). Those runs were made on the core drawn before Cv's damped arm and have not been repeated since. Long tones of 840 ns at -48, -42 and -36 dBm at tt, run with reltol 1e-6, vntol 1e-10 and abstol 1e-15 so that the gate bias settles, give -1.83 dBm from the tones alone over their last 140 ns. The model bench's own tones at the same three levels give -1.89 dBm from the last window, -1.89 dBm from the mean of the windows and -1.71 dBm from a regression on the voltage across the gate bias resistor. With all five levels and the model's a1 the last window gives -1.93 dBm at tt and -2.26 dBm at ss_cold, and the regression 0.24 dB and 0.17 dB more. These records were made with the bench's tones at a 2 ps step and the regression as its reduction. The bench now keeps the last window and steps its tones by 4 ps, which moved the intercept at tt by 0.04 dB in a rerun of the same tones (design notes). Two tones 1 MHz apart at tt, on the design of today with every leaf cell extracted, lie within 0.15 dB of the model's intercept at both levels of the record of `make two-tone` (Views and records). At ss_cold, on the design before M3 had a supply node of its own, they gave -3.77 dBm at -40 dBm per tone (`make tone-records`) and -1.99 dBm at -30 dBm per tone (`signoff sim records/two_tone.toml two_tone --corner ss_cold --at pin_dbm=-30 --samples 0`), so the two-tone intercept there depended on the level and lay up to 1.5 dB below the single tones. Neither ss_cold run was repeated on the design of today. The -40 dBm run at ss_cold gave the same figure with the deck's tolerances tightened to reltol 1e-6, vntol 1e-10 and abstol 1e-15. The cause of that level dependence was not established. The two tones are 1 MHz apart, close to the corner of M1's gate feed, and no run separated that path.
 
 The table below holds the figures that the model bench printed in the corners run of the figures table.
 
