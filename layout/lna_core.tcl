@@ -29,6 +29,7 @@ set cv_edge 119.3
 set arm_x 137.1
 set dump_y0 31.4
 set dump_y1 35.6
+set rdump_x 92.0
 set rdump_y 27.3
 
 # devices
@@ -657,13 +658,13 @@ rect m2 84.5 $dump_y0 $width $dump_y1
 
 # Rdump under Cv, dump heads onto the strap, vdd heads up to the rail plate on metal 1
 foreach k {0 1 2 3} {
-    set x [expr {92.0 + 6.5 * $k}]
+    set x [expr {$rdump_x + 6.5 * $k}]
     place rdump[expr {$k + 1}] $dump_unit $x $rdump_y
     rect via1 [expr {$x - 2.6}] [expr {$rdump_y - 2.35}] [expr {$x + 2.6}] [expr {$rdump_y - 0.65}]
     rect m1 [expr {$x - 1.0}] [expr {$rdump_y + 0.65}] [expr {$x + 1.0}] 36.7
     via 1 [expr {$x - 0.9}] 36.1 [expr {$x + 0.9}] 36.6
 }
-rect m2 [expr {92.0 - 2.8}] [expr {$rdump_y - 2.5}] [expr {92.0 + 19.5 + 2.8}] $dump_y0
+rect m2 [expr {$rdump_x - 2.8}] [expr {$rdump_y - 2.5}] [expr {$rdump_x + 6.5 * 3 + 2.8}] $dump_y0
 
 # The cascode row would be more than 15 um from a tap (latch-up rule LU.2),
 # so a tap bar crosses the cell under it.

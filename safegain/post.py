@@ -7,7 +7,7 @@ import numpy as np
 from safegain import dcsweep, noise, sparams, supply, tran
 from safegain.report import Parser, UsageError, figure_lines
 from safegain.touchstone import read_touchstone
-from safegain.wrdata import parse_number, read_printed
+from safegain.wrdata import parse_number, printed_lines, read_printed
 
 
 def reduce_sp(folder, modes=("hg", "lg")):
@@ -42,17 +42,10 @@ def read_feeds(path):
     benches/feed.sp prints 'steps = N' and then 'feed = value' once for each of
     its N + 2 runs, so a sweep cut short is refused.
     """
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: cannot read ({error})") from None
-
     values = []
-    for number, line in enumerate(lines, start=1):
+    for number, line in printed_lines(path):
         name, equals, text = line.partition("=")
-        expected = "steps" if number == 1 else "feed"
+        expected = "feed" if values else "steps"
         if not equals or name.strip() != expected:
             raise ValueError(f"{path}:{number}: '{expected} = value' expected, not {line.strip()!r}")
         try:

@@ -95,11 +95,8 @@ def _is_number(token):
     return NUMBER.fullmatch(token) is not None
 
 
-def read_printed(path, names):
-    """Values of the named vectors from lines 'name = value' that ngspice's print wrote.
-
-    Every name must be given exactly once as a finite number, and no other line may appear.
-    """
+def printed_lines(path):
+    """Numbered lines of a file that ngspice's print wrote, blank lines left out."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -107,11 +104,16 @@ def read_printed(path, names):
         raise ValueError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}: cannot read ({error})") from None
+    return [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
 
+
+def read_printed(path, names):
+    """Values of the named vectors from lines 'name = value' that ngspice's print wrote.
+
+    Every name must be given exactly once as a finite number, and no other line may appear.
+    """
     values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
+    for number, line in printed_lines(path):
         name, equals, text = line.partition("=")
         name = name.strip()
         if not equals or name not in names:

@@ -1,4 +1,5 @@
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -97,7 +98,7 @@ def test_top_level_values_are_read(tmp_path):
 
 
 def test_every_top_level_value_is_in_the_netlist():
-    _, missing = model.top_level_changes(model.Path(__file__).resolve().parents[1] / "spice" / "safegain.spice")
+    _, missing = model.top_level_changes(Path(__file__).resolve().parents[1] / "spice" / "safegain.spice")
     assert missing == []
 
 
